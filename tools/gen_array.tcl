@@ -26,6 +26,10 @@ puts $out ""
 # Array ports
 set ports {}
 for {set r 0} {$r < $rows} {incr r} { lappend ports WL$r }
+for {set c 0} {$c < $columns} {incr c} { lappend ports BL$c }
+foreach half {A B} {
+    for {set s 0} {$s < $slices} {incr s} { lappend ports DB$half$s }
+}
 foreach prefix {CSB CS VCS} {
     for {set k 0} {$k < 4} {incr k} { lappend ports $prefix$k }
 }
@@ -43,17 +47,17 @@ for {set c 0} {$c < $columns} {incr c} {
     puts $out ""
     puts $out "* column $c"
     for {set r 0} {$r < $rows} {incr r} {
-        puts $out "xc${r}_$c bl$c WL$r CSB$k VCS$k VDD VSS gr_cell"
+        puts $out "xc${r}_$c BL$c WL$r CSB$k VCS$k VDD VSS gr_cell"
     }
-    puts $out [mos xh$c bl$c CSB$k VPC VSS nfet_01v8 0.84 0.15 "holds and restores the bit-line to VPC"]
-    puts $out [mos xsn$c bl$c CS$k $dataline VSS nfet_01v8 0.64 0.15 "column switch, passes 0"]
-    puts $out [mos xsp$c bl$c CSB$k $dataline VDD pfet_01v8 0.64 0.15 "column switch, passes 1"]
+    puts $out [mos xh$c BL$c CSB$k VPC VSS nfet_01v8 0.84 0.15 "holds and restores the bit-line to VPC"]
+    puts $out [mos xsn$c BL$c CS$k $dataline VSS nfet_01v8 0.64 0.15 "column switch, passes 0"]
+    puts $out [mos xsp$c BL$c CSB$k $dataline VDD pfet_01v8 0.64 0.15 "column switch, passes 1"]
 }
 
 # Dummy bit-lines: 15 idle access devices and the reference cell load each like a column
 foreach half {A B} {
     for {set s 0} {$s < $slices} {incr s} {
-        set line db$half$s
+        set line DB$half$s
         puts $out ""
         puts $out "* dummy bit-line, half $half, slice $s"
         for {set r 0} {$r < $rows - 1} {incr r} {
