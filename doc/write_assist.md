@@ -1,0 +1,19 @@
+# Why the cell has a column write assist
+
+## The failure
+
+Without an assist the cell has no sizing that both writes a '1' and survives a read of a '0'. A '1' is written through the lone NMOS access device, whose source follows Q, so Q cannot rise above about VDD minus a body-raised threshold (near 0.9 V at fs, 1.62 V, -40 C). I1's pull-down fights it with its gate at VDD. The same pull-down, against the same access device, sets the read level of a stored '0'. The write level and the read level then sit within about 0.1 V of each other, and I2's threshold, which must lie between them, moves by about 0.2 V between sf and fs because I2 is a CMOS inverter whose ratio follows the skew.
+
+We swept a half cell (QB forced, DC levels against I2's threshold) over 48 sizings: access device W 0.42 and 0.84 um at L 0.15 and 0.25 um, I1 pull-down L 0.15 to 2 um, I2 pull-down L 0.15 to 1 um. The sweep covered sf and fs at -40 and 85 C, ss at -40 and 85 C, ff at 85 C and tt, with VPC at its corner end. Its best sizing still missed by 122 mV nominal (write of a '1' at fs, -40 C, with the read of a '0' at sf also short by 105 mV), before any mismatch. The run is `tools/cell_window.py noassist` (schematic, outside CI).
+
+## The fix
+
+I2's pull-up now sits on a column supply VCS. There is one per select group (the four columns that share a CSB net, 64 cells). gr_wassist holds VCS at VDD, and pulls it to VPC while WE and that group's CS are both high, so only the written column sees it. For the cell being written, QB then starts at VPC, which leaves I1's pull-down with only VPC on its gate, and I2's threshold falls to 0.2 to 0.6 V. The write of a '1' clears the assisted threshold by 0.5 V or more.
+
+The read path is untouched, because VCS stays at VDD on reads. We could therefore make I1's pull-down long (L 1 um), which keeps the read current at 15 to 40 uA. At that current the data-line split stays usable for about a nanosecond or more, so the timer's replica tracking is not stretched.
+
+The assist has a cost of its own. The other 15 stored '0's of the written column hold with QB at VPC, where I1's pull-up (hvt, L 0.7 um) sees VDD minus VPC on its gate and I1's pull-down only VPC. The cell bench prints this case as hold_margin_mv. The pull-up length was chosen for it. The column supply also swings by about 1 V every write, about 0.1 pJ for 45 fF.
+
+## Where it is checked
+
+The cell bench prints every margin with 40 mismatch samples at sf and fs, at -40 and 85 C, and at both VPC ends. It covers the read of a '0' and of a '1' against I2's threshold from VDD, the write of a '1' and of a '0' against the assisted threshold, and the hold of an assisted '0'. The read current is printed at ss and ff, and the leakage at ff. Each has a row in signoff/gurnard_ram.toml.
