@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was raised later from the same documents. The table keeps each finding with its failing case, the fix, and the test or run that covers it. A run named here is a `signoff` run of signoff/gurnard_ram.toml on the schematic unless it says otherwise. "Not built" means the covering part does not exist yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The skew corners were named the wrong way round. In this kit sf is fast NMOS and slow PMOS, so the read disturb of a '0' is worst at sf and the write of a '1' at fs, both cold.
+     - Serious
+     - Locked corners sf (1.62 V, -40 C, VPC 0.84 V) and fs (1.62 V, -40 C, VPC 0.76 V).
+     - Cell bench at sf and fs, -40 and 85 C, both VPC ends, 40 samples (rows cell_read, cell_write and three more). Pattern at sf and fs.
+   * - R2
+     - The write of a '1' through one NMOS caps I1's pull-down, and that pull-down also sets the read current. No sizing gave both.
+     - Serious
+     - Column write assist. I2's pull-up sits on a column supply that drops to VPC on the written column (doc/write_assist.md). The read current is then 18 to 65 uA.
+     - Cell bench rows cell_write, cell_assist_hold, cell_current. Split and access rows.
+   * - R3
+     - The sense timer could not work as first drawn (a mid-rail replica line, a replica cell that gets written, no select delay).
+     - Serious
+     - Replica line precharged to VDD, replica stack hard-wired to '0', RDEN-gated detector, dummy select net at a quarter of a real select's load and drive, read cycles only.
+     - Standby row at ff. Access bench prints access gate to SAE.
+   * - R4
+     - Rows on the extracted array had no extracted array, and the split bench read one half only.
+     - Serious
+     - Estimated wire loads with bit-line coupling in gr_wires until the array is drawn. The split bench reads a '0' and a '1' in both halves of every slice.
+     - Split row (split_a_mv and split_b_mv printed). Array layout and its analog configuration: not built.
+   * - R5
+     - VPC must sink the charge of restored lines, and VPC before VDD forward-biases the column switches.
+     - Serious
+     - gr_core carries its own VPC and VDD decoupling (kit MIM, about 1.8 pF each). Benches feed VPC from a source through 10 ohm, which sinks.
+     - Power-up order and sink charge in the datasheet: not built. The source-only VPC run: not built.
+   * - R6
+     - The model row could not run at every corner.
+     - Serious
+     - The model bench is to run the energy deck and the block benches at its own corner.
+     - Not built (model).
+   * - R7
+     - Address and enables raced through the decoders, so the old row or column could open.
+     - Serious
+     - WLE and CSE reach the final decode gates through replicas of the predecoders. d_cosim outputs pass kit buffers. The isolation bench runs the synthesised sequencer as transistors with every address bit toggling.
+     - Isolation row at every corner, with the previous word read back.
+   * - R8
+     - The array's standby share was too small.
+     - Serious
+     - High-Vt, long pull-ups and a long access device. The standby bench holds all '0' and all '1'.
+     - Cell bench row cell_leakage at ff. Standby row.
+   * - R9
+     - The energy budget was short, and the costliest access was not named.
+     - Serious
+     - Budget 3.15 pJ, address and data registers clock-gated by CEN, named costliest accesses.
+     - Energy row, each access printed from VDD and VPC apart.
+   * - R10
+     - CI time did not add up.
+     - Serious
+     - The pattern deck is timed on one core, and faults aim at short rows.
+     - Pattern bench time in signoff/gurnard_ram.toml and the CI wall time in the README.
+   * - R11
+     - Sequencer clock to output was under-budgeted.
+     - Minor
+     - 2.0 ns in the access budget.
+     - Access bench prints clk_to_wle_ns.
+   * - R12
+     - Reset during a write loses the word being written.
+     - Minor
+     - The datasheet states that only the word being written is undefined.
+     - Not built (datasheet, and the short reset-in-write bench).
+   * - S1
+     - Reset during a read of word 20 cleared the address while WL was still open through the replica delay, so WL[0] pulsed with column 0 selected and wrote '0' into word 0.
+     - Serious
+     - RSTN clears only the access enables, asynchronously. The address and data registers have no reset and load on every clock while RSTN is low.
+     - Icarus reset test (make test-rtl), which drives unknown inputs, resets mid-access and fails on any unknown output.
+   * - S2
+     - The energy bench left out the costliest access. A read of 1111 after 0000 charges all four outputs, about 0.29 pJ.
+     - Serious
+     - The energy deck adds a read of 1111 after 0000 with the address and WEN toggling.
+     - Energy row (read1_after0 printed). The model's worst-case search: not built.
+   * - S3
+     - The 1 kbit bank had no array select and no rule for merging Q, so a write reached all four arrays and Q changed on a write.
+     - Serious
+     - WLE, CSE, RDEN and WE are to be gated per array from A[7:6], and Q selected by a copy of those bits loaded on reads only.
+     - Not built (bank and its bench).
