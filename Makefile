@@ -1,0 +1,64 @@
+# gurnard-ram build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+BUILD := build
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+# Code models of the ngspice found on PATH (ivlng.so, ivlng.vpi, libvvp.so)
+NGSPICE_LIB ?= $(realpath $(dir $(realpath $(shell command -v ngspice)))../lib/ngspice)
+
+SEQ_RTL := rtl/gr_clkgate.sv rtl/gr_seq.sv
+SEQ_PORTS := CLK RSTN CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 \
+	RA0 RA1 RA2 RA3 CA0 CA1 WLE CSE RDEN WE DW0 DW1 DW2 DW3 DLPRE VDD VSS
+
+.PHONY: all cosim synth test-rtl clean
+
+all: cosim synth test-rtl
+
+$(BUILD):
+	mkdir -p $@
+
+# Sequencer for d_cosim
+
+cosim: $(BUILD)/gr_seq_cosim.vvp $(BUILD)/gr_seq_cosim.mod
+
+$(BUILD)/gr_seq_cosim.vvp: $(SEQ_RTL) rtl/gr_seq_cosim.sv | $(BUILD)
+	iverilog -g2012 -Wall -s gr_seq_cosim -o $@ $^
+
+# ngspice reads no environment variable in a .model line and folds its
+# strings to lower case, so the paths are written out here and the checkout
+# path must be lower case.
+$(BUILD)/gr_seq_cosim.mod: $(BUILD)/gr_seq_cosim.vvp Makefile
+	@case "$(abspath $<)" in *[A-Z]*) \
+	  echo "ngspice lowers the case of $(abspath $<); use a lower-case checkout path" >&2; exit 1;; esac
+	@for file in ivlng.so ivlng.vpi libvvp.so; do \
+	  test -f "$(NGSPICE_LIB)/$$file" || { echo "no $$file in '$(NGSPICE_LIB)'" >&2; exit 1; }; done
+	printf '%s\n' \
+	  '* d_cosim model of gr_seq, written by make cosim' \
+	  '.model gr_seq_vlog d_cosim simulation="$(NGSPICE_LIB)/ivlng.so"' \
+	  '+ lib_args=["$(NGSPICE_LIB)/libvvp.so" "$(NGSPICE_LIB)/ivlng.vpi"]' \
+	  '+ sim_args=["$(abspath $<)"] delay=100p' > $@
+
+# Sequencer in kit cells
+
+synth: $(BUILD)/gr_seq_syn.sp
+
+$(BUILD)/gr_seq_syn.json: tools/synth_seq.tcl $(SEQ_RTL) | $(BUILD)
+	yosys -q -l $(BUILD)/gr_seq_syn.log -c tools/synth_seq.tcl
+
+$(BUILD)/gr_seq_syn.sp: $(BUILD)/gr_seq_syn.json tools/json_to_spice.tcl
+	tclsh tools/json_to_spice.tcl $< $(KIT_SPICE) gr_seq $@ $(SEQ_PORTS)
+
+# Reset test in Icarus
+
+test-rtl: $(BUILD)/gr_seq_reset_tb.vvp
+	vvp -n $< > $(BUILD)/gr_seq_reset_tb.log; status=$$?; cat $(BUILD)/gr_seq_reset_tb.log; \
+	  test $$status -eq 0 && grep -Eq '^[0-9]+ passed, 0 failed$$' $(BUILD)/gr_seq_reset_tb.log
+
+$(BUILD)/gr_seq_reset_tb.vvp: tb/gr_seq_reset_tb.sv $(SEQ_RTL) | $(BUILD)
+	iverilog -g2012 -Wall -s gr_seq_reset_tb -o $@ $^
+
+clean:
+	rm -rf $(BUILD)
