@@ -28,18 +28,21 @@ $(BUILD)/gr_seq_cosim.vvp: $(SEQ_RTL) rtl/gr_seq_cosim.sv | $(BUILD)
 	iverilog -g2012 -Wall -s gr_seq_cosim -o $@ $^
 
 # ngspice reads no environment variable in a .model line and folds its
-# strings to lower case, so the paths are written out here and the checkout
-# path must be lower case.
+# strings to lower case, so the paths are written out here. A checkout whose
+# path has capitals reaches the .vvp through a lower-case link under /tmp.
 $(BUILD)/gr_seq_cosim.mod: $(BUILD)/gr_seq_cosim.vvp Makefile
-	@case "$(abspath $<)" in *[A-Z]*) \
-	  echo "ngspice lowers the case of $(abspath $<); use a lower-case checkout path" >&2; exit 1;; esac
 	@for file in ivlng.so ivlng.vpi libvvp.so; do \
 	  test -f "$(NGSPICE_LIB)/$$file" || { echo "no $$file in '$(NGSPICE_LIB)'" >&2; exit 1; }; done
+	@case "$(NGSPICE_LIB)" in *[A-Z]*) echo "ngspice lowers the case of $(NGSPICE_LIB)" >&2; exit 1;; esac
+	@vvp="$(abspath $<)"; \
+	if printf '%s' "$$vvp" | grep -q '[A-Z]'; then \
+	  link=/tmp/gr-cosim-$$(printf '%s' "$$vvp" | md5sum | cut -c1-12).vvp; \
+	  ln -sfn "$$vvp" "$$link"; vvp=$$link; fi; \
 	printf '%s\n' \
 	  '* d_cosim model of gr_seq, written by make cosim' \
 	  '.model gr_seq_vlog d_cosim simulation="$(NGSPICE_LIB)/ivlng.so"' \
 	  '+ lib_args=["$(NGSPICE_LIB)/libvvp.so" "$(NGSPICE_LIB)/ivlng.vpi"]' \
-	  '+ sim_args=["$(abspath $<)"] delay=100p' > $@
+	  '+ sim_args=["'"$$vvp"'"] delay=100p' > $@
 
 # Sequencer in kit cells
 
