@@ -13,9 +13,40 @@ SEQ_RTL := rtl/gr_clkgate.sv rtl/gr_seq.sv
 SEQ_PORTS := CLK RSTN CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 \
 	RA0 RA1 RA2 RA3 CA0 CA1 WLE CSE RDEN WE DW0 DW1 DW2 DW3 DLPRE VDD VSS
 
-.PHONY: all cosim synth test-rtl clean
+.PHONY: all cosim synth test-rtl clean generated test-meas check signoff-run pending
 
-all: cosim synth test-rtl
+all: generated cosim synth
+
+# Generated netlists and decks, rebuilt and compared with the committed copies
+GENERATED := spice/gr_array.sp spice/gr_core.sp spice/gr_wires.sp \
+	bench/pattern.sp bench/pattern.expect bench/pattern_inverse.sp bench/pattern_inverse.expect \
+	bench/isolation.sp bench/isolation.expect bench/access.sp bench/access.expect \
+	bench/energy.sp bench/energy.expect bench/energy.cycles bench/standby.sp \
+	bench/split.sp bench/split.expect bench/retention.sp
+
+generated:
+	tclsh tools/gen_array.tcl
+	tclsh tools/gen_core.tcl
+	tclsh tools/gen_decks.tcl
+	@if git rev-parse --is-inside-work-tree >/dev/null 2>&1; then \
+	  git diff --exit-code --stat -- $(GENERATED) || \
+	  { echo "generated files differ from the committed copies" >&2; exit 1; }; fi
+
+# Measurement tests
+test-meas:
+	tclsh tests/all.tcl
+
+# Sign-off of every configuration, with the open list printed first
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+signoff-run: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: all test-rtl test-meas pending signoff-run
 
 $(BUILD):
 	mkdir -p $@

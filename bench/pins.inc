@@ -1,5 +1,4 @@
-* Pin drivers and output loads shared by the whole-macro benches
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* Pin drivers and output loads shared by the whole-macro benches (kit cells come with the run)
 
 * a pin driven from a source through a kit buffer on VDD
 .subckt gr_pin in out vdd vss
