@@ -17,7 +17,7 @@ proc read_schedule {path} {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[llength $line] != 3} {
+        if {[catch {llength $line} fields] || $fields != 3} {
             close $channel
             error "pattern: $path line $number is not 'time value label'"
         }
@@ -41,7 +41,7 @@ proc count_errors {data schedule vdd} {
     foreach row $schedule {
         lassign $row t expected label
         for {set bit 0} {$bit < 4} {incr bit} {
-            set level [wave::at $data q$bit $t]
+            set level [wave::at $data v(q$bit) $t]
             set want [expr {($expected >> $bit) & 1}]
             if {$level > 0.7 * $vdd} {
                 set got 1
@@ -61,7 +61,7 @@ proc count_errors {data schedule vdd} {
 
 proc main {argv} {
     lassign $argv name wavefile schedule
-    if {$name eq ""} {
+    if {$name eq "" || [llength $argv] > 3} {
         error "usage: pattern.tcl NAME \[WAVEFILE\] \[SCHEDULE\]"
     }
     if {$wavefile eq ""} {
