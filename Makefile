@@ -82,8 +82,13 @@ synth: $(BUILD)/gr_seq_syn.sp
 $(BUILD)/gr_seq_syn.json: tools/synth_seq.tcl $(SEQ_RTL) | $(BUILD)
 	yosys -q -l $(BUILD)/gr_seq_syn.log -c tools/synth_seq.tcl
 
-$(BUILD)/gr_seq_syn.sp: $(BUILD)/gr_seq_syn.json tools/json_to_spice.tcl
-	tclsh tools/json_to_spice.tcl $< $(KIT_SPICE) gr_seq $@ $(SEQ_PORTS)
+# The kit's cell netlists come along by an include, because the benches name
+# only the sequencer and not the cells inside it.
+$(BUILD)/gr_seq_syn.sp: $(BUILD)/gr_seq_syn.json tools/json_to_spice.tcl Makefile
+	tclsh tools/json_to_spice.tcl $< $(KIT_SPICE) gr_seq $@.body $(SEQ_PORTS)
+	{ echo '* gr_seq in kit cells, with the kit netlists it uses'; \
+	  echo '.include $(KIT_SPICE)'; cat $@.body; } > $@
+	rm -f $@.body
 
 # Reset test in Icarus
 

@@ -72,7 +72,7 @@ puts $core [wrap "xarray [range WL 16] [range BL 16] [range DBA 4] [range DBB 4]
 puts $core [wrap "xrowdec [range RA 4] WLE [range WL 16] VDD VSS gr_rowdec"]
 puts $core [wrap "xcoldec CA0 CA1 CSE RDEN [range CSB 4] [range CS 4] REFA REFB REFAB REFBB VDD VSS gr_coldec"]
 puts $core [wrap "xassist [range CS 4] WE [range VCS 4] VDD VPC VSS gr_wassist"]
-puts $core "xtimer WLE CSE RDEN SAE VDD VSS gr_timer"
+puts $core "xtimer REFAB REFBB RDEN SAE VDD VSS gr_timer"
 for {set s 0} {$s < 4} {incr s} {
     puts $core "xsense$s DLA$s DLB$s DLPRE SAE CA1 Q$s VDD VPC VSS gr_sense"
     puts $core "xwdrv$s DLA$s DLB$s WE CA1 DW$s VDD VSS gr_wdrv"

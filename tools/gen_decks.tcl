@@ -212,7 +212,7 @@ schedule isolation $cycles 45e-9
 # Access: reads whose output changes every cycle
 set words [dict create 5 15 58 0]
 set cycles [list {reset 1 1 0 0} {read 0 1 58 0 0} {read 0 1 5 0 15} {read 0 1 58 0 0} {read 0 1 5 0 15}]
-set saves {v(clk) v(xram.wle) v(xram.xcore.sae)}
+set saves {v(clk) v(xram.wle) v(xram.xcore.sae) v(xram.xcore.dla0) v(xram.xcore.dlb0) v(xram.xcore.refa) v(xram.xcore.refb) v(xram.xcore.xtimer.rl)}
 for {set i 0} {$i < 4} {incr i} { lappend saves v(q$i) }
 foreach r {1 14} {
     for {set k 0} {$k < 4} {incr k} { lappend saves v(xram.xcore.xarray.xc${r}_$k.ag) }

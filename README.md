@@ -1,0 +1,90 @@
+# gurnard-ram
+
+gurnard-ram is a 256-bit (64 words of 4 bits) always-on SRAM macro on SKY130 for a sensor-node microcontroller. It keeps calibration and event state at a few picojoules per access and about a microamp in standby. The cell is a column-gated single-ended 7T cell. A word-line reaches the access gate of one cell per slice only, so an access moves one bit-line for each output bit, and every other bit-line stays parked at VPC, a 0.8 V pin from the chip's regulator. A '0' is read against a reference cell of half the read current on the idle half's data-line, with a StrongARM latch per slice. A SystemVerilog sequencer times each cycle.
+
+The macro is built as first-cut transistors at this stage. Nothing is drawn yet, and the figures below come from the schematic with estimated wire loads.
+
+## Block diagram
+
+```
+ CLK RSTN CEN WEN A[5:0] D[3:0]
+   |
+ +------------------------------+
+ | gr_seq (SystemVerilog,       |
+ | sky130_fd_sc_hd)             |
+ +------------------------------+
+   RA[3:0] CA[1:0] WLE CSE RDEN WE DW[3:0] DLPRE
+     |        |       |          |
+ +---------+ +---------+ +--------+     +---------------+
+ |gr_rowdec| |gr_coldec| |gr_timer|-SAE-| gr_sense x4   |-- Q[3:0]
+ +---------+ +---------+ +--------+     +---------------+
+  WL[15:0]   CSB/CS[3:0]                  |DLA[3:0] DLB[3:0]
+     |       REFA REFB   +-----------+    |
+     |          |        |gr_wassist |  +---------------+
+     |          |        +-----------+  | gr_wdrv x4    |
+     |          |          VCS[3:0]     +---------------+
+ +----------------------------------------+   |
+ | gr_array: 16 x 16 gr_cell, column      |---+
+ | switches, BL hold to VPC, dummy        |
+ | bit-lines, gr_ref reference cells      |
+ +----------------------------------------+
+```
+
+| Block | File | Contents |
+|---|---|---|
+| gr_cell | spice/gr_cell.sp | The 7T cell: two inverters, the lvt access device, and the gate pass and grounding devices. I2's pull-up sits on the column supply VCS. |
+| gr_ref | spice/gr_ref.sp | Reference cell, the read path of a stored '0' twice in series |
+| gr_array | spice/gr_array.sp | 16 x 16 cells, bit-line holds, column switches, dummy bit-lines and reference cells (written by tools/gen_array.tcl) |
+| gr_rowdec | spice/gr_rowdec.sp | Predecoders, WLE replica, row NANDs and word-line drivers |
+| gr_coldec | spice/gr_coldec.sp | Column selects and their complements, reference enables, CSE replica |
+| gr_wassist | spice/gr_wassist.sp | Column supplies, dropped to VPC on the written column (write assist) |
+| gr_timer | spice/gr_timer.sp | Replica read path that fires SAE |
+| gr_sense | spice/gr_sense.sp | Data-line precharge, StrongARM latch, SR latch and output driver |
+| gr_wdrv | spice/gr_wdrv.sp | Tristate data-line write driver |
+| gr_core | spice/gr_core.sp | The blocks above with estimated wire loads (spice/gr_wires.sp) and supply decoupling |
+| gr_seq | rtl/gr_seq.sv | Sequencer, synthesised to kit cells by `make synth` |
+| gurnard_ram | spice/gurnard_ram.sp | Sequencer and core |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Clock, 10 MHz. A cycle starts on the rising edge, and the clock stops low. |
+| RSTN | input | Asynchronous reset, active low. It closes an open access at once. |
+| CEN | input | Chip enable, active low, sampled on the rising edge |
+| WEN | input | Write enable, active low, sampled on the rising edge |
+| A[5:0] | input | Word address. A[5:2] pick the row, A[1:0] the column in each slice. |
+| D[3:0] | input | Write data |
+| Q[3:0] | output | Read data, held until the next read |
+| VDD | supply | 1.62 to 1.98 V, up before VPC |
+| VPC | supply | 0.76 to 0.84 V, precharge and hold level of bit-lines and data-lines. It sources and sinks. |
+| VSS | supply | Ground |
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off and tests
+
+The project needs `signoff`, the sign-off command installed on this machine kind, and only its verdict SIGNOFF PASS means signed off. Its last line is the verdict. SIGNOFF OPEN means every failing item stands in signoff/pending, which lists what is not met or not built yet with its reason. The tools are ngspice 45, Icarus Verilog, Yosys, Tcl 8.6 and the SKY130 kit under PDK_ROOT.
+
+On a fresh machine, set up and run everything with:
+
+```
+bash .ci/run
+```
+
+which installs the Debian packages it uses and then runs the test command:
+
+```
+make check
+```
+
+`make check` regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells, runs the Icarus reset test and the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/.
+
+CI_TIME
+
+## Design notes
+
+- doc/design_review.rst: the review findings, their fixes and what covers them
+- doc/write_assist.md: why the cell has a column write assist

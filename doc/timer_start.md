@@ -1,0 +1,11 @@
+# Timer start taken from the reference enables
+
+## The failure
+
+The first gr_timer built its own copies of the decoder paths: a word-line replica from WLE and a quarter-scale select replica from CSE and RDEN, opening a replica stack on a line precharged to VDD. In the first whole-macro access run at tt, -40 C, the replica line began to fall about 0.9 ns before the real select did, and SAE rose 0.25 ns after the selected access gate. The data-line split was then about 33 mV, and the read of word 5 (1111) returned 0 in slice 0. The run was the access bench through `signoff sim signoff/gurnard_ram.toml access --corner tt` on the schematic.
+
+The cause is that the real selects leave gr_coldec through a replica of its own predecoder and a driver sized for about 120 fF, and the private copies in the timer were neither. They were faster at every corner, so the timer could not track the access gate.
+
+## The fix
+
+The timer now starts from the reference enables REFA and REFB, through a NAND of their complements. gr_coldec already times those against the selects with the same CSE replica, and exactly one of them rises on every read, so the replica stack opens when the selected access gate does. The replica line and its capacitor then set the delay to SAE, about 1 ns after the access gate at tt, which is near the peak of the split of a '0' against the half-current reference. The timer ports are REFAB, REFBB, RDEN, SAE, VDD and VSS, and the dummy select net of the plan is gone with the private copies.
