@@ -7,7 +7,9 @@ namespace eval standby {
     variable average 500e-9
 }
 
-# Mean of |i(vdd)| + |i(vpc)| of each macro over the end of the run, in amperes
+# |mean i(vdd)| + |mean i(vpc)| of each macro over the end of the run, in
+# amperes. The means are taken first because the solver's current through the
+# decoupling rings about zero from step to step, and only its mean is drawn.
 proc standby::measure {data} {
     variable settled
     variable average
@@ -22,12 +24,9 @@ proc standby::measure {data} {
     }
     set currents {}
     foreach macro {0 1} {
-        set total {}
-        foreach supply [wave::column $data i(vdd$macro)] precharge [wave::column $data i(vpc$macro)] {
-            lappend total [expr {abs($supply) + abs($precharge)}]
-        }
-        dict set data total$macro $total
-        lappend currents [expr {[wave::integrate $data total$macro [expr {$end - $average}] $end] / $average}]
+        set supply [wave::integrate $data i(vdd$macro) [expr {$end - $average}] $end]
+        set precharge [wave::integrate $data i(vpc$macro) [expr {$end - $average}] $end]
+        lappend currents [expr {(abs($supply) + abs($precharge)) / $average}]
     }
     return $currents
 }
