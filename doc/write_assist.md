@@ -17,3 +17,9 @@ The assist has a cost of its own. The other 15 stored '0's of the written column
 ## Where it is checked
 
 The cell bench prints every margin with 40 mismatch samples at sf and fs, at -40 and 85 C, and at both VPC ends. It covers the read of a '0' and of a '1' against I2's threshold from VDD, the write of a '1' and of a '0' against the assisted threshold, and the hold of an assisted '0'. The read current is printed at ss and ff, and the leakage at ff. Each has a row in signoff/gurnard_ram.toml.
+
+## Pulsed assist
+
+The first gr_wassist held the column supply at VPC for the whole 50 ns high phase of a write. In the energy run at tt (`signoff sim signoff/gurnard_ram.toml energy --corner tt`, schematic) a write of 1111 over 0000 took 5.0 pJ against 3.0 to 3.5 pJ for reads, because every stored '0' of the written column draws current through I1 while its column supply sits at VPC. The same first version also pulled the supply down through an NMOS from VPC, which has too little gate drive at ss, -40 C, and a deck of gr_wassist alone left the supply at 1.36 V there.
+
+The assist is now a pulse. A long NMOS pair discharges about 50 fF from the rise of WE and ends the pulse about 9 ns later at tt, 16 ns at ss, -40 C and 8 ns at ff (gr_wassist alone, outside CI). The discharge is through NMOS devices, so the pulse stretches at the corners where the write through the access device is slow. The drop is a transmission gate, an NMOS for the first part and a PMOS that finishes it. The supply then reaches VPC within 1 ns of CS at tt and 0.88 V at ss, -40 C.
