@@ -1,0 +1,47 @@
+# Tests of meas/offset.tcl on the synthetic staircases of tests/cases
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set script [file join $root meas offset.tcl]
+set cases [file join $root tests cases]
+
+proc offset_of {name} {
+    global script cases
+    set text [exec tclsh $script [file join $cases $name]]
+    if {![regexp {offset_mv = (\S+)} $text -> value]} {
+        error "no figure in '$text'"
+    }
+    return $value
+}
+
+proc fails {name} {
+    global script cases
+    return [catch {exec tclsh $script [file join $cases $name]}]
+}
+
+test offset-1.1 {flip between 5 and 6 mV reads 5.5 mV} {
+    offset_of offset_plus5.txt
+} 5.50
+
+test offset-1.2 {a negative flip keeps its sign} {
+    offset_of offset_minus5.txt
+} -4.50
+
+test offset-1.3 {a falling staircase gives the same flip} {
+    offset_of offset_down.txt
+} 5.50
+
+test offset-2.1 {no flip within the staircase fails} {
+    fails offset_noflip.txt
+} 1
+
+test offset-2.2 {a garbled file fails} {
+    fails offset_garbled.txt
+} 1
+
+test offset-2.3 {a missing file fails} {
+    fails offset_missing.txt
+} 1
+
+cleanupTests
