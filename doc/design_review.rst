@@ -20,12 +20,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R2
      - The write of a '1' through one NMOS caps I1's pull-down, and that pull-down also sets the read current. No sizing gave both.
      - Serious
-     - Column write assist. I2's pull-up sits on a column supply that drops to VPC on the written column (doc/write_assist.md). The read current is then 18 to 65 uA.
+     - Column write assist, pulsed. I2's pull-up sits on a column supply that drops to VPC on the written column for a few nanoseconds (doc/write_assist.md). The read current is then 18 to 65 uA.
      - Cell bench rows cell_write, cell_assist_hold, cell_current. Split and access rows.
    * - R3
      - The sense timer could not work as first drawn (a mid-rail replica line, a replica cell that gets written, no select delay).
      - Serious
-     - Replica line precharged to VDD, replica stack hard-wired to '0', RDEN-gated detector, dummy select net at a quarter of a real select's load and drive, read cycles only.
+     - Replica line precharged to VDD, replica stack hard-wired to '0', RDEN-gated detector. The private dummy select net tracked badly, so the replica now starts from the reference enables (doc/timer_start.md).
      - Standby row at ff. Access bench prints access gate to SAE.
    * - R4
      - Rows on the extracted array had no extracted array, and the split bench read one half only.
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CI time did not add up.
      - Serious
      - The pattern deck is timed on one core, and faults aim at short rows.
-     - Pattern bench time in signoff/gurnard_ram.toml and the CI wall time in the README.
+     - The pattern deck took 1750 s at tt on one core (design run), over the target and the cap, listed in signoff/pending. The CI wall time is in the README.
    * - R11
      - Sequencer clock to output was under-budgeted.
      - Minor

@@ -62,7 +62,26 @@ The macro is built as first-cut transistors at this stage. Nothing is drawn yet,
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp); nothing is drawn or extracted yet. "CI run" is the run of `bash .ci/run` on a clean clone of this revision; "design run" is `signoff sim signoff/gurnard_ram.toml BENCH` during design, on the revision named in doc/ where it differs. Rows that are not met stand in signoff/pending.
+
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| pattern | 0 bit errors | 0 | tt | schematic | design run (pattern, tt, 1750 s on one core) |
+| pattern | 0 bit errors | not met: reads of 0000 after 1111 fail | ss | schematic | design run (access, ss) |
+| access | 12 ns | 12.12 ns (not met) | ss, 85 C | schematic | CI run |
+| access | 12 ns | no figure (read fails) | ss, -40 C | schematic | CI run |
+| energy | 4 pJ | 4.07 pJ (not met), write of 1111 over 0000 | tt | schematic | CI run |
+| isolation | 50 mV | 33.7 mV | tt | schematic | design run |
+| standby | 2 uA | 0.83 uA before the last timer and assist changes | ff | schematic | design run (standby, ff) |
+| split | 60 mV | 174.5 mV (nominal, no mismatch) | ss, -40 C | schematic | design run |
+| offset | 12 mV sigma | 3.5 mV (one sample) | tt | schematic | design run |
+| retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | schematic | design run |
+| cell read margin of a 0 | above 0, 4.5 sigma | 143 mV worst of 40, sigma/mean 0.081 | sf, fs, -40 and 85 C, both VPC ends | schematic | design run (cell) |
+| cell write margin of a 1 | above 0, 4.5 sigma | 352 mV worst of 40, sigma/mean 0.045 | as above | schematic | design run (cell) |
+| cell read current | 3 uA | 18.2 uA worst of 40 | ss, -40 and 85 C | schematic | design run (cell) |
+| cell leakage | 4 nA | 0.067 nA worst of 40 | ff | schematic | design run (cell) |
+| model energy, logic, flow | see the specification | not built | | | |
+
 
 ## Sign-off and tests
 
@@ -82,7 +101,7 @@ make check
 
 `make check` regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells, runs the Icarus reset test and the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/.
 
-CI_TIME
+The CI wall time of a whole run was not measured in this session: the run started on a clean clone had not finished when the session stopped. It is dominated by the pattern decks (about 30 minutes each on one core, five corners) and the 40-sample split and offset runs, and is expected to exceed the 30 minute aim.
 
 ## Design notes
 
