@@ -62,19 +62,19 @@ The macro is built as first-cut transistors at this stage. Nothing is drawn yet,
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp); nothing is drawn or extracted yet. "CI run" is the run of `bash .ci/run` on a clean clone of this revision; "design run" is `signoff sim signoff/gurnard_ram.toml BENCH` during design, on the revision named in doc/ where it differs. Rows that are not met stand in signoff/pending.
+Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp); nothing is drawn or extracted yet. "CI run" is the run of `bash .ci/run` on a clean clone of this revision; "design run" is `signoff sim signoff/gurnard_ram.toml BENCH` during design; "earlier revision" marks a design run made before the pulsed write assist and the hvt timer devices went in. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| pattern | 0 bit errors | 0 | tt | schematic | design run (pattern, tt, 1750 s on one core) |
+| pattern | 0 bit errors | 0 | tt | schematic | design run, earlier revision (1750 s on one core) |
 | pattern | 0 bit errors | not met: reads of 0000 after 1111 fail | ss | schematic | design run (access, ss) |
 | access | 12 ns | 12.12 ns (not met) | ss, 85 C | schematic | CI run |
 | access | 12 ns | no figure (read fails) | ss, -40 C | schematic | CI run |
 | energy | 4 pJ | 4.07 pJ (not met), write of 1111 over 0000 | tt | schematic | CI run |
-| isolation | 50 mV | 33.7 mV | tt | schematic | design run |
-| standby | 2 uA | 0.83 uA before the last timer and assist changes | ff | schematic | design run (standby, ff) |
-| split | 60 mV | 174.5 mV (nominal, no mismatch) | ss, -40 C | schematic | design run |
-| offset | 12 mV sigma | 3.5 mV (one sample) | tt | schematic | design run |
+| isolation | 50 mV | 33.7 mV, previous words read back | tt | schematic | design run, earlier revision |
+| standby | 2 uA | 0.83 uA | ff | schematic | design run, earlier revision |
+| split | 60 mV | 110.6 mV, worst of the first 7 of 40 samples | ss, -40 C | schematic | CI run, unfinished when written |
+| offset | 12 mV sigma | 3.5 mV in one sample, no sigma yet | tt | schematic | design run, earlier revision |
 | retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | schematic | design run |
 | cell read margin of a 0 | above 0, 4.5 sigma | 143 mV worst of 40, sigma/mean 0.081 | sf, fs, -40 and 85 C, both VPC ends | schematic | design run (cell) |
 | cell write margin of a 1 | above 0, 4.5 sigma | 352 mV worst of 40, sigma/mean 0.045 | as above | schematic | design run (cell) |
