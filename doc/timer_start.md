@@ -9,3 +9,7 @@ The cause is that the real selects leave gr_coldec through a replica of its own 
 ## The fix
 
 The timer now starts from the reference enables REFA and REFB, through a NAND of their complements. gr_coldec already times those against the selects with the same CSE replica, and exactly one of them rises on every read, so the replica stack opens when the selected access gate does. The replica line and its capacitor then set the delay to SAE, about 1 ns after the access gate at tt, which is near the peak of the split of a '0' against the half-current reference. The timer ports are REFAB, REFBB, RDEN, SAE, VDD and VSS, and the dummy select net of the plan is gone with the private copies.
+
+## Standby leakage
+
+A breakdown deck at ff, 1.98 V, 85 C (each block on its own supply, outside CI) found the timer drawing 252 nA in standby, more than all the other periphery together. The replica stack's NMOS leaked across the full supply with only one off device, and the detector and SAE driver PMOS devices, which are off in standby, were standard-Vt. The replica pull-down is now gated by the start signal, so standby leaks through two off devices, and those PMOS devices are hvt. The same deck then gave 75 nA for the timer.
