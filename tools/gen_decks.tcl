@@ -123,14 +123,14 @@ proc header {name title} {
     return $deck
 }
 
-proc control {deck stop saves wavefile {step 50p} {largest 2n}} {
+proc control {deck stop saves wavefile {step 50p} {largest 2n} {start ""}} {
     puts $deck ""
     puts $deck ".control"
     puts $deck "set num_threads=1"
     puts $deck "set wr_singlescale"
     puts $deck "set wr_vecnames"
     puts $deck "save [regsub -all {i\(([^)]+)\)} $saves {\1#branch}]"
-    puts $deck "tran $step [format %.8g $stop] 0 $largest"
+    puts $deck [string trimright "tran $step [format %.8g $stop] 0 $largest $start"]
     puts $deck "wrdata $wavefile $saves"
     puts $deck ".endc"
     puts $deck ".end"
@@ -244,7 +244,9 @@ foreach {suffix value} {0 0 1 15} {
     loads $deck $suffix
     initial $deck xram$suffix.xcore [list from_words {} $value]
 }
-control $deck [expr {([llength $cycles] + 1) * $period}] {i(vdd0) i(vpc0) i(vdd1) i(vpc1)} standby.txt 1n 20n
+# Two macros make the operating point crawl through gmin stepping, so the run
+# starts from the cell values and settles for 1.6 us before the current is read.
+control $deck [expr {([llength $cycles] + 1) * $period}] {i(vdd0) i(vpc0) i(vdd1) i(vpc1)} standby.txt 1n 20n uic
 close $deck
 
 # Split: gr_core alone, controls from sources through kit buffers, reads of a

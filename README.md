@@ -72,7 +72,7 @@ Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp)
 | access | 12 ns | no figure (read fails) | ss, -40 C | schematic | CI run |
 | energy | 4 pJ | 4.07 pJ (not met), write of 1111 over 0000 | tt | schematic | CI run |
 | isolation | 50 mV | 33.7 mV, previous words read back | tt | schematic | design run, earlier revision |
-| standby | 2 uA | 0.83 uA | ff | schematic | design run, earlier revision |
+| standby | 2 uA | 0.50 uA (the 0.5 uA stretch limit met by a hair) | ff | schematic | design run (standby, ff) |
 | split | 60 mV | 110.6 mV, worst of the first 7 of 40 samples | ss, -40 C | schematic | CI run, unfinished when written |
 | offset | 12 mV sigma | 3.5 mV in one sample, no sigma yet | tt | schematic | design run, earlier revision |
 | retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | schematic | design run |
