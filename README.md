@@ -66,8 +66,9 @@ Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp)
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| pattern | 0 bit errors | 0 | tt | schematic | design run, earlier revision (1750 s on one core) |
-| pattern | 0 bit errors | not met: reads of 0000 after 1111 fail | ss | schematic | design run (access, ss) |
+| pattern | 0 bit errors | 0 | tt | schematic | CI run |
+| pattern_inverse | 0 bit errors | 0 | tt | schematic | CI run |
+| pattern | 0 bit errors | not met: reads whose value differs from the last read fail | ss, sf, ff | schematic | CI run |
 | access | 12 ns | 12.12 ns (not met) | ss, 85 C | schematic | CI run |
 | access | 12 ns | no figure (read fails) | ss, -40 C | schematic | CI run |
 | energy | 4 pJ | 4.07 pJ (not met), write of 1111 over 0000 | tt | schematic | CI run |
@@ -101,7 +102,7 @@ make check
 
 `make check` regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells, runs the Icarus reset test and the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/.
 
-The CI wall time of a whole run was not measured in this session: the run started on a clean clone had not finished when the session stopped. It is dominated by the pattern decks (about 30 minutes each on one core, five corners) and the 40-sample split and offset runs, and is expected to exceed the 30 minute aim.
+The CI wall time of a whole run was not measured in this session: the run started on a clean clone had not finished when the session stopped. Its pattern decks took about 46 minutes each with all eight cores busy, and the 40-sample split and offset runs follow them, so a whole run is expected to take well over the 30 minute aim.
 
 ## Design notes
 
