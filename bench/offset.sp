@@ -6,7 +6,8 @@ VPC vpc 0 {vpc}
 
 * controls through kit buffers
 VDLPRE dlpre_in 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)
-VSAE sae_in 0 PULSE(0 {vdd} 12n 0.1n 0.1n 3.9n 10n)
+* SAE stays high 7.8 ns of each 10 ns, since a decision 1 mV from the flip takes several ns at ss
+VSAE sae_in 0 PULSE(0 {vdd} 12n 0.1n 0.1n 7.8n 10n)
 VCA1 ca1_in 0 0
 XDLPRE dlpre_in 0 0 vdd vdd dlpre sky130_fd_sc_hd__buf_2
 XSAE sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2

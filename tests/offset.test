@@ -32,6 +32,14 @@ test offset-1.3 {a falling staircase gives the same flip} {
     offset_of offset_down.txt
 } 5.50
 
+test offset-1.4 {a chattering flip is placed by the count of zeros} {
+    offset_of offset_chatter_up.txt
+} -0.50
+
+test offset-1.5 {the same chattering flip on a falling staircase} {
+    offset_of offset_chatter_down.txt
+} -0.50
+
 test offset-2.1 {no flip within the staircase fails} {
     fails offset_noflip.txt
 } 1
@@ -42,6 +50,14 @@ test offset-2.2 {a garbled file fails} {
 
 test offset-2.3 {a missing file fails} {
     fails offset_missing.txt
+} 1
+
+test offset-2.4 {a missing Q vector fails} {
+    fails offset_noq.txt
+} 1
+
+test offset-2.5 {a Q that never reaches a logic level fails} {
+    fails offset_midq.txt
 } 1
 
 cleanupTests
