@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was raised later from the same documents. The table keeps each finding with its failing case, the fix, and the test or run that covers it. A run named here is a `signoff` run of signoff/gurnard_ram.toml on the schematic unless it says otherwise. "Not built" means the covering part does not exist yet and stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was raised later from the same documents. R13 to R21 came later from a review of the first whole-macro build, whose decks were rerun for it. The table keeps each finding with its failing case, the fix, and the test or run that covers it. A run named here is a `signoff` run of signoff/gurnard_ram.toml on the schematic unless it says otherwise. "Not built" means the covering part does not exist yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,48 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Serious
      - WLE, CSE, RDEN and WE are to be gated per array from A[7:6], and Q selected by a copy of those bits loaded on reads only.
      - Not built (bank and its bench).
+   * - R13
+     - A '1' is not written when cold at the slow-PMOS corners. QB can fall only through I2's hvt pull-up, which stalls near Q plus a body-raised threshold, so the cell falls back. The cell bench forces QB with a source and so did not show it.
+     - Serious
+     - Not made yet. The cell or the assist is to be changed against a transient write bench, with the half-selected cells of the column as the opposing case (R14).
+     - Isolation bench, which reads back 6 bits as 0 that were written 1 at ss, sf and fs (design runs). The transient write bench: not built.
+   * - R14
+     - While VCS is low, each stored '0' of the written column keeps QB only as high as its pull-up passes from VCS.
+     - Serious
+     - To be chosen together with the fix of R13.
+     - Row cell_assist_hold at sf and fs, from the forced-node bench. The same bench at ff, 85 C flips that '0' in 38 of 160 points (design run), listed in signoff/pending. The transient write bench: not built.
+   * - R15
+     - The split generator wrote parameters in two forms. The reported schedule error was not confirmed in ngspice 45.
+     - Minor
+     - Not made yet.
+     - The split report names the half of each read. Split at ss, -40 and 85 C met (design runs).
+   * - R16
+     - Select nets couple to bit-lines, and the dummy bit-line has no select track beside it.
+     - Serious
+     - Not made yet.
+     - Not built (coupling in gr_wires, dummy select track, extracted array).
+   * - R17
+     - The latch kicks its own data-lines when the tail turns on, so the macro decides where the slice alone decides rightly, and the decks need reltol 1e-4.
+     - Serious
+     - Not made yet. The macro decks run at reltol 1e-4, listed in signoff/pending.
+     - Not built (split at the latch inputs after the tail turns on, offset bench driven by cell current).
+   * - R18
+     - The leakage bench pins both storage nodes, so the off device of the high node leaks into the source.
+     - Serious
+     - Not made yet.
+     - Standby row from the whole macro, 0.100 uA at ff (design run). Free-cell leakage rows: not built.
+   * - R19
+     - CI runs past an hour. The pattern deck misses its 15 minute target at one corner.
+     - Serious
+     - Not made yet. The pattern time stands in signoff/pending.
+     - CI wall time in the README.
+   * - R20
+     - The timer starts from the reference enables, not from the select net, so the sense time does not track the select at sf and fs.
+     - Minor
+     - Not made yet.
+     - Not built (split rows at sf and fs).
+   * - R21
+     - A whole-row wildcard in the pending list hid which rows were unmet.
+     - Minor
+     - signoff/pending has one row per unmet figure with its best value, and no wildcard.
+     - The pending list printed by CI and the verdict of its sign-off run.

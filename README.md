@@ -62,27 +62,46 @@ The macro is built as first-cut transistors at this stage. Nothing is drawn yet,
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp); nothing is drawn or extracted yet. "CI run" is the run of `bash .ci/run` on a clean clone of this revision; "design run" is `signoff sim signoff/gurnard_ram.toml BENCH` during design; "earlier revision" marks a design run made before the pulsed write assist and the hvt timer devices went in. Rows that are not met stand in signoff/pending.
+Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp); nothing is drawn or extracted yet. A "design run" is `signoff sim signoff/gurnard_ram.toml BENCH --corner CORNER` on the circuits of commit d331a5b, which this revision leaves unchanged. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| pattern | 0 bit errors | 0 | tt | schematic | CI run |
-| pattern_inverse | 0 bit errors | 0 | tt | schematic | CI run |
-| pattern | 0 bit errors | not met: reads whose value differs from the last read fail | ss, sf, ff | schematic | CI run |
-| access | 12 ns | 12.12 ns (not met) | ss, 85 C | schematic | CI run |
-| access | 12 ns | no figure (read fails) | ss, -40 C | schematic | CI run |
-| energy | 4 pJ | 4.07 pJ (not met), write of 1111 over 0000 | tt | schematic | CI run |
-| isolation | 50 mV | 33.7 mV, previous words read back | tt | schematic | design run, earlier revision |
-| standby | 2 uA | 0.50 uA (the 0.5 uA stretch limit met by a hair) | ff | schematic | design run (standby, ff) |
-| split | 60 mV | 110.6 mV, worst of the first 7 of 40 samples | ss, -40 C | schematic | CI run, unfinished when written |
-| offset | 12 mV sigma | 3.5 mV in one sample, no sigma yet | tt | schematic | design run, earlier revision |
+| pattern | 0 bit errors | 0 | tt | schematic | design run |
+| pattern | 0 bit errors | 0 | ff | schematic | design run |
+| pattern | 0 bit errors | 128 (not met), every '1' reads back as 0 | ss | schematic | design run |
+| pattern | 0 bit errors | no figure, ngspice had not finished after 60 minutes | sf, fs | schematic | design runs |
+| pattern_inverse | 0 bit errors | 0 | tt | schematic | design run |
+| isolation | 50 mV | 35.3 mV, previous words read back | tt | schematic | design run |
+| isolation | 50 mV | 24.1 mV, previous words read back | ff | schematic | design run |
+| isolation | 50 mV | 87.6 mV (not met), 6 bits read 0 that were written 1 | ss | schematic | design run |
+| isolation | 50 mV | 83.0 mV (not met), 6 bits read 0 that were written 1 | sf | schematic | design run |
+| isolation | 50 mV | 94.9 mV (not met), 6 bits read 0 that were written 1 | fs | schematic | design run |
+| access | 12 ns | 7.00 ns (CLK to WLE 1.00 ns, access gate to SAE 2.66 ns) | ss, -40 C | schematic | design run |
+| access | 12 ns | 7.42 ns | ss, 85 C | schematic | design run |
+| energy | 4 pJ | 4.06 pJ (not met), write of 1111 over 0000; reads 3.53 pJ (0000 after 1111) and 3.40 pJ (1111 after 0000) | tt | schematic | design run |
+| standby | 2 uA | 0.100 uA, all 1 (0.099 uA all 0) | ff | schematic | design run |
+| split | 60 mV | 124.5 mV, worst of 40 samples | ss, -40 C | schematic | design run |
+| split | 60 mV | 144.9 mV, worst of 40 samples | ss, 85 C | schematic | design run |
+| offset | 12 mV sigma | 10.4, 9.4, 9.6 and 10.6 mV over 40 samples | tt, ss, sf, fs | schematic | design runs |
+| offset | 12 mV sigma | 12.8 mV over 40 samples (not met) | ff | schematic | design run |
+| standby (stretch) | 0.5 uA | 0.100 uA | ff | schematic | design run |
 | retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | schematic | design run |
-| cell read margin of a 0 | above 0, 4.5 sigma | 143 mV worst of 40, sigma/mean 0.081 | sf, fs, -40 and 85 C, both VPC ends | schematic | design run (cell) |
-| cell write margin of a 1 | above 0, 4.5 sigma | 352 mV worst of 40, sigma/mean 0.045 | as above | schematic | design run (cell) |
-| cell read current | 3 uA | 18.2 uA worst of 40 | ss, -40 and 85 C | schematic | design run (cell) |
-| cell leakage | 4 nA | 0.067 nA worst of 40 | ff | schematic | design run (cell) |
 | model energy, logic, flow | see the specification | not built | | | |
 
+The cell bench holds one cell with its gate devices and forces a storage node with a source for each margin, so its margins size the devices but do not show that a free cell writes. The isolation runs at ss, sf and fs show that it does not: a '1' is not written when cold at those corners. The cell rows are all met at their corners (design runs at sf, fs, ss and ff, 40 samples each).
+
+| Cell row | Limit | Worst figure | Where |
+|---|---|---|---|
+| cell_read, read level of a 0 below the I2 threshold | above 0 | 143.0 mV | sf, -40 C, VPC 0.84 V |
+| cell_write, write level of a 1 above the assisted threshold | above 0 | 352.1 mV | fs, 85 C, VPC 0.84 V |
+| cell_read1 | above 0 | 232.2 mV | sf, -40 C, VPC 0.76 V |
+| cell_write0 | above 0 | 91.6 mV | sf, 85 C, VPC 0.76 V |
+| cell_assist_hold, a stored 0 on the written column | above 0 | 142.2 mV | sf, 85 C, VPC 0.76 V |
+| cell_read_sigma and cell_write_sigma, sigma/mean | 0.222 | 0.081 and 0.045 | sf and fs |
+| cell_current, read current of a 0 | 3 uA | 18.2 uA | ss, 85 C |
+| cell_leakage | 4 nA | 0.067 nA | ff |
+
+The same bench run at ff, outside the corners of its rows, flips the stored 0 of the assist hold case in 38 of 160 points at 85 C and VPC 0.76 V. That case stands in signoff/pending.
 
 ## Sign-off and tests
 
@@ -102,7 +121,7 @@ make check
 
 `make check` regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells, runs the Icarus reset test and the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/.
 
-The CI wall time of a whole run was not measured in this session: the run started on a clean clone had not finished when the session stopped. Its pattern decks took about 46 minutes each with all eight cores busy, and the 40-sample split and offset runs follow them, so a whole run is expected to take well over the 30 minute aim.
+The landing CI run of commit d331a5b, on a clean clone on the development machine, took 4617 s, against the 30 minute aim. The pattern decks set that time. With the macro decks at reltol 1e-4 a pattern deck takes 54 to 57 minutes at tt and ff on one core while the other cores are busy, and at sf and fs it had not finished after 60 minutes.
 
 ## Design notes
 
