@@ -23,3 +23,7 @@ The cell bench prints every margin with 40 mismatch samples at sf and fs, at -40
 The first gr_wassist held the column supply at VPC for the whole 50 ns high phase of a write. In the energy run at tt (`signoff sim signoff/gurnard_ram.toml energy --corner tt`, schematic) a write of 1111 over 0000 took 5.0 pJ against 3.0 to 3.5 pJ for reads, because every stored '0' of the written column draws current through I1 while its column supply sits at VPC. The same first version also pulled the supply down through an NMOS from VPC, which has too little gate drive at ss, -40 C, and a deck of gr_wassist alone left the supply at 1.36 V there.
 
 The assist is now a pulse. A long NMOS pair discharges about 50 fF from the rise of WE and ends the pulse about 9 ns later at tt, 16 ns at ss, -40 C and 8 ns at ff (gr_wassist alone, outside CI). The discharge is through NMOS devices, so the pulse stretches at the corners where the write through the access device is slow. The drop is a transmission gate, an NMOS for the first part and a PMOS that finishes it. The supply then reaches VPC within 1 ns of CS at tt and 0.88 V at ss, -40 C.
+
+## Hold of the written column at ff
+
+The cell bench was run at ff outside the corners of its rows (`signoff sim signoff/gurnard_ram.toml cell --corner ff`, schematic). At 85 C with VPC at 0.76 V the assisted hold of a stored '0' fails in 38 of 40 samples, worst by 1448 mV. With QB held at VPC, I1's pull-up sees 1.22 V of gate drive against 0.76 V on its pull-down, so Q climbs to about 1.74 V, far above the assisted threshold of I2 (0.29 V in the worst sample). The same case with VPC at 0.84 V holds by 234 mV or more, and so does every sample at -40 C. No fix is made yet. The bench holds QB with a source, so it does not show whether a free cell flips within the few nanoseconds of the pulse, and the transient write bench with the half-selected cells of the column is to decide it. The case stands in signoff/pending.
