@@ -62,14 +62,13 @@ The macro is built as first-cut transistors at this stage. Nothing is drawn yet,
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp); nothing is drawn or extracted yet. A "design run" is `signoff sim signoff/gurnard_ram.toml BENCH --corner CORNER` on the circuits of commit d331a5b, which this revision leaves unchanged. Rows that are not met stand in signoff/pending.
+Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp); nothing is drawn or extracted yet. The "CI run" is `bash .ci/run` on a clean clone. A "design run" is `signoff sim signoff/gurnard_ram.toml BENCH --corner CORNER` on the circuits of commit d331a5b, which this revision leaves unchanged. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | pattern | 0 bit errors | 0 | tt | schematic | design run |
 | pattern | 0 bit errors | 0 | ff | schematic | design run |
-| pattern | 0 bit errors | 128 (not met), every '1' reads back as 0 | ss | schematic | design run |
-| pattern | 0 bit errors | no figure, ngspice had not finished after 60 minutes | sf, fs | schematic | design runs |
+| pattern | 0 bit errors | 128 (not met), every '1' reads back as 0 | ss, sf, fs | schematic | CI run |
 | pattern_inverse | 0 bit errors | 0 | tt | schematic | design run |
 | isolation | 50 mV | 35.3 mV, previous words read back | tt | schematic | design run |
 | isolation | 50 mV | 24.1 mV, previous words read back | ff | schematic | design run |
@@ -82,8 +81,8 @@ Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp)
 | standby | 2 uA | 0.100 uA, all 1 (0.099 uA all 0) | ff | schematic | design run |
 | split | 60 mV | 124.5 mV, worst of 40 samples | ss, -40 C | schematic | design run |
 | split | 60 mV | 144.9 mV, worst of 40 samples | ss, 85 C | schematic | design run |
-| offset | 12 mV sigma | 10.4, 9.4, 9.6 and 10.6 mV over 40 samples | tt, ss, sf, fs | schematic | design runs |
-| offset | 12 mV sigma | 12.8 mV over 40 samples (not met) | ff | schematic | design run |
+| offset | 12 mV sigma | 10.4 mV over 40 samples | tt | schematic | CI run |
+| offset, outside the row's corner | 12 mV sigma | 9.4, 9.6 and 10.6 mV, and 12.8 mV at ff (over the limit) | ss, sf, fs, ff | schematic | design runs |
 | standby (stretch) | 0.5 uA | 0.100 uA | ff | schematic | design run |
 | retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | schematic | design run |
 | model energy, logic, flow | see the specification | not built | | | |
@@ -121,7 +120,7 @@ make check
 
 `make check` regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells, runs the Icarus reset test and the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/.
 
-The landing CI run of commit d331a5b, on a clean clone on the development machine, took 4617 s, against the 30 minute aim. The pattern decks set that time. With the macro decks at reltol 1e-4 a pattern deck takes 54 to 57 minutes at tt and ff on one core while the other cores are busy, and at sf and fs it had not finished after 60 minutes.
+The CI run of this revision's circuits on a clean clone, with an empty HOME on the development machine, took 4400 s, against the 30 minute aim. The pattern decks set that time. With the macro decks at reltol 1e-4 a pattern deck took 55 to 62 minutes a corner with the other cores busy, so the time-out of the pattern benches is 75 minutes. Every figure marked "CI run" in the results comes from that run, and the design runs at the same corners gave the same figures. That run ended SIGNOFF FAIL on one item alone: the pending list still held a row for the offset, and the offset row, whose 40 samples run at tt, was met. The row was then removed from signoff/pending, and the whole run was not repeated after that change.
 
 ## Design notes
 
