@@ -87,7 +87,7 @@ Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp)
 | retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | schematic | design run |
 | model energy, logic, flow | see the specification | not built | | | |
 
-The cell bench holds one cell with its gate devices and forces a storage node with a source for each margin, so its margins size the devices but do not show that a free cell writes. The isolation runs at ss, sf and fs show that it does not: a '1' is not written when cold at those corners. The cell rows are all met at their corners (design runs at sf, fs, ss and ff, 40 samples each).
+The cell bench holds one cell with its gate devices and forces a storage node with a source for each margin, and pins both storage nodes for the leakage, so its figures size the devices but do not show that a free cell writes, holds or leaks as printed. The isolation runs at ss, sf and fs show that it does not: a '1' is not written when cold at those corners. The cell rows are all met at their corners (design runs at sf, fs, ss and ff, 40 samples each).
 
 | Cell row | Limit | Worst figure | Where |
 |---|---|---|---|
