@@ -120,7 +120,7 @@ make check
 
 `make check` regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells, runs the Icarus reset test and the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/.
 
-The CI run of this revision's circuits on a clean clone, with an empty HOME on the development machine, took 4400 s, against the 30 minute aim. The pattern decks set that time. With the macro decks at reltol 1e-4 a pattern deck took 55 to 62 minutes a corner with the other cores busy, so the time-out of the pattern benches is 75 minutes. Every figure marked "CI run" in the results comes from that run, and the design runs at the same corners gave the same figures. That run ended SIGNOFF FAIL on one item alone: the pending list still held a row for the offset, and the offset row, whose 40 samples run at tt, was met. The row was then removed from signoff/pending, and the whole run was not repeated after that change.
+The CI run of this revision's circuits on a clean clone, with an empty HOME on the development machine, took 4400 s, against the 30 minute aim. The pattern decks set that time. With the macro decks at reltol 1e-4 a pattern deck took 55 to 62 minutes a corner with the other cores busy, and in a second run, not finished when this was written, the tt decks were still running after 64 minutes, so the time-out of the pattern benches is 90 minutes. Every figure marked "CI run" in the results comes from that run, and the design runs at the same corners gave the same figures. That run ended SIGNOFF FAIL on one item alone: the pending list still held a row for the offset, and the offset row, whose 40 samples run at tt, was met. The row was then removed from signoff/pending. The second whole run, of that revision, had not finished when this was written.
 
 ## Design notes
 
