@@ -1,6 +1,6 @@
 * gr_coldec: column selects and reference enables
-.subckt gr_coldec CA0 CA1 CSE RDEN CSB0 CSB1 CSB2 CSB3 CS0 CS1 CS2 CS3
-+ REFA REFB REFAB REFBB VDD VSS
+.subckt gr_coldec CA0 CA1 CSE RDEN WE CSB0 CSB1 CSB2 CSB3 CS0 CS1 CS2 CS3
++ WS0 WS1 WS2 WS3 REFA REFB REFAB REFBB VDD VSS
 
 * address complements
 XCA0B_N CA0B CA0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -76,15 +76,49 @@ XSEL3B_P1 SEL3B CSE_LATE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.
 XSEL3B_P2 SEL3B CA0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XSEL3B_P3 SEL3B CA1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* column switch NMOS gates
-XCS0_N CS0 SEL0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XCS0_P CS0 SEL0B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF of switches and the CSB driver
-XCS1_N CS1 SEL1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XCS1_P CS1 SEL1B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switches and CSB driver
-XCS2_N CS2 SEL2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XCS2_P CS2 SEL2B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switches and CSB driver
-XCS3_N CS3 SEL3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XCS3_P CS3 SEL3B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switches and CSB driver
+* write wait
+* In a write the selects open only after WAIT falls, so that the column supply of the
+* written column is already down when its access gates open. A stored 0 then has its QB
+* at the lowered supply, not stuck a PMOS threshold above Q (see the design note on the
+* write assist). The starved NMOS makes the wait longest where the drop is slowest.
+XWAIT_DB_P WAIT_DB WE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ re-arms at once when WE falls
+XWAIT_DB_N WAIT_DB WE WAIT_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
+XWAIT_STARVE WAIT_STACK VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ length and capacitor set the wait
+XWAIT_CAP WAIT_DB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 fF
+XWAITB_N1 WAITB WE WAITB_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
+XWAITB_N2 WAITB_STACK WAIT_DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ minimum
+XWAITB_P1 WAITB WE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWAITB_P2 WAITB WAIT_DB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWAIT_N WAIT WAITB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWAIT_P WAIT WAITB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four select gates
+
+* early write selects for the column supplies
+XWS0_N WS0 SEL0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWS0_P WS0 SEL0B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate in gr_wassist
+XWS1_N WS1 SEL1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWS1_P WS1 SEL1B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate in gr_wassist
+XWS2_N WS2 SEL2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWS2_P WS2 SEL2B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate in gr_wassist
+XWS3_N WS3 SEL3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWS3_P WS3 SEL3B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate in gr_wassist
+
+* column switch NMOS gates, held low by WAIT
+XCS0_N1 CS0 SEL0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCS0_N2 CS0 WAIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCS0_P1 CS0_STACK WAIT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ series pair, twice the old inverter
+XCS0_P2 CS0 SEL0B CS0_STACK VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ 10 fF of switches and the CSB driver
+XCS1_N1 CS1 SEL1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCS1_N2 CS1 WAIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCS1_P1 CS1_STACK WAIT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ series pair, twice the old inverter
+XCS1_P2 CS1 SEL1B CS1_STACK VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ 10 fF of switches and the CSB driver
+XCS2_N1 CS2 SEL2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCS2_N2 CS2 WAIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCS2_P1 CS2_STACK WAIT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ series pair, twice the old inverter
+XCS2_P2 CS2 SEL2B CS2_STACK VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ 10 fF of switches and the CSB driver
+XCS3_N1 CS3 SEL3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCS3_N2 CS3 WAIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCS3_P1 CS3_STACK WAIT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ series pair, twice the old inverter
+XCS3_P2 CS3 SEL3B CS3_STACK VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ 10 fF of switches and the CSB driver
 
 * select drivers, 120 fF each
 XCSB0_N CSB0 CS0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ full fall within budget at ss

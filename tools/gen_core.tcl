@@ -70,8 +70,8 @@ puts $core ""
 puts $core [wrap "xarray [range WL 16] [range BL 16] [range DBA 4] [range DBB 4] [range CSB 4] [range CS 4]\
     [range VCS 4] REFA REFB REFAB REFBB [range DLA 4] [range DLB 4] VDD VPC VSS gr_array"]
 puts $core [wrap "xrowdec [range RA 4] WLE [range WL 16] VDD VSS gr_rowdec"]
-puts $core [wrap "xcoldec CA0 CA1 CSE RDEN [range CSB 4] [range CS 4] REFA REFB REFAB REFBB VDD VSS gr_coldec"]
-puts $core [wrap "xassist [range CS 4] WE [range VCS 4] VDD VPC VSS gr_wassist"]
+puts $core [wrap "xcoldec CA0 CA1 CSE RDEN WE [range CSB 4] [range CS 4] [range WS 4] REFA REFB REFAB REFBB VDD VSS gr_coldec"]
+puts $core [wrap "xassist [range WS 4] WE [range VCS 4] VDD VPC VSS gr_wassist"]
 puts $core "xtimer REFAB REFBB RDEN SAE VDD VSS gr_timer"
 for {set s 0} {$s < 4} {incr s} {
     puts $core "xsense$s DLA$s DLB$s DLPRE SAE CA1 Q$s VDD VPC VSS gr_sense"
