@@ -101,3 +101,26 @@ $(BUILD)/gr_seq_reset_tb.vvp: tb/gr_seq_reset_tb.sv $(SEQ_RTL) | $(BUILD)
 
 clean:
 	rm -rf $(BUILD)
+
+# Array layout in Magic, written as GDS, and its picture
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: array-layout array-picture
+
+array-layout: $(BUILD)/layout/gr_array.gds
+
+$(BUILD)/layout/gr_array.gds: layout/gr_array.tcl
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/gr_array.tcl > $(BUILD)/layout/magic.log 2>&1
+	grep -q '^gr_array: 67 ports' $(BUILD)/layout/magic.log
+
+array-picture: doc/gr_array_layout.png
+
+doc/gr_array_layout.png: $(BUILD)/layout/gr_array.gds layout/gr_array_png.py
+	$(PYTHON_EXE) layout/gr_array_png.py $< $@
+
+# The sign-off of gr_array reads its GDS
+signoff-run: array-layout
