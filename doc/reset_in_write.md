@@ -48,3 +48,5 @@ The figures come from the schematic netlists of the commit this note was added i
 where signoff/reset_trial.toml was a copy of signoff/gurnard_ram.toml with a `[[bench]]` entry for bench/reset.sp added, and was removed after the run. Its log, build/sim/reset_fs/spec/reset/fs/run.log, holds no warning, no failed measure and no timestep message. The run used 260 s of user time and 181 s of system time on one core, 9 minutes 46 s of wall time, and up to 1.7 GB of memory. The machine was shared with other simulations and short of memory at the time, which inflated the system time. The user time alone is above the 3 minutes aimed for.
 
 The tt run used the same command with `--corner tt --out build/sim/reset_tt`, started from an export of the same commit, and its log is also clean. It took 246 s of user time, 3 s of system time and 4 minutes 12 s of wall time.
+
+Most of that time goes into the operating point, which ngspice reaches through gmin stepping with 512 nodes held by `.ic`. A copy of the tt run's deck stopped after 1 ns used 172 s of user time, on the same loaded machine. A second copy that started from the cell values with `uic` had used 208 s without finishing when it was stopped, so that route was not followed further.
