@@ -22,12 +22,13 @@ GENERATED := spice/gr_array.sp spice/gr_core.sp spice/gr_wires.sp \
 	bench/pattern.sp bench/pattern.expect bench/pattern_inverse.sp bench/pattern_inverse.expect \
 	bench/isolation.sp bench/isolation.expect bench/access.sp bench/access.expect \
 	bench/energy.sp bench/energy.expect bench/energy.cycles bench/standby.sp \
-	bench/split.sp bench/split.expect bench/retention.sp
+	bench/split.sp bench/split.expect bench/retention.sp bench/reset.sp
 
 generated:
 	tclsh tools/gen_array.tcl
 	tclsh tools/gen_core.tcl
 	tclsh tools/gen_decks.tcl
+	tclsh tools/gen_reset.tcl
 	@if git rev-parse --is-inside-work-tree >/dev/null 2>&1; then \
 	  git diff --exit-code --stat -- $(GENERATED) || \
 	  { echo "generated files differ from the committed copies" >&2; exit 1; }; fi

@@ -1,33 +1,66 @@
-* gr_cell margins, read current and leakage, one cell with its gate devices and the reference stack
+* gr_cell margins, read current and leakage: I2 thresholds with the input forced, every level from free cells in transient
 
-* supplies and cell terminals
 vdd vdd 0 {vdd}
 vpc vpc 0 {vpc}
+
+* I2 transfer, Q forced through 1 ohm
 vcs vcs 0 {vdd}
 vbl bl 0 {vpc}
-vwl wl 0 {vdd}
-vcsb csb 0 0
-xcell bl wl csb vcs vdd 0 gr_cell
-
-* state forcing, opened to 1 TOhm where the cell node must be free
-rq xcell.q fq 1e12
+vcsb csb 0 {vdd}
+xcell bl 0 csb vcs vdd 0 gr_cell
+rq xcell.q fq 1
 vfq fq 0 0
-rqb xcell.qb fqb 1e12
-vfqb fqb 0 0
 
 * reference stack with its line held at VPC
 vdbl dbl 0 {vpc}
 xref dbl vdd vdd 0 gr_ref
 
+* free cells, each on its own sources
+* The access gate opens at 5 ns. A written cell's column supply drops to VPC at 1 ns, before
+* its access gate opens, as gr_coldec orders it in the macro.
+vopen open 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
+vdrop drop 0 pwl(0 {vdd} 1n {vdd} 1.5n {vpc})
+
+* read of a 0 and of a 1 from a bit-line held at VPC
+vblr0 blr0 0 {vpc}
+xread0 blr0 vdd open vdd vdd 0 gr_cell
+vblr1 blr1 0 {vpc}
+xread1 blr1 vdd open vdd vdd 0 gr_cell
+
+* write of a 1 and of a 0
+vblw1 blw1 0 {vdd}
+xwrite1 blw1 vdd open drop vdd 0 gr_cell
+vblw0 blw0 0 0
+xwrite0 blw0 vdd open drop vdd 0 gr_cell
+
+* stored 0 in an unselected row of the written column, its supply at VPC for the whole run
+xhold blh 0 vdd drop vdd 0 gr_cell
+vblh blh 0 {vpc}
+
+* idle cells holding 0 and 1, for leakage
+vddl0 vddl0 0 {vdd}
+vcsl0 vcsl0 0 {vdd}
+vbll0 bll0 0 {vpc}
+xleak0 bll0 0 vdd vcsl0 vddl0 0 gr_cell
+vddl1 vddl1 0 {vdd}
+vcsl1 vcsl1 0 {vdd}
+vbll1 bll1 0 {vpc}
+xleak1 bll1 0 vdd vcsl1 vddl1 0 gr_cell
+
+.ic v(xread0.q)=0 v(xread0.qb)={vdd} v(xread1.q)={vdd} v(xread1.qb)=0
+.ic v(xwrite1.q)=0 v(xwrite1.qb)={vdd} v(xwrite0.q)={vdd} v(xwrite0.qb)=0
+.ic v(xhold.q)=0 v(xhold.qb)={vdd}
+.ic v(xleak0.q)=0 v(xleak0.qb)={vdd} v(xleak1.q)={vdd} v(xleak1.qb)=0
+
 .control
 set num_threads=1
-op
-set vdd_v = "$&v(vdd)"
-set vpc_v = "$&v(vpc)"
 
-* I2 threshold from VDD, then from the column supply at VPC (write assist)
-alter vcsb dc = $vdd_v
-alter rq = 1
+* reference current and the supply values
+op
+set vpc_v = "$&v(vpc)"
+set iref = "$&i(vdbl)"
+
+* I2 threshold from VDD, then from the column supply at VPC
 dc vfq 0 1.5 0.001
 meas dc vm when v(xcell.qb)=v(fq)
 set vm = "$&vm"
@@ -36,71 +69,35 @@ dc vfq 0 1.2 0.001
 meas dc vma when v(xcell.qb)=v(fq)
 set vma = "$&vma"
 
-* read of a 0: QB high, access gate open, bit-line at VPC
-alter rq = 1e12
-alter rqb = 1
-alter vcs dc = $vdd_v
-alter vfqb dc = $vdd_v
-alter vcsb dc = 0
-op
-set vread0 = "$&v(xcell.q)"
-set iread = "$&i(vbl)"
-set iref = "$&i(vdbl)"
-
-* read of a 1
-alter vfqb dc = 0
-op
-set vread1 = "$&v(xcell.q)"
-
-* write of a 1 with the column supply at VPC, so QB of a stored 0 sits at VPC
-alter vcs dc = $vpc_v
-alter vfqb dc = $vpc_v
-alter vbl dc = $vdd_v
-op
-set vwrite1 = "$&v(xcell.q)"
-
-* write of a 0
-alter vfqb dc = 0
-alter vbl dc = 0
-op
-set vwrite0 = "$&v(xcell.q)"
-
-* stored 0 in an unselected row of the column being written
-alter vfqb dc = $vpc_v
-alter vbl dc = $vpc_v
-alter vcsb dc = $vdd_v
-alter vwl dc = 0
-op
-set vhold = "$&v(xcell.q)"
-
-* leakage, idle: both nodes pinned to the held state, access gate grounded
-alter vcs dc = $vdd_v
-alter rq = 1
-alter vfq dc = 0
-alter vfqb dc = $vdd_v
-op
-set lvdd0 = "$&i(vdd)"
-set lvcs0 = "$&i(vcs)"
-set lvpc0 = "$&i(vbl)"
-alter vfq dc = $vdd_v
-alter vfqb dc = 0
-op
-set lvdd1 = "$&i(vdd)"
-set lvcs1 = "$&i(vcs)"
-set lvpc1 = "$&i(vbl)"
+* free cells
+save v(xread0.q) v(xread1.q) v(xwrite1.q) v(xwrite0.q) v(xhold.q) i(vblr0)
++ i(vddl0) i(vcsl0) i(vbll0) i(vddl1) i(vcsl1) i(vbll1)
+tran 20p 200n 0 1n
+meas tran vread0 max v(xread0.q) from=5n to=60n
+meas tran vread1 min v(xread1.q) from=5n to=60n
+meas tran vwrite1 find v(xwrite1.q) at=60n
+meas tran vwrite0 find v(xwrite0.q) at=60n
+meas tran vhold max v(xhold.q) from=1n to=60n
+meas tran iread avg i(vblr0) from=40n to=60n
+meas tran lvdd0 avg i(vddl0) from=150n to=200n
+meas tran lvcs0 avg i(vcsl0) from=150n to=200n
+meas tran lvpc0 avg i(vbll0) from=150n to=200n
+meas tran lvdd1 avg i(vddl1) from=150n to=200n
+meas tran lvcs1 avg i(vcsl1) from=150n to=200n
+meas tran lvpc1 avg i(vbll1) from=150n to=200n
 
 * figures
-let read_margin_mv = 1000 * ($vm - $vread0)
-let read1_margin_mv = 1000 * ($vread1 - $vm)
-let write_margin_mv = 1000 * ($vwrite1 - $vma)
-let write0_margin_mv = 1000 * ($vma - $vwrite0)
-let hold_margin_mv = 1000 * ($vma - $vhold)
-let read_ua = -1e6 * $iread
-let ref_ratio = $iref / $iread
-let leak_vdd0_na = -1e9 * ($lvdd0 + $lvcs0)
-let leak_vpc0_na = -1e9 * $lvpc0
-let leak_vdd1_na = -1e9 * ($lvdd1 + $lvcs1)
-let leak_vpc1_na = -1e9 * $lvpc1
+let read_margin_mv = 1000 * ($vm - vread0)
+let read1_margin_mv = 1000 * (vread1 - $vm)
+let write_margin_mv = 1000 * (vwrite1 - $vma)
+let write0_margin_mv = 1000 * ($vma - vwrite0)
+let hold_margin_mv = 1000 * ($vma - vhold)
+let read_ua = -1e6 * iread
+let ref_ratio = $iref / iread
+let leak_vdd0_na = -1e9 * (lvdd0 + lvcs0)
+let leak_vpc0_na = -1e9 * lvpc0
+let leak_vdd1_na = -1e9 * (lvdd1 + lvcs1)
+let leak_vpc1_na = -1e9 * lvpc1
 let leak0 = leak_vdd0_na + leak_vpc0_na
 let leak1 = leak_vdd1_na + leak_vpc1_na
 let leak_na = leak0
@@ -109,8 +106,8 @@ if leak1 > leak0
 end
 echo "threshold_v = $vm"
 echo "threshold_assist_v = $vma"
-echo "read_level_v = $vread0"
-echo "write_level_v = $vwrite1"
+echo "read_level_v = $&vread0"
+echo "write_level_v = $&vwrite1"
 echo "read_margin_mv = $&read_margin_mv"
 echo "read1_margin_mv = $&read1_margin_mv"
 echo "write_margin_mv = $&write_margin_mv"

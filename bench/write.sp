@@ -161,72 +161,72 @@ ck12 BL1 BL2 2.5f
 ck23 BL2 BL3 2.5f
 .ends write_slice
 
-* Slices 0 and 2 write a 1 into row 5 and slices 1 and 3 a 0, and every other cell of the column
-* holds the opposite value. The second write reverses each cell of row 5.
-.ic v(xs0.xc0.q)={vdd} v(xs0.xc0.qb)=0
-.ic v(xs0.xc1.q)={vdd} v(xs0.xc1.qb)=0
-.ic v(xs0.xc2.q)={vdd} v(xs0.xc2.qb)=0
-.ic v(xs0.xc3.q)={vdd} v(xs0.xc3.qb)=0
-.ic v(xs0.xc4.q)={vdd} v(xs0.xc4.qb)=0
+* Slices 0 and 2 start with every cell at 0 and write a 1 into row 5, slices 1 and 3 the reverse,
+* so the other 15 cells hold the opposite of the value written. The second write reverses row 5.
+.ic v(xs0.xc0.q)=0 v(xs0.xc0.qb)={vdd}
+.ic v(xs0.xc1.q)=0 v(xs0.xc1.qb)={vdd}
+.ic v(xs0.xc2.q)=0 v(xs0.xc2.qb)={vdd}
+.ic v(xs0.xc3.q)=0 v(xs0.xc3.qb)={vdd}
+.ic v(xs0.xc4.q)=0 v(xs0.xc4.qb)={vdd}
 .ic v(xs0.xc5.q)=0 v(xs0.xc5.qb)={vdd}
-.ic v(xs0.xc6.q)={vdd} v(xs0.xc6.qb)=0
-.ic v(xs0.xc7.q)={vdd} v(xs0.xc7.qb)=0
-.ic v(xs0.xc8.q)={vdd} v(xs0.xc8.qb)=0
-.ic v(xs0.xc9.q)={vdd} v(xs0.xc9.qb)=0
-.ic v(xs0.xc10.q)={vdd} v(xs0.xc10.qb)=0
-.ic v(xs0.xc11.q)={vdd} v(xs0.xc11.qb)=0
-.ic v(xs0.xc12.q)={vdd} v(xs0.xc12.qb)=0
-.ic v(xs0.xc13.q)={vdd} v(xs0.xc13.qb)=0
-.ic v(xs0.xc14.q)={vdd} v(xs0.xc14.qb)=0
-.ic v(xs0.xc15.q)={vdd} v(xs0.xc15.qb)=0
-.ic v(xs1.xc0.q)=0 v(xs1.xc0.qb)={vdd}
-.ic v(xs1.xc1.q)=0 v(xs1.xc1.qb)={vdd}
-.ic v(xs1.xc2.q)=0 v(xs1.xc2.qb)={vdd}
-.ic v(xs1.xc3.q)=0 v(xs1.xc3.qb)={vdd}
-.ic v(xs1.xc4.q)=0 v(xs1.xc4.qb)={vdd}
+.ic v(xs0.xc6.q)=0 v(xs0.xc6.qb)={vdd}
+.ic v(xs0.xc7.q)=0 v(xs0.xc7.qb)={vdd}
+.ic v(xs0.xc8.q)=0 v(xs0.xc8.qb)={vdd}
+.ic v(xs0.xc9.q)=0 v(xs0.xc9.qb)={vdd}
+.ic v(xs0.xc10.q)=0 v(xs0.xc10.qb)={vdd}
+.ic v(xs0.xc11.q)=0 v(xs0.xc11.qb)={vdd}
+.ic v(xs0.xc12.q)=0 v(xs0.xc12.qb)={vdd}
+.ic v(xs0.xc13.q)=0 v(xs0.xc13.qb)={vdd}
+.ic v(xs0.xc14.q)=0 v(xs0.xc14.qb)={vdd}
+.ic v(xs0.xc15.q)=0 v(xs0.xc15.qb)={vdd}
+.ic v(xs1.xc0.q)={vdd} v(xs1.xc0.qb)=0
+.ic v(xs1.xc1.q)={vdd} v(xs1.xc1.qb)=0
+.ic v(xs1.xc2.q)={vdd} v(xs1.xc2.qb)=0
+.ic v(xs1.xc3.q)={vdd} v(xs1.xc3.qb)=0
+.ic v(xs1.xc4.q)={vdd} v(xs1.xc4.qb)=0
 .ic v(xs1.xc5.q)={vdd} v(xs1.xc5.qb)=0
-.ic v(xs1.xc6.q)=0 v(xs1.xc6.qb)={vdd}
-.ic v(xs1.xc7.q)=0 v(xs1.xc7.qb)={vdd}
-.ic v(xs1.xc8.q)=0 v(xs1.xc8.qb)={vdd}
-.ic v(xs1.xc9.q)=0 v(xs1.xc9.qb)={vdd}
-.ic v(xs1.xc10.q)=0 v(xs1.xc10.qb)={vdd}
-.ic v(xs1.xc11.q)=0 v(xs1.xc11.qb)={vdd}
-.ic v(xs1.xc12.q)=0 v(xs1.xc12.qb)={vdd}
-.ic v(xs1.xc13.q)=0 v(xs1.xc13.qb)={vdd}
-.ic v(xs1.xc14.q)=0 v(xs1.xc14.qb)={vdd}
-.ic v(xs1.xc15.q)=0 v(xs1.xc15.qb)={vdd}
-.ic v(xs2.xc0.q)={vdd} v(xs2.xc0.qb)=0
-.ic v(xs2.xc1.q)={vdd} v(xs2.xc1.qb)=0
-.ic v(xs2.xc2.q)={vdd} v(xs2.xc2.qb)=0
-.ic v(xs2.xc3.q)={vdd} v(xs2.xc3.qb)=0
-.ic v(xs2.xc4.q)={vdd} v(xs2.xc4.qb)=0
+.ic v(xs1.xc6.q)={vdd} v(xs1.xc6.qb)=0
+.ic v(xs1.xc7.q)={vdd} v(xs1.xc7.qb)=0
+.ic v(xs1.xc8.q)={vdd} v(xs1.xc8.qb)=0
+.ic v(xs1.xc9.q)={vdd} v(xs1.xc9.qb)=0
+.ic v(xs1.xc10.q)={vdd} v(xs1.xc10.qb)=0
+.ic v(xs1.xc11.q)={vdd} v(xs1.xc11.qb)=0
+.ic v(xs1.xc12.q)={vdd} v(xs1.xc12.qb)=0
+.ic v(xs1.xc13.q)={vdd} v(xs1.xc13.qb)=0
+.ic v(xs1.xc14.q)={vdd} v(xs1.xc14.qb)=0
+.ic v(xs1.xc15.q)={vdd} v(xs1.xc15.qb)=0
+.ic v(xs2.xc0.q)=0 v(xs2.xc0.qb)={vdd}
+.ic v(xs2.xc1.q)=0 v(xs2.xc1.qb)={vdd}
+.ic v(xs2.xc2.q)=0 v(xs2.xc2.qb)={vdd}
+.ic v(xs2.xc3.q)=0 v(xs2.xc3.qb)={vdd}
+.ic v(xs2.xc4.q)=0 v(xs2.xc4.qb)={vdd}
 .ic v(xs2.xc5.q)=0 v(xs2.xc5.qb)={vdd}
-.ic v(xs2.xc6.q)={vdd} v(xs2.xc6.qb)=0
-.ic v(xs2.xc7.q)={vdd} v(xs2.xc7.qb)=0
-.ic v(xs2.xc8.q)={vdd} v(xs2.xc8.qb)=0
-.ic v(xs2.xc9.q)={vdd} v(xs2.xc9.qb)=0
-.ic v(xs2.xc10.q)={vdd} v(xs2.xc10.qb)=0
-.ic v(xs2.xc11.q)={vdd} v(xs2.xc11.qb)=0
-.ic v(xs2.xc12.q)={vdd} v(xs2.xc12.qb)=0
-.ic v(xs2.xc13.q)={vdd} v(xs2.xc13.qb)=0
-.ic v(xs2.xc14.q)={vdd} v(xs2.xc14.qb)=0
-.ic v(xs2.xc15.q)={vdd} v(xs2.xc15.qb)=0
-.ic v(xs3.xc0.q)=0 v(xs3.xc0.qb)={vdd}
-.ic v(xs3.xc1.q)=0 v(xs3.xc1.qb)={vdd}
-.ic v(xs3.xc2.q)=0 v(xs3.xc2.qb)={vdd}
-.ic v(xs3.xc3.q)=0 v(xs3.xc3.qb)={vdd}
-.ic v(xs3.xc4.q)=0 v(xs3.xc4.qb)={vdd}
+.ic v(xs2.xc6.q)=0 v(xs2.xc6.qb)={vdd}
+.ic v(xs2.xc7.q)=0 v(xs2.xc7.qb)={vdd}
+.ic v(xs2.xc8.q)=0 v(xs2.xc8.qb)={vdd}
+.ic v(xs2.xc9.q)=0 v(xs2.xc9.qb)={vdd}
+.ic v(xs2.xc10.q)=0 v(xs2.xc10.qb)={vdd}
+.ic v(xs2.xc11.q)=0 v(xs2.xc11.qb)={vdd}
+.ic v(xs2.xc12.q)=0 v(xs2.xc12.qb)={vdd}
+.ic v(xs2.xc13.q)=0 v(xs2.xc13.qb)={vdd}
+.ic v(xs2.xc14.q)=0 v(xs2.xc14.qb)={vdd}
+.ic v(xs2.xc15.q)=0 v(xs2.xc15.qb)={vdd}
+.ic v(xs3.xc0.q)={vdd} v(xs3.xc0.qb)=0
+.ic v(xs3.xc1.q)={vdd} v(xs3.xc1.qb)=0
+.ic v(xs3.xc2.q)={vdd} v(xs3.xc2.qb)=0
+.ic v(xs3.xc3.q)={vdd} v(xs3.xc3.qb)=0
+.ic v(xs3.xc4.q)={vdd} v(xs3.xc4.qb)=0
 .ic v(xs3.xc5.q)={vdd} v(xs3.xc5.qb)=0
-.ic v(xs3.xc6.q)=0 v(xs3.xc6.qb)={vdd}
-.ic v(xs3.xc7.q)=0 v(xs3.xc7.qb)={vdd}
-.ic v(xs3.xc8.q)=0 v(xs3.xc8.qb)={vdd}
-.ic v(xs3.xc9.q)=0 v(xs3.xc9.qb)={vdd}
-.ic v(xs3.xc10.q)=0 v(xs3.xc10.qb)={vdd}
-.ic v(xs3.xc11.q)=0 v(xs3.xc11.qb)={vdd}
-.ic v(xs3.xc12.q)=0 v(xs3.xc12.qb)={vdd}
-.ic v(xs3.xc13.q)=0 v(xs3.xc13.qb)={vdd}
-.ic v(xs3.xc14.q)=0 v(xs3.xc14.qb)={vdd}
-.ic v(xs3.xc15.q)=0 v(xs3.xc15.qb)={vdd}
+.ic v(xs3.xc6.q)={vdd} v(xs3.xc6.qb)=0
+.ic v(xs3.xc7.q)={vdd} v(xs3.xc7.qb)=0
+.ic v(xs3.xc8.q)={vdd} v(xs3.xc8.qb)=0
+.ic v(xs3.xc9.q)={vdd} v(xs3.xc9.qb)=0
+.ic v(xs3.xc10.q)={vdd} v(xs3.xc10.qb)=0
+.ic v(xs3.xc11.q)={vdd} v(xs3.xc11.qb)=0
+.ic v(xs3.xc12.q)={vdd} v(xs3.xc12.qb)=0
+.ic v(xs3.xc13.q)={vdd} v(xs3.xc13.qb)=0
+.ic v(xs3.xc14.q)={vdd} v(xs3.xc14.qb)=0
+.ic v(xs3.xc15.q)={vdd} v(xs3.xc15.qb)=0
 .control
 set num_threads=1
 save v(vdd) v(vcs0) v(bl0) v(bl4) v(dla0) v(wl5) v(csb0) v(cs0) v(we)
@@ -271,11 +271,11 @@ foreach s 0 1 2 3
     meas tran qe find v(xs$s[0].xc$r[0].q) at=295n
     meas tran qbe find v(xs$s[0].xc$r[0].qb) at=295n
     if odd = 0
-      let m = 1000 * (qe - qbe)
-      let d = 1000 * (v(vdd)[0] - vecmin(v(xs$s[0].xc$r[0].q)))
-    else
       let m = 1000 * (qbe - qe)
       let d = 1000 * vecmax(v(xs$s[0].xc$r[0].q))
+    else
+      let m = 1000 * (qe - qbe)
+      let d = 1000 * (v(vdd)[0] - vecmin(v(xs$s[0].xc$r[0].q)))
     end
     if m < hold_margin_mv
       let hold_margin_mv = m

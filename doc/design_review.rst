@@ -90,13 +90,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R13
      - A '1' is not written when cold at the slow-PMOS corners. QB can fall only through I2's hvt pull-up, which stalls near Q plus a body-raised threshold, so the cell falls back. The cell bench forces QB with a source and so did not show it.
      - Serious
-     - Not made yet. The cell or the assist is to be changed against a transient write bench, with the half-selected cells of the column as the opposing case (R14).
-     - Isolation bench, which reads back 6 bits as 0 that were written 1 at ss, sf and fs (design runs). The transient write bench: not built.
+     - gr_coldec holds the selects shut in a write until the column supply is down, so QB of the cell being written starts low. I2 has an lvt pull-up (L 1.25) that lets QB follow the supply and a wide lvt pull-down (0.84/0.25) that turns on at the write level of Q (doc/write_assist.md, 22 trials).
+     - bench/write.sp, column 0 of four slices with free cells, rows write and write_hold at every corner, -40 and 85 C, and write_mismatch and write_hold_mismatch with 40 samples at fs and ss, -40 C.
    * - R14
      - While VCS is low, each stored '0' of the written column keeps QB only as high as its pull-up passes from VCS.
      - Serious
-     - To be chosen together with the fix of R13.
-     - Row cell_assist_hold at sf and fs, from the forced-node bench. The same bench at ff, 85 C flips that '0' in 38 of 160 points (design run), listed in signoff/pending. The transient write bench: not built.
+     - Chosen with R13. I1's pull-up is L 2, so a stored '0' keeps Q low while its QB sits at VPC for the pulse.
+     - Rows write_hold and write_disturb of the write bench, in which the other 15 cells of each written column hold the opposite value, and row write_hold_low_vpc at ff, 85 C, VPC 0.76 V.
    * - R15
      - The split generator wrote parameters in two forms. The reported schedule error was not confirmed in ngspice 45.
      - Minor
@@ -115,8 +115,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R18
      - The leakage bench pins both storage nodes, so the off device of the high node leaks into the source.
      - Serious
-     - Not made yet.
-     - Standby row from the whole macro, 0.100 uA at ff (design run). Free-cell leakage rows: not built.
+     - The cell bench keeps only the I2 threshold sweeps with a forced input, and takes the read, write and hold levels, the read current and the leakage of each stored value from free cells in transient after the state is set. The free read then lost a stored '0' at sf, 85 C with an earlier fix of R13, which set the final sizes (doc/write_assist.md).
+     - Cell rows cell_read to cell_leakage from the free cells, and the standby row.
    * - R19
      - CI runs past an hour. The pattern deck misses its 15 minute target at one corner.
      - Serious

@@ -5,7 +5,7 @@ file mkdir $out
 cd $out
 
 # Cell pitch, periphery height and counts
-set W 7.40
+set W 7.65
 set H 4.70
 set P 3.80
 set rows 16
@@ -69,37 +69,38 @@ row_rails
 # diffusion: pg/ng, na/pd1 with pu1, pd2 with pu2
 rect ndiff 0.20 1.32 1.25 1.74
 rect ndiff 1.55 1.32 4.45 1.74
-rect ndiff 6.35 0.90 7.20 1.74
+rect ndiff 6.30 0.90 7.20 1.74
 rect pdiff 0.20 2.94 1.25 3.36
 rect pdiff 2.44 2.94 5.20 3.36
-rect pdiff 5.50 2.94 7.20 3.36
+rect pdiff 5.50 2.94 7.45 3.36
 
 # gates: CSB, ag, qb, q
 rect poly 0.75 1.19 0.90 1.90
 rect poly 0.55 1.90 0.90 3.49
 rect poly 1.90 1.19 2.40 2.265
-rect poly 2.85 1.19 4.10 2.40
+rect poly 2.85 1.19 3.65 2.40
 rect poly 2.85 2.40 4.85 3.49
-rect poly 6.70 0.77 6.85 1.90
-rect poly 5.85 1.90 6.85 3.49
+rect poly 6.60 0.77 6.85 1.90
+rect poly 5.85 1.90 7.10 3.49
 rect nfet 0.75 1.32 0.90 1.74
 rect nfetlvt 1.90 1.32 2.40 1.74
-rect nfet 2.85 1.32 4.10 1.74
-rect nfetlvt 6.70 0.90 6.85 1.74
+rect nfet 2.85 1.32 3.65 1.74
+rect nfetlvt 6.60 0.90 6.85 1.74
 rect pfetlvt 0.55 2.94 0.90 3.36
 rect pfethvt 2.85 2.94 4.85 3.36
-rect pfetlvt 5.85 2.94 6.85 3.36
+rect pfetlvt 5.85 2.94 7.10 3.36
 
 # diffusion contacts
-foreach x {0.28 1.00 1.63 2.52 4.20 6.43 6.95} { contact ndc $x 1.53 }
-foreach x {0.28 1.00 2.52 4.95 5.58 6.95} { contact pdc $x 3.15 }
+foreach x {0.28 1.00 1.63 2.52 4.20 6.37 6.95} { contact ndc $x 1.53 }
+foreach x {0.28 1.00 2.52 4.95 5.58 7.20} { contact pdc $x 3.15 }
+rect li 6.95 2.975 7.37 3.325
 
 # supplies and taps
 rect li 0.28 0.11 0.45 1.53
 taps
 rect li 4.20 0.11 4.37 1.53
-rect li 6.43 0.11 6.60 1.53
-foreach x {0.28 6.43} { mcon_at $x 0.275 }
+rect li 6.37 0.11 6.54 1.53
+foreach x {0.28 6.37} { mcon_at $x 0.275 }
 rect li 4.95 3.15 5.12 4.37
 
 # word-line tap of pg
@@ -158,12 +159,12 @@ taps
 rect ndiff 1.55 1.32 7.10 1.74
 rect poly 1.90 1.19 2.40 2.265
 rect poly 4.55 1.19 5.05 2.265
-rect poly 2.85 1.19 4.10 3.40
-rect poly 5.50 1.19 6.75 3.40
+rect poly 2.85 1.19 3.85 3.40
+rect poly 5.50 1.19 6.50 3.40
 rect nfetlvt 1.90 1.32 2.40 1.74
-rect nfet 2.85 1.32 4.10 1.74
+rect nfet 2.85 1.32 3.85 1.74
 rect nfetlvt 4.55 1.32 5.05 1.74
-rect nfet 5.50 1.32 6.75 1.74
+rect nfet 5.50 1.32 6.50 1.74
 contact ndc 1.63 1.53
 contact ndc 6.85 1.53
 rect li 6.85 0.11 7.02 1.53

@@ -83,7 +83,7 @@ XSEL3B_P3 SEL3B CA1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 
 * write assist). The starved NMOS makes the wait longest where the drop is slowest.
 XWAIT_DB_P WAIT_DB WE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ re-arms at once when WE falls
 XWAIT_DB_N WAIT_DB WE WAIT_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
-XWAIT_STARVE WAIT_STACK VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ length and capacitor set the wait
+XWAIT_STARVE WAIT_STACK VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ length and capacitor set the wait
 XWAIT_CAP WAIT_DB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 fF
 XWAITB_N1 WAITB WE WAITB_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
 XWAITB_N2 WAITB_STACK WAIT_DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ minimum

@@ -10,7 +10,7 @@ The script draws four leaf cells once and places them as arrays.
 |---|---|---|
 | gr_cell | The 7T cell with its seven devices at the sizes of spice/gr_cell.sp, with a substrate and a well tap | 4 x 16 in each slice |
 | gr_idle | One idle access device of a dummy bit-line, its gate and source at VSS | 1 x 15 in each dummy column |
-| gr_refcell | The four series devices of gr_ref, with 1.25 um pull-downs as in spice/gr_ref.sp | row 0 of each dummy column |
+| gr_refcell | The four series devices of gr_ref, with 1 um pull-downs as in spice/gr_ref.sp | row 0 of each dummy column |
 | gr_colsw | Bit-line hold to VPC and the column switch | 24 x 1 under the columns |
 
 The low and high threshold devices are painted as Magic's nfetlvt, pfetlvt and pfethvt types. Magic writes the LVTN and HVTP layers around them into the GDS. Bit-lines, column selects and column supplies run vertically on metal2. Word-lines and the VDD and VSS rails run horizontally on metal1, and the local wiring of each cell is on li1. Below the column periphery, the selects, column supplies, reference enables, VPC and the data-lines of each slice are buses on metal3. A VSS strap on metal2 runs down the left edge and a VDD strap down the right edge.
@@ -19,13 +19,13 @@ Each slice holds its four data columns and then the dummy bit-lines of halves A 
 
 | Dimension | Value |
 |---|---|
-| Cell pitch | 7.40 um wide, 4.70 um tall |
-| Dummy column pitch | 7.40 um |
+| Cell pitch | 7.65 um wide, 4.70 um tall |
+| Dummy column pitch | 7.65 um |
 | Column periphery | 3.80 um tall |
 | Array | 24 columns (16 data, 8 dummy) by 16 rows |
-| Outline | 181.2 um x 93.2 um, 16,888 um2 |
+| Outline | 187.2 um x 93.2 um, 17,447 um2 |
 
-The cell is wider than the 3 um pitch that the wire estimate of spice/gr_wires.sp assumed. The long devices set the width, which are the 2 um pull-up of I1, the 1.25 um pull-down of I1 and the 1 um pull-up of I2, placed side by side.
+The cell is wider than the 3 um pitch that the wire estimate of spice/gr_wires.sp assumed. The long devices set the width, which are the 2 um pull-up of I1, the 1 um pull-down of I1 and the 1 um pull-up of I2, placed side by side.
 
 ## Ports
 
@@ -48,22 +48,22 @@ Every port is labelled on metal in the top cell, in the port order of spice/gr_a
 
 ## Results
 
-The figures below come from `signoff run signoff/gr_array.toml -j 2`, which passed in 19 s. The extracted netlist is also written by `signoff extract signoff/gr_array.toml gr_array`.
+The figures below come from `signoff run signoff/gr_array.toml -j 2` on the layout of the cell with the write fix (I1 pull-down L 0.8, I2 pull-up L 1.25, I2 pull-down 0.84/0.25), which passed in about 30 s. The extracted netlist is also written by `signoff extract signoff/gr_array.toml gr_array`.
 
 | Check | Result |
 |---|---|
 | DRC, Magic drc(full) | no violation |
 | DRC, kit KLayout deck sky130A_mr.drc (FEOL, BEOL, off-grid) | no violation |
 | LVS against spice/gr_array.sp | 2016 devices and 67 ports match |
-| Extraction, capacitance with coupling | 3,406 fF of wiring capacitance, no resistors |
+| Extraction, capacitance with coupling | 3,479 fF of wiring capacitance, no resistors |
 
 The row bitline_cap measures the capacitance of bit-line 5 on the extracted netlist with bench/gr_array_bl.sp. The column is deselected and all word-lines are low. The limit of 21 fF is the bit-line load that gr_core assumes, which is the devices of the column (6.34 fF at ss, from the same bench with `--schematic`) with 10 fF to ground and 2.5 fF to each neighbouring bit-line from spice/gr_wires.sp.
 
 | Corner | Extracted | Schematic devices only | Limit |
 |---|---|---|---|
-| tt | 19.24 fF | 6.23 fF | 21 fF |
-| ss | 19.42 fF | 6.34 fF | 21 fF |
-| ff | 18.61 fF | 5.68 fF | 21 fF |
+| tt | 19.22 fF | 6.23 fF | 21 fF |
+| ss | 19.40 fF | 6.34 fF | 21 fF |
+| ff | 18.59 fF | 5.68 fF | 21 fF |
 
 Of the 12.5 fF of drawn wiring on bit-line 5, 3.2 fF is to its own column select, which crosses under the bit-line on metal1 in every cell. Another 3.0 fF is to VSS and 1.8 fF to VDD. The coupling to the neighbouring bit-lines is below 0.1 fF, far less than the 2.5 fF each that the estimate assumed.
 

@@ -24,6 +24,76 @@ The first gr_wassist held the column supply at VPC for the whole 50 ns high phas
 
 The assist is now a pulse. A long NMOS pair discharges about 50 fF from the rise of WE and ends the pulse about 9 ns later at tt, 16 ns at ss, -40 C and 8 ns at ff (gr_wassist alone, outside CI). The discharge is through NMOS devices, so the pulse stretches at the corners where the write through the access device is slow. The drop is a transmission gate, an NMOS for the first part and a PMOS that finishes it. The supply then reaches VPC within 1 ns of CS at tt and 0.88 V at ss, -40 C.
 
-## Hold of the written column at ff
+## The write in transient
 
-The cell bench was run at ff outside the corners of its rows (`signoff sim signoff/gurnard_ram.toml cell --corner ff`, schematic). At 85 C with VPC at 0.76 V the assisted hold of a stored '0' fails in 38 of 40 samples, worst by 1448 mV. With QB held at VPC, I1's pull-up sees 1.22 V of gate drive against 0.76 V on its pull-down, so Q climbs to about 1.74 V, far above the assisted threshold of I2 (0.29 V in the worst sample). The same case with VPC at 0.84 V holds by 234 mV or more, and so does every sample at -40 C. No fix is made yet. The bench holds QB with a source, so it does not show whether a free cell flips within the few nanoseconds of the pulse, and the transient write bench with the half-selected cells of the column is to decide it. The case stands in signoff/pending.
+The cell bench above forces QB, so its write margin described a cell that does not exist. bench/write.sp writes column 0 of all four slices as the core does: the row and column decoders, gr_wassist, the four write drivers and sense slices, the holds and switches of every column of a slice, the dummy lines with their reference cells, and 16 free cells on each bit-line, with the wire loads of gr_wires. Control inputs come from sources through kit buffers with the sequencer's timing. Slices 0 and 2 start with every cell at '0' and write a '1' into row 5, so the other 15 cells hold the opposite value. Slices 1 and 3 do the reverse, and a second write reverses row 5 again. The bench prints the written cells' final Q - QB, the other cells' final Q - QB against their stored value, and the largest swing of Q in any of them.
+
+### What the first build did
+
+At ss, 1.62 V, -40 C the '1' was not written. In the waveform QB of the written cell stopped at 1.40 V while Q rose to 0.45 V, and the column supply had only reached 1.10 V when the pulse ended 13 ns after WE. QB can fall only through I2's pull-up, which stops a threshold above its gate Q. With QB at 1.4 V, I1's pull-down holds Q at 0.45 V, where I2's standard-Vt pull-down passes about 15 nA, far too little to move the 7 fF on QB within the pulse. The '1' also failed at fs, sf and tt at -40 C, and every case passed at 85 C.
+
+### Trials
+
+Each trial ran the write bench at ss, fs, sf and tt at -40 C, at fs, 85 C and at ff, 85 C with VPC at 0.76 V, without mismatch, and the cell bench at sf, -40 C, VPC 0.84 V for the read margin of a '0' (DC, nominal). They ran outside CI on copies of the run folders of `signoff sim signoff/gurnard_ram.toml write` and `cell`, with gr_cell, gr_wassist or gr_coldec replaced (schematic).
+
+| Trial | Change | '1' written at -40 C | Hold at ff, 85 C | Read margin (mV) |
+|---|---|---|---|---|
+| 0 | first build | none | held | 174 |
+| 1 | I2 pull-down lvt 0.42/0.15 | sf, tt | held | 118 |
+| 2 | I2 pull-down lvt 0.42/0.5 | sf, tt | held | 110 |
+| 3 | 1 with I2 pull-up pfet_01v8 0.42/0.15 | sf, tt | held, but 3.7 nA a cell at ff | 155 |
+| 4 | 1 with I2 pull-up pfet_01v8 0.42/0.35 | sf, tt | held | 106 |
+| 5 | 1 with I1 pull-down L 1.5 | sf, tt | held | 39 |
+| 6 | 1 with 4 um drop devices | fs, sf, tt | lost | 118 |
+| 7 | 6 with the supply low for the whole write | sf, tt | lost | 118 |
+| 8 | first cell, 4 um drop, selects opened 5 ns after the drop | fs, sf, tt | lost | 174 |
+| 9 | 8 with I2 pull-up lvt 0.42/1.0 | sf, tt | held | 263 |
+| 10 | 9 with I2 pull-down lvt 0.42/0.15 | sf, tt | held | 177 |
+| 11 | 10 with I1 pull-down L 1.5 | ss, sf, tt | held | 98 |
+| 12 | 11 with the pulse 1.75 times longer | all | lost | 98 |
+| 13 | 12 with I1 pull-up L 2 | all | held, Q swing 147 mV | 98 |
+| 14 | 13 with I1 pull-down L 1.25 | all | held, Q swing 122 mV | 132 |
+
+Trial 8 shows the mechanism. With Q still at 0, QB can follow the column supply down to a PMOS threshold above ground, so a cell whose select opens after the drop starts the write with I1's pull-down much weaker. That alone does not write at ss, -40 C, because the hvt pull-up stops QB near 1.08 V even with Q at 0. An lvt pull-up at L 1.0 (trial 9) lets QB follow the supply and leaks 2.4 nA at ff, 85 C with a stored '1', against 0.03 nA for the hvt one. L 0.5 leaked 29 nA. I1's pull-up at L 2 keeps the half-selected '0's of the column when the pulse is longer (trials 12 and 13).
+
+Trial 14 was built with the wait in gr_coldec, and the write bench with 40 samples at fs, -40 C then failed the '1' in 23 of 40 samples. On 16 of those samples a 1.7 times longer pulse left 1 failure, a longer wait with the longer pulse 1, I1's pull-down at L 1.5 8, and I2's pull-down at W 0.84 none. That version (trial 15) wrote every sample at fs and ss, -40 C.
+
+The cell bench was then rebuilt to take every level from free cells in transient, and it showed that trial 15 loses a stored '0' on a read from a bit-line held at VPC at sf, 85 C and at ff, 85 C. With QB free, the lvt pull-down of I2 starts to pull QB down at the read level of Q, which weakens I1's pull-down and lifts Q further. The first-build cell held there by 203 mV. The later trials were judged on the read at sf, 85 C, VPC 0.84 V and at ff, 85 C (free cells, nominal) and on 16 samples of the write bench at fs, -40 C.
+
+| Trial | Change from 15 | Read margin sf, 85 C (mV) | Read margin ff, 85 C (mV) | '1' written, fs, -40 C |
+|---|---|---|---|---|
+| 15 | none | lost | lost | 16 of 16 |
+| 16 | I2 pull-down nfet_01v8 0.42/0.15, wait 2.5 and pulse 2 times longer | 128 | 244 | 3 of 16 |
+| 17 | I2 pull-up W 0.64, I1 pull-down L 1.0 | 105 | 161, but 4.1 nA a cell | not run |
+| 18 | I2 pull-down L 0.25, I1 pull-down L 1.0 | 108 | 180 | 16 of 16 |
+
+In trial 16 the waveform at fs, -40 C shows QB stopping 0.42 V above Q (0.66 V) once the access gate opens, where a standard-Vt pull-down passes too little. An lvt pull-down is therefore needed, and its length is what keeps I2 above the read level when hot.
+
+Trial 18 then failed the cell leakage row. With 40 samples at ff its worst cell leaked 4.04 nA against 4 nA, through the lvt pull-up of a cell holding '1'. A longer pull-up cuts the leakage but lowers I2's threshold again, so the stronger I1 pull-down has to bring the read level down with it. Those trials used 40 samples of the cell bench at ff and at sf, 85 C, VPC 0.84 V, and 16 samples of the write bench at fs and ss, -40 C.
+
+| Trial | Change from 18 | Worst leakage at ff (nA) | Worst read margin, sf, 85 C (mV) | Writes failed, fs and ss |
+|---|---|---|---|---|
+| 18 | none | 4.04 | 73.6 | not run at ss |
+| 19 | I2 pull-up L 1.25 | 2.75 | lost in some samples | not run |
+| 20 | I2 pull-up L 1.25, I1 pull-down L 0.8 | 2.75 | 115.5 | 0 and 2 of 16 |
+| 21 | 20 with a 1.6 times longer pulse | 2.75 | 115.5 | 0 of 16 at ss, but the '0' is lost at ss, 85 C |
+| 22 | 20 with a 1.5 times longer select wait | 2.75 | 115.5 | 0 of 16 |
+
+In trial 21 the pulse outlasted the whole write at ss, 85 C, because the NMOS timer is slowest there, and with the column supply still at VPC QB of a cell being written to '0' could not rise before the access closed. The longer wait of trial 22 lets the supply get lower before the access gate opens, and it costs no read time. Trial 22 is built.
+
+### The fix
+
+| Device | First build | Now |
+|---|---|---|
+| I1 pull-up | pfet_01v8_hvt 0.42/0.7 | pfet_01v8_hvt 0.42/2 |
+| I1 pull-down | nfet_01v8 0.42/1.0 | nfet_01v8 0.42/0.8 |
+| I2 pull-up | pfet_01v8_hvt 0.42/0.15 | pfet_01v8_lvt 0.42/1.25 |
+| I2 pull-down | nfet_01v8 0.42/0.5 | nfet_01v8_lvt 0.84/0.25 |
+
+gr_coldec now holds every select shut in a write until WAIT falls, a few nanoseconds after WE and longer where NMOS devices are slow, and gives gr_wassist its own early column selects (WS0 to WS3), so the column supply starts down before the access gates open. The drop devices of gr_wassist are 4 um wide, and its pulse timer is 1.75 times longer. Reads are untouched apart from one more series PMOS in the select path.
+
+### Results
+
+From `signoff sim signoff/gurnard_ram.toml write` on the schematic of commit f45f24c with the wider I2 pull-down: the '1' and the '0' are written and every other cell of the column keeps its value at all five corners, at -40 and 85 C, and at ff, 85 C with VPC at 0.76 V. With 40 samples at fs and at ss, -40 C none fails, and the largest swing of Q in a neighbour is 65 mV (fs) and 48 mV (ss). Without mismatch the largest swing is 139 mV, at ff, 85 C, VPC 0.76 V. The cell bench at sf, -40 C, VPC 0.84 V gives a worst read margin of 101.9 mV over 40 samples (sigma/mean 0.105).
+
+The lvt pull-up costs standby current. The standby deck at ff (`signoff sim signoff/gurnard_ram.toml standby --corner ff`, schematic) now gives 0.895 uA with every cell holding '1', against 0.100 uA before. That is within the 2 uA limit but misses the 500 nA stretch, which the first build met.
