@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Rows on the extracted array had no extracted array, and the split bench read one half only.
      - Serious
      - Estimated wire loads with bit-line coupling in gr_wires until the array is drawn. The split bench reads a '0' and a '1' in both halves of every slice.
-     - Split row (split_a_mv and split_b_mv printed). Array layout and its analog configuration: not built.
+     - Split row (split_a_mv and split_b_mv printed). gr_array is drawn by layout/gr_array.tcl and signed off alone in signoff/gr_array.toml (DRC, LVS, extraction with coupling, row bitline_cap). The macro rows do not use the extracted array yet.
    * - R5
      - VPC must sink the charge of restored lines, and VPC before VDD forward-biases the column switches.
      - Serious
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R12
      - Reset during a write loses the word being written.
      - Minor
-     - The datasheet states that only the word being written is undefined.
-     - Not built (datasheet, and the short reset-in-write bench).
+     - The datasheet is to state that only the word being written is undefined.
+     - bench/reset.sp, row reset_in_write at fs: RSTN 3, 5 and 8 ns into a write, every other cell checked (doc/reset_in_write.md). The datasheet: not built.
    * - S1
      - Reset during a read of word 20 cleared the address while WL was still open through the replica delay, so WL[0] pulsed with column 0 selected and wrote '0' into word 0.
      - Serious

@@ -3,6 +3,7 @@
 #   tclsh tools/gen_decks.tcl
 
 set here [file join [file dirname [info script]] ..]
+source [file join [file dirname [info script]] stimulus.tcl]
 set period 100e-9
 set edge 100e-12
 
@@ -14,26 +15,7 @@ proc checker {address inverse} {
     return [expr {($row + $column + $inverse) % 2 ? 15 : 0}]
 }
 
-proc level {bit} {
-    return [expr {$bit ? "{vdd}" : 0}]
-}
 
-# A pin's source: one value a cycle, changing at the falling clock edge
-proc pwl {values} {
-    global period edge
-    set points "0 [level [lindex $values 0]]"
-    set previous [lindex $values 0]
-    set index 0
-    foreach value $values {
-        if {$value != $previous} {
-            set t [expr {($index + 0.5) * $period}]
-            append points " [format %.8g $t] [level $previous] [format %.8g [expr {$t + $edge}]] [level $value]"
-            set previous $value
-        }
-        incr index
-    }
-    return $points
-}
 
 # Cycles are {kind cen wen address data}, kind one of reset, idle, read, write.
 # The clock rises at (index + 1) periods, and the reset is held over the first.

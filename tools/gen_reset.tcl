@@ -2,6 +2,7 @@
 # Writes bench/reset.sp: tclsh tools/gen_reset.tcl
 
 set here [file join [file dirname [info script]] ..]
+source [file join [file dirname [info script]] stimulus.tcl]
 set period 100e-9
 set edge 100e-12
 set pulse_width 10e-9
@@ -9,13 +10,7 @@ set pulse_width 10e-9
 # Writes as {reset delay, address, data}, each followed by a read of its word
 set writes {{3e-9 21 15} {5e-9 38 0} {8e-9 55 15}}
 
-proc level {bit} {
-    return [expr {$bit ? "{vdd}" : 0}]
-}
 
-proc seconds {t} {
-    return [format %.8g $t]
-}
 
 # Checkerboard over the physical array
 proc preset {row column} {
@@ -35,21 +30,6 @@ proc word_cells {address} {
     return $cells
 }
 
-proc pwl {values} {
-    global period edge
-    set points "0 [level [lindex $values 0]]"
-    set previous [lindex $values 0]
-    set index 0
-    foreach value $values {
-        if {$value != $previous} {
-            set t [expr {($index + 0.5) * $period}]
-            append points " [seconds $t] [level $previous] [seconds [expr {$t + $edge}]] [level $value]"
-            set previous $value
-        }
-        incr index
-    }
-    return $points
-}
 
 # Cycles: reset, then a write and a read of its word for each entry of writes.
 # The clock rises at (index + 1) periods, and values change at the falling edge.
