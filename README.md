@@ -2,7 +2,7 @@
 
 gurnard-ram is a 256-bit (64 words of 4 bits) always-on SRAM macro on SKY130 for a sensor-node microcontroller. It keeps calibration and event state at a few picojoules per access and about a microamp in standby. The cell is a column-gated single-ended 7T cell. A word-line reaches the access gate of one cell per slice only, so an access moves one bit-line for each output bit, and every other bit-line stays parked at VPC, a 0.8 V pin from the chip's regulator. A '0' is read against a reference cell of half the read current on the idle half's data-line, with a StrongARM latch per slice. A SystemVerilog sequencer times each cycle.
 
-The macro is built as first-cut transistors at this stage. Nothing is drawn yet, and the figures below come from the schematic with estimated wire loads.
+The macro is built as transistors at this stage. gr_array is drawn in Magic and signed off on its own, but the macro rows below still run on the schematic array with estimated wire loads.
 
 ## Block diagram
 
@@ -36,14 +36,15 @@ The macro is built as first-cut transistors at this stage. Nothing is drawn yet,
 | gr_ref | spice/gr_ref.sp | Reference cell, the read path of a stored '0' twice in series |
 | gr_array | spice/gr_array.sp | 16 x 16 cells, bit-line holds, column switches, dummy bit-lines and reference cells (written by tools/gen_array.tcl) |
 | gr_rowdec | spice/gr_rowdec.sp | Predecoders, WLE replica, row NANDs and word-line drivers |
-| gr_coldec | spice/gr_coldec.sp | Column selects and their complements, reference enables, CSE replica |
-| gr_wassist | spice/gr_wassist.sp | Column supplies, dropped to VPC on the written column (write assist) |
+| gr_coldec | spice/gr_coldec.sp | Column selects and their complements, reference enables, CSE replica, and in a write the wait that opens the selects only once the column supply is down, with early write selects for gr_wassist |
+| gr_wassist | spice/gr_wassist.sp | Column supplies, pulsed to VPC on the written column (write assist) |
 | gr_timer | spice/gr_timer.sp | Replica read path that fires SAE |
 | gr_sense | spice/gr_sense.sp | Data-line precharge, StrongARM latch, SR latch and output driver |
 | gr_wdrv | spice/gr_wdrv.sp | Tristate data-line write driver |
 | gr_core | spice/gr_core.sp | The blocks above with estimated wire loads (spice/gr_wires.sp) and supply decoupling |
 | gr_seq | rtl/gr_seq.sv | Sequencer, synthesised to kit cells by `make synth` |
 | gurnard_ram | spice/gurnard_ram.sp | Sequencer and core |
+| gr_array layout | layout/gr_array.tcl | Magic script that draws gr_array (`make array-layout`, picture by `make array-picture`) |
 
 ## Pins
 
@@ -104,7 +105,7 @@ The same bench run at ff, outside the corners of its rows, flips the stored 0 of
 
 ## Sign-off and tests
 
-The project needs `signoff`, the sign-off command installed on this machine kind, and only its verdict SIGNOFF PASS means signed off. Its last line is the verdict. SIGNOFF OPEN means every failing item stands in signoff/pending, which lists what is not met or not built yet with its reason. The tools are ngspice 45, Icarus Verilog, Yosys, Tcl 8.6 and the SKY130 kit under PDK_ROOT.
+The project needs `signoff`, the sign-off command installed on this machine kind, and only its verdict SIGNOFF PASS means signed off. Its last line is the verdict. SIGNOFF OPEN means every failing item stands in signoff/pending, which lists what is not met or not built yet with its reason. The tools are ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, Tcl 8.6 and the SKY130 kit under PDK_ROOT.
 
 On a fresh machine, set up and run everything with:
 
@@ -125,4 +126,6 @@ The CI run of this revision's circuits on a clean clone, with an empty HOME on t
 ## Design notes
 
 - doc/design_review.rst: the review findings, their fixes and what covers them
-- doc/write_assist.md: why the cell has a column write assist
+- doc/write_assist.md: why the cell has a column write assist, and the write proven on free cells
+- doc/reset_in_write.md: reset during a write
+- doc/gr_array_layout.md: the drawn array
