@@ -63,45 +63,45 @@ The macro is built as transistors at this stage. gr_array is drawn in Magic and 
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (spice/gr_wires.sp); nothing is drawn or extracted yet. The "CI run" is `bash .ci/run` on a clean clone. A "design run" is `signoff sim signoff/gurnard_ram.toml BENCH --corner CORNER` on the circuits of commit d331a5b, which this revision leaves unchanged. Rows that are not met stand in signoff/pending.
+Every macro figure is from the schematic with estimated wire loads (spice/gr_wires.sp). gr_array is drawn and extracted, but only its own row runs on the extraction so far. The "CI run" is `bash .ci/run` on a clean clone of commit 5a60474, which holds the circuits of this revision. A "design run" is `signoff sim signoff/gurnard_ram.toml BENCH --corner CORNER` on the same circuits. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| pattern | 0 bit errors | 0 | tt | schematic | design run |
-| pattern | 0 bit errors | 0 | ff | schematic | design run |
-| pattern | 0 bit errors | 128 (not met), every '1' reads back as 0 | ss, sf, fs | schematic | CI run |
-| pattern_inverse | 0 bit errors | 0 | tt | schematic | design run |
-| isolation | 50 mV | 35.3 mV, previous words read back | tt | schematic | design run |
-| isolation | 50 mV | 24.1 mV, previous words read back | ff | schematic | design run |
-| isolation | 50 mV | 87.6 mV (not met), 6 bits read 0 that were written 1 | ss | schematic | design run |
-| isolation | 50 mV | 83.0 mV (not met), 6 bits read 0 that were written 1 | sf | schematic | design run |
-| isolation | 50 mV | 94.9 mV (not met), 6 bits read 0 that were written 1 | fs | schematic | design run |
-| access | 12 ns | 7.00 ns (CLK to WLE 1.00 ns, access gate to SAE 2.66 ns) | ss, -40 C | schematic | design run |
-| access | 12 ns | 7.42 ns | ss, 85 C | schematic | design run |
-| energy | 4 pJ | 4.06 pJ (not met), write of 1111 over 0000; reads 3.53 pJ (0000 after 1111) and 3.40 pJ (1111 after 0000) | tt | schematic | design run |
-| standby | 2 uA | 0.100 uA, all 1 (0.099 uA all 0) | ff | schematic | design run |
-| split | 60 mV | 124.5 mV, worst of 40 samples | ss, -40 C | schematic | design run |
-| split | 60 mV | 144.9 mV, worst of 40 samples | ss, 85 C | schematic | design run |
+| pattern | 0 bit errors | 0 | tt, ss, ff, sf, fs | schematic | CI run |
+| pattern_inverse | 0 bit errors | 0 | tt | schematic | CI run |
+| isolation | 50 mV | 35.6 mV | tt | schematic | CI run |
+| isolation | 50 mV | 22.3 mV | ff | schematic | CI run |
+| isolation | 50 mV | 87.9, 83.3 and 95.3 mV (not met), with every word read back right | ss, sf, fs | schematic | CI run |
+| access | 12 ns | 6.97 ns (CLK to WLE 1.00 ns, access gate to SAE 2.60 ns) | ss, -40 C | schematic | CI run |
+| access | 12 ns | 7.43 ns | ss, 85 C | schematic | CI run |
+| energy | 4 pJ | 4.31 pJ (not met), write of 1111 over 0000; reads 3.56 pJ (0000 after 1111) and 3.41 pJ (1111 after 0000) | tt | schematic | CI run |
+| standby | 2 uA | 0.731 uA, all 1 (0.302 uA all 0) | ff | schematic | CI run |
+| split | 60 mV | 125.2 mV, worst of 40 samples | ss, -40 C | schematic | CI run |
+| split | 60 mV | 161.2 mV, worst of 40 samples | ss, 85 C | schematic | CI run |
 | offset | 12 mV sigma | 10.4 mV over 40 samples | tt | schematic | CI run |
-| offset, outside the row's corner | 12 mV sigma | 9.4, 9.6 and 10.6 mV, and 12.8 mV at ff (over the limit) | ss, sf, fs, ff | schematic | design runs |
-| standby (stretch) | 0.5 uA | 0.100 uA | ff | schematic | design run |
-| retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | schematic | design run |
+| offset, outside the row's corner | 12 mV sigma | 12.8 mV at ff (over the limit) | ff | schematic | design run of an earlier revision, same gr_sense |
+| standby (stretch) | 0.5 uA | 0.731 uA (missed) | ff | schematic | CI run |
+| retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | schematic | CI run |
+| write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept | every corner, -40 and 85 C | schematic | CI run |
+| write_mismatch, write_hold_mismatch | Q - QB above 0 | none of 40 samples fails | fs and ss, -40 C | schematic | CI run |
+| write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | schematic | CI run |
+| write_disturb | 200 mV | 71.6 mV at most | every corner, -40 and 85 C | schematic | CI run |
+| reset_in_write | 0 bits | 0, and the written word ends old at 3 and 5 ns and new at 8 ns | fs | schematic | CI run |
+| bitline_cap (signoff/gr_array.toml) | 21 fF | 19.40 fF | ss | extracted | CI run |
 | model energy, logic, flow | see the specification | not built | | | |
 
-The cell bench holds one cell with its gate devices and forces a storage node with a source for each margin, and pins both storage nodes for the leakage, so its figures size the devices but do not show that a free cell writes, holds or leaks as printed. The isolation runs at ss, sf and fs show that it does not: a '1' is not written when cold at those corners. The cell rows are all met at their corners (design runs at sf, fs, ss and ff, 40 samples each).
+The write bench writes column 0 of the four slices with free cells, each with its 15 neighbours holding the opposite value, through the decoders, the write drivers and gr_wassist (doc/write_assist.md). The cell bench takes I2's thresholds with its input forced and every other level from free cells in transient after the state is set. It sizes the devices, and the write bench and the macro decks prove them.
 
 | Cell row | Limit | Worst figure | Where |
 |---|---|---|---|
-| cell_read, read level of a 0 below the I2 threshold | above 0 | 143.0 mV | sf, -40 C, VPC 0.84 V |
-| cell_write, write level of a 1 above the assisted threshold | above 0 | 352.1 mV | fs, 85 C, VPC 0.84 V |
-| cell_read1 | above 0 | 232.2 mV | sf, -40 C, VPC 0.76 V |
-| cell_write0 | above 0 | 91.6 mV | sf, 85 C, VPC 0.76 V |
-| cell_assist_hold, a stored 0 on the written column | above 0 | 142.2 mV | sf, 85 C, VPC 0.76 V |
-| cell_read_sigma and cell_write_sigma, sigma/mean | 0.222 | 0.081 and 0.045 | sf and fs |
-| cell_current, read current of a 0 | 3 uA | 18.2 uA | ss, 85 C |
-| cell_leakage | 4 nA | 0.067 nA | ff |
-
-The same bench run at ff, outside the corners of its rows, flips the stored 0 of the assist hold case in 38 of 160 points at 85 C and VPC 0.76 V. That case stands in signoff/pending.
+| cell_read, free read level of a 0 below the I2 threshold | above 0 | 117.8 mV | sf, 85 C, VPC 0.84 V |
+| cell_write, free write level of a 1 above the assisted threshold | above 0 | 1132 mV (written) | fs, 85 C, VPC 0.84 V |
+| cell_read1 | above 0 | 124.3 mV | fs, -40 C, VPC 0.76 V |
+| cell_write0 | above 0 | 167.0 mV | sf, -40 C, VPC 0.76 V |
+| cell_assist_hold, a stored 0 on the written column | above 0 | 177.5 mV | sf, -40 C, VPC 0.76 V |
+| cell_read_sigma and cell_write_sigma, sigma/mean | 0.222 | 0.084 and 0.0076 | sf and fs |
+| cell_current, read current of a 0 | 3 uA | 20.5 uA | ss, 85 C |
+| cell_leakage, free cell | 4 nA | 3.54 nA | ff |
 
 ## Sign-off and tests
 
@@ -121,7 +121,18 @@ make check
 
 `make check` regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells, runs the Icarus reset test and the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/.
 
-The CI run of this revision's circuits on a clean clone, with an empty HOME on the development machine, took 4400 s, against the 30 minute aim. The pattern decks set that time. With the macro decks at reltol 1e-4 a pattern deck took 55 to 62 minutes a corner with the other cores busy, and in a second run, not finished when this was written, the tt decks were still running after 64 minutes, so the time-out of the pattern benches is 90 minutes. Every figure marked "CI run" in the results comes from that run, and the design runs at the same corners gave the same figures. That run ended SIGNOFF FAIL on one item alone: the pending list still held a row for the offset, and the offset row, whose 40 samples run at tt, was met. The row was then removed from signoff/pending. The second whole run, of that revision, had not finished when this was written.
+The CI run of commit 5a60474 on a clean clone, with an empty HOME on the development machine, took 5789 s, against the 30 minute aim. The pattern decks set that time. With the macro decks at reltol 1e-4 a pattern deck took 64 to 75 minutes a corner with the other cores busy, so the time-out of the pattern benches stays at 90 minutes. That run ended SIGNOFF FAIL on one item alone: the pending list still held the pattern row, which the run met at all five corners. The row was then removed from signoff/pending, and the later commits change only documents and project keys of the pending list, which the sign-off does not match. Every figure marked "CI run" above comes from that run.
+
+| Bench | Wall time of one run on one core, eight runs sharing the cores | Run |
+|---|---|---|
+| pattern, pattern_inverse | 64 to 75 min | CI run |
+| isolation | 5.1 to 9.0 min | CI run |
+| access | 3.7 min at -40 C, 2.2 min at 85 C | CI run |
+| energy | 4.5 min | CI run |
+| reset | 3.9 min | CI run |
+| write | 15 s a run (101 runs in a whole sign-off) | CI run |
+| cell | 1 to 4 s a run (520 runs) | CI run, design runs |
+| gr_array (DRC, LVS, extraction, row) | about 20 s in all | CI run |
 
 ## Design notes
 

@@ -94,6 +94,6 @@ gr_coldec now holds every select shut in a write until WAIT falls, a few nanosec
 
 ### Results
 
-From `signoff sim signoff/gurnard_ram.toml write` on the schematic of commit f45f24c with the wider I2 pull-down: the '1' and the '0' are written and every other cell of the column keeps its value at all five corners, at -40 and 85 C, and at ff, 85 C with VPC at 0.76 V. With 40 samples at fs and at ss, -40 C none fails, and the largest swing of Q in a neighbour is 65 mV (fs) and 48 mV (ss). Without mismatch the largest swing is 139 mV, at ff, 85 C, VPC 0.76 V. The cell bench at sf, -40 C, VPC 0.84 V gives a worst read margin of 101.9 mV over 40 samples (sigma/mean 0.105).
+From the CI run of commit 5a60474 (`bash .ci/run` on a clean clone, schematic): the '1' and the '0' are written and every other cell of the column keeps its value at all five corners at -40 and 85 C, and at ff, 85 C with VPC at 0.76 V. With 40 samples at fs and at ss, -40 C none fails. The largest swing of Q in a cell of a written column is 71.6 mV, at fs, 85 C. The cell bench from free cells gives a worst read margin of 117.8 mV (sf, 85 C, VPC 0.84 V, 40 samples, sigma/mean 0.084) and a worst leakage of 3.54 nA (ff, 40 samples). The checkerboard now reads back with no error at all five corners, where the first build lost every '1' at ss, sf and fs.
 
-The lvt pull-up costs standby current. The standby deck at ff (`signoff sim signoff/gurnard_ram.toml standby --corner ff`, schematic) now gives 0.895 uA with every cell holding '1', against 0.100 uA before. That is within the 2 uA limit but misses the 500 nA stretch, which the first build met.
+The lvt pull-up costs standby current. The standby deck at ff gives 0.731 uA with every cell holding '1' in the same run, against 0.100 uA before. That is within the 2 uA limit but misses the 500 nA stretch, which the first build met. The write of 1111 over 0000 also costs more, 4.31 pJ at tt against 4.06 pJ, because the wider drop devices move more charge on the column supply.
