@@ -17,34 +17,6 @@ proc checker {address inverse} {
 
 
 
-# Cycles are {kind cen wen address data}, kind one of reset, idle, read, write.
-# The clock rises at (index + 1) periods, and the reset is held over the first.
-proc pin_sources {deck cycles {clock run}} {
-    global period edge
-    set signals [dict create cen {} wen {}]
-    foreach cycle $cycles {
-        lassign $cycle kind cen wen address data
-        dict lappend signals cen $cen
-        dict lappend signals wen $wen
-        for {set i 0} {$i < 6} {incr i} { dict lappend signals a$i [expr {($address >> $i) & 1}] }
-        for {set i 0} {$i < 4} {incr i} { dict lappend signals d$i [expr {($data >> $i) & 1}] }
-    }
-    puts $deck "* pins from sources through kit buffers on their own supply"
-    puts $deck "vpin vpin 0 {vdd}"
-    if {$clock eq "run"} {
-        puts $deck "vclk clk_src 0 pulse(0 {vdd} [format %.8g $period] $edge $edge [format %.8g [expr {$period / 2 - $edge}]] [format %.8g $period])"
-    } else {
-        puts $deck "vclk clk_src 0 0"
-    }
-    puts $deck "vrstn rstn_src 0 pwl(0 0 [format %.8g [expr {1.5 * $period}]] 0 [format %.8g [expr {1.5 * $period + $edge}]] {vdd})"
-    dict for {signal values} $signals {
-        puts $deck "v$signal ${signal}_src 0 pwl([pwl $values])"
-    }
-    foreach pin {clk rstn cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3} {
-        puts $deck "xpin_$pin ${pin}_src $pin vpin 0 gr_pin"
-    }
-}
-
 proc supplies {deck {suffix ""}} {
     puts $deck "* supplies through 10 ohm"
     puts $deck "vdd$suffix vdd_src$suffix 0 {vdd}"

@@ -70,31 +70,14 @@ puts $deck "rvdd vdd_src vdd 10"
 puts $deck "vpc vpc_src 0 {vpc}"
 puts $deck "rvpc vpc_src vpc 10"
 
-set signals [dict create cen {} wen {}]
-foreach cycle $cycles {
-    lassign $cycle cen wen address data
-    dict lappend signals cen $cen
-    dict lappend signals wen $wen
-    for {set i 0} {$i < 6} {incr i} { dict lappend signals a$i [expr {($address >> $i) & 1}] }
-    for {set i 0} {$i < 4} {incr i} { dict lappend signals d$i [expr {($data >> $i) & 1}] }
-}
 set reset "0 0 [seconds [expr {1.5 * $period}]] 0 [seconds [expr {1.5 * $period + $edge}]] {vdd}"
 foreach write $writes clock $write_edges {
     set fall [expr {$clock + [lindex $write 0]}]
     set rise [expr {$fall + $pulse_width}]
     append reset " [seconds $fall] {vdd} [seconds [expr {$fall + $edge}]] 0 [seconds $rise] 0 [seconds [expr {$rise + $edge}]] {vdd}"
 }
-puts $deck "* pins from sources through kit buffers on their own supply"
-puts $deck "* RSTN falls the given delay after each write's clock edge and rises 10 ns later."
-puts $deck "vpin vpin 0 {vdd}"
-puts $deck "vclk clk_src 0 pulse(0 {vdd} [seconds $period] $edge $edge [seconds [expr {$period / 2 - $edge}]] [seconds $period])"
-puts $deck "vrstn rstn_src 0 pwl($reset)"
-dict for {signal values} $signals {
-    puts $deck "v$signal ${signal}_src 0 pwl([pwl $values])"
-}
-foreach pin {clk rstn cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3} {
-    puts $deck "xpin_$pin ${pin}_src $pin vpin 0 gr_pin"
-}
+pin_sources $deck [lmap cycle $cycles {linsert $cycle 0 write}] run $reset \
+    "* RSTN falls the given delay after each write's clock edge and rises 10 ns later."
 
 puts $deck "* sequencer and core"
 puts $deck "xseq clk rstn cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ra0 ra1 ra2 ra3 ca0 ca1 wle cse rden we"
