@@ -13,7 +13,7 @@ SEQ_RTL := rtl/gr_clkgate.sv rtl/gr_seq.sv
 SEQ_PORTS := CLK RSTN CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 \
 	RA0 RA1 RA2 RA3 CA0 CA1 WLE CSE RDEN WE DW0 DW1 DW2 DW3 DLPRE VDD VSS
 
-.PHONY: all cosim synth test-rtl clean generated test-meas check signoff-run pending
+.PHONY: all cosim synth test-rtl clean generated test-meas check signoff-run pending vpc-source-only
 
 all: generated cosim synth
 
@@ -125,3 +125,10 @@ doc/gr_array_layout.png: $(BUILD)/layout/gr_array.gds layout/gr_array_png.py
 
 # The sign-off of gr_array reads its GDS
 signoff-run: array-layout
+
+# Pattern deck at tt with a VPC regulator that sources only, outside CI
+vpc-source-only: cosim synth
+	tclsh tools/vpc_source_only.tcl
+	cd $(BUILD)/vpc_source_only && ngspice -b pattern.sp > run.log 2>&1
+	tclsh tools/vpc_source_only.tcl peak
+	SIGNOFF_VDD=1.8 SIGNOFF_DIR=$(BUILD)/vpc_source_only tclsh meas/pattern.tcl pattern

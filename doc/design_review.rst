@@ -110,8 +110,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R17
      - The latch kicks its own data-lines when the tail turns on, so the macro decides where the slice alone decides rightly, and the decks need reltol 1e-4.
      - Serious
-     - Not made yet. The macro decks run at reltol 1e-4, listed in signoff/pending.
-     - Not built (split at the latch inputs after the tail turns on, offset bench driven by cell current).
+     - The kick is common to both inputs and costs gain, not offset (doc/gr_sense.md). The latch is kept. The offset bench now drives the slice as gr_core does, with cell-sized currents into the bit-line and data-line capacitance, and both the offset and the split are read at the latch inputs once the tail is on. The offset grows when the lines sit low, so the sense must not come late, which the select-started timer of R20 gives.
+     - Row offset from the new bench (11.2 mV at tt and 10.0 mV at ff, 40 samples, design runs). Rows split and split_skewed read after the tail turns on. tcltest cases offset-1.6 and split-1.5 check that the reading is taken after the kick.
    * - R18
      - The leakage bench pins both storage nodes, so the off device of the high node leaks into the source.
      - Serious
@@ -125,8 +125,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R20
      - The timer starts from the reference enables, not from the select net, so the sense time does not track the select at sf and fs.
      - Minor
-     - Not made yet.
-     - Not built (split rows at sf and fs).
+     - The timer starts from a NAND of the select nets CSB0 to CSB3, and RDEN gates its replica pull-down (doc/timer_start.md). The reference enable drivers now match the select drivers, because REFAB and REFBB run as dummy select tracks beside the dummy bit-lines (R16). Before these changes the split was -25.9 mV at sf and 39.4 mV at fs, -40 C.
+     - Project row split_skewed at sf and fs, -40 and 85 C, nominal devices (design runs: 259.5 and 212.5 mV at sf, 178.6 and 175.9 mV at fs), beside the locked split rows at ss.
    * - R21
      - A whole-row wildcard in the pending list hid which rows were unmet.
      - Minor

@@ -11,6 +11,9 @@ set P 3.80
 set rows 16
 set slices 4
 
+# Centre of the select track in a column
+set select_x 3.90
+
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -31,6 +34,24 @@ proc via_m2 {x y} {
 
 proc mcon_at {x y} {
     rect mcon $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+}
+
+# Column select run: metal1 under the bit-line to the via, then metal2 over the column.
+# A dummy column draws the same run for its reference select, so the select kick is
+# common to the bit-line and its reference.
+proc select_run {{dy 0}} {
+    global H select_x
+    rect m1 0.565 [expr {2.39 + $dy}] [expr {$select_x + 0.16}] [expr {2.71 + $dy}]
+    rect via1 [expr {$select_x - 0.13}] [expr {2.42 + $dy}] [expr {$select_x + 0.13}] [expr {2.68 + $dy}]
+    rect m2 [expr {$select_x - 0.13}] 0 [expr {$select_x + 0.13}] $H
+}
+
+# A dummy column has no column supply, so a VDD line takes its track. It keeps the
+# reference select from kicking the bit-line of the next column.
+proc supply_shield {} {
+    global H
+    rect m2 5.535 0 5.795 $H
+    rect via1 5.535 4.07 5.795 4.33
 }
 
 # Row rails, word-line and n-well shared by every cell of a row
@@ -124,14 +145,12 @@ rect pc 4.48 2.465 4.65 2.635
 rect li 0.56 2.385 0.81 2.715
 rect pc 0.64 2.465 0.81 2.635
 mcon_at 0.64 2.55
-rect m1 0.565 2.39 4.06 2.71
-rect via1 3.77 2.42 4.03 2.68
+select_run
 
 # bit-line, column select and column supply on metal2
 via_m2 1.715 1.53
 via_m2 5.665 3.15
 rect m2 1.585 0 1.845 $H
-rect m2 3.77 0 4.03 $H
 rect m2 5.535 0 5.795 $H
 save gr_cell
 
@@ -150,6 +169,8 @@ rect pc 2.00 0.95 2.17 1.12
 mcon_at 2.52 0.275
 via_m2 1.715 1.53
 rect m2 1.585 0 1.845 $H
+select_run
+supply_shield
 save gr_idle
 
 # Reference cell: access, pull-down, access, pull-down in series
@@ -185,6 +206,10 @@ foreach x {3.39 5.99} {
 }
 via_m2 1.715 1.53
 rect m2 1.585 0 1.845 $H
+
+# select run raised 0.05 um to clear the REF via
+select_run 0.05
+supply_shield
 save gr_refcell
 
 # Column periphery: bit-line hold to VPC and the transmission-gate column switch
@@ -341,12 +366,13 @@ for {set s 0} {$s < $slices} {incr s} {
             set enable CS$j
             set dataline [expr {$j < 2 ? "DLA" : "DLB"}]
             drop [expr {$x + 5.665}] 0 VCS$j
-            drop [expr {$x + 3.90}] 0 CSB$j
+            drop [expr {$x + $select_x}] 0 CSB$j
         } else {
             set half [expr {$j == 4 ? "A" : "B"}]
             set select REF${half}B
             set enable REF$half
             set dataline DL$half
+            drop [expr {$x + $select_x}] 0 $select
         }
         drop [expr {$x + 0.725}] -$P $select
         drop [expr {$x + 3.20}] -$P $enable

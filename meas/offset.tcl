@@ -5,8 +5,10 @@ source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval offset {}
 
-# One decision a sense cycle: the input difference as SAE rises, and Q as
-# SAE falls, by which time the output latch has long settled
+# One decision a sense cycle: the input difference once the tail is on, and Q
+# as SAE falls, by which time the output latch has long settled. The tail
+# kicks both inputs as it turns on, so the difference that the latch acts on
+# is taken once the tail is above 80 % of the supply.
 proc offset::decisions {data} {
     set high [wave::maximum $data v(sae) -Inf Inf]
     set low [wave::minimum $data v(sae) -Inf Inf]
@@ -29,7 +31,17 @@ proc offset::decisions {data} {
         if {$fall eq ""} {
             continue
         }
-        set difference [expr {[wave::at $data v(dla) $rise] - [wave::at $data v(dlb) $rise]}]
+        set threshold [expr {$low + 0.8 * $swing}]
+        if {[wave::at $data v(xsense.tail) $rise] >= $threshold} {
+            set on $rise
+        } else {
+            set on [wave::crossings $data v(xsense.tail) $threshold rise $rise $fall]
+            if {[llength $on] == 0} {
+                error "the tail does not turn on between [format %.4g $rise] s and [format %.4g $fall] s"
+            }
+            set on [lindex $on 0]
+        }
+        set difference [expr {[wave::at $data v(dla) $on] - [wave::at $data v(dlb) $on]}]
         set q [wave::at $data v(q) $fall]
 
         # A Q near mid-rail means the latch had not resolved, which no

@@ -1,4 +1,4 @@
-# Data-line split from the reference at sense enable from bench/split.sp
+# Data-line split from the reference at the latch inputs from bench/split.sp
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -45,11 +45,15 @@ proc split::read_schedule {path} {
     return $reads
 }
 
-# Split of every slice at the first SAE rise after each edge, in volts,
-# positive when the data-line sits on the correct side of the reference
+# Split of every slice after the first SAE rise after each edge, in volts,
+# positive when the data-line sits on the correct side of the reference. The
+# tail kicks both inputs as it turns on, so each slice is read once its own
+# tail is above 80 % of the supply, before SAE falls. With the data-lines
+# near VPC the tail already idles there, and there is no kick to wait for.
 proc split::measure {data reads vdd} {
     variable reach
     set level [expr {$vdd / 2.0}]
+    set on [expr {0.8 * $vdd}]
     set splits {a {} b {}}
     foreach read $reads {
         lassign $read edge expected half
@@ -57,9 +61,20 @@ proc split::measure {data reads vdd} {
         if {[llength $crossings] == 0} {
             error "split: SAE does not rise within [format %.3g [expr {$reach * 1e9}]] ns of the edge at $edge s"
         }
-        set sense [lindex $crossings 0]
+        set rise [lindex $crossings 0]
+        set falls [wave::crossings $data v(xcore.sae) $level fall $rise [expr {$rise + $reach}]]
+        set fall [expr {[llength $falls] ? [lindex $falls 0] : $rise + $reach}]
         set other [expr {$half eq "a" ? "b" : "a"}]
         for {set slice 0} {$slice < 4} {incr slice} {
+            if {[wave::at $data v(xcore.xsense$slice.tail) $rise] >= $on} {
+                set sense $rise
+            } else {
+                set tail [wave::crossings $data v(xcore.xsense$slice.tail) $on rise $rise $fall]
+                if {[llength $tail] == 0} {
+                    error "split: the tail of slice $slice does not turn on while SAE is high after $rise s"
+                }
+                set sense [lindex $tail 0]
+            }
             set line [wave::at $data v(xcore.dl$half$slice) $sense]
             set reference [wave::at $data v(xcore.dl$other$slice) $sense]
             if {($expected >> $slice) & 1} {

@@ -1,17 +1,21 @@
 * gr_timer: replica read path that fires SAE
-* The replica starts from the reference enables, which the column decoder times
-* with the same replica as the selects, so SAE follows the real access gate.
-.subckt gr_timer REFAB REFBB RDEN SAE VDD VSS
+* The replica starts when any select falls, so SAE follows the access gates of
+* the read cells at every corner, whatever the reference enables do.
+.subckt gr_timer CSB0 CSB1 CSB2 CSB3 RDEN SAE VDD VSS
 
-* start: either reference enable high
-xs1n start REFAB sm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ NAND of the complements
-xs2n sm REFBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ NAND of the complements
-xs1p start REFAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rises as fast as a reference gate
-xs2p start REFBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rises as fast as a reference gate
+* start: any select low
+xs1n start CSB0 sm1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ NAND of the selects, returns low between accesses
+xs2n sm1 CSB1 sm2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.1764 pd=2.1 ps=2.1 $ NAND of the selects
+xs3n sm2 CSB2 sm3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.1764 pd=2.1 ps=2.1 $ NAND of the selects
+xs4n sm3 CSB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ NAND of the selects
+xs1p start CSB0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns on as the select falls; hvt, off for the whole standby
+xs2p start CSB1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xs1p
+xs3p start CSB2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xs1p
+xs4p start CSB3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xs1p
 
 * replica stack hard-wired to a stored 0, on a line precharged to VDD
 xna rl start rn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the cell access
-xpd rn start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the cell pull-down; gated by start, so standby leaks through two off devices
+xpd rn RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the cell pull-down; gated by RDEN, so a write leaves the line up and standby leaks through two off devices
 xpre rl RDEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge while no read is open
 xcap rl VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF: the line falls to half VDD near 1 ns after the access gate at tt
 

@@ -40,6 +40,10 @@ test offset-1.5 {the same chattering flip on a falling staircase} {
     offset_of offset_chatter_down.txt
 } -0.50
 
+test offset-1.6 {the difference is read after the tail kick, not at the SAE edge} {
+    offset_of offset_kick.txt
+} 5.50
+
 test offset-2.1 {no flip within the staircase fails} {
     fails offset_noflip.txt
 } 1
@@ -58,6 +62,10 @@ test offset-2.4 {a missing Q vector fails} {
 
 test offset-2.5 {a Q that never reaches a logic level fails} {
     fails offset_midq.txt
+} 1
+
+test offset-2.6 {a missing tail vector fails} {
+    fails offset_notail.txt
 } 1
 
 cleanupTests

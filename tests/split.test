@@ -84,6 +84,11 @@ test split-1.3 {a 1 read below its reference gives a negative split} -body {
     lmap name {split_mv split_a_mv split_b_mv} {dict get $result $name}
 } -match near -result {-20 -20 85}
 
+test split-1.5 {the split is read after the tail kick, not at the SAE edge} -body {
+    set result [figures split [case split_kick.txt] [case split.expect]]
+    lmap name {split_mv split_a_mv split_b_mv} {dict get $result $name}
+} -match near -result {35 35 42.5}
+
 test split-1.4 {default paths from SIGNOFF_DIR and the working folder} -setup {
     set folder [file join $scratch run]
     file mkdir [file join $folder bench]
@@ -133,6 +138,14 @@ test split-2.7 {value that is not a number} -body {
 test split-2.8 {row cut short} -body {
     failure split [case split_short.txt] [case split.expect]
 } -match glob -result {*fields, expected*}
+
+test split-2.10 {missing tail of one slice} -body {
+    failure split [case split_notail.txt] [case split.expect]
+} -match glob -result {*no vector v(xcore.xsense2.tail)*}
+
+test split-2.11 {tail that does not turn on while SAE is high} -body {
+    failure split [case split_tail_late.txt] [case split.expect]
+} -match glob -result {*tail of slice 0 does not turn on*}
 
 test split-2.9 {VDD not given} -setup {
     unset env(SIGNOFF_VDD)

@@ -282,9 +282,11 @@ spoil standby_first.txt standby
 # Split: reads of 0, 15, 0 and 15 at edges of 100 to 400 ns, halves a, a, b
 # and b. Each row of splits gives the four slices' split in mV at 9, 8.5, 9.5
 # and 9 ns after the edges, where SAE rises unless sense says otherwise. The
-# reference then sits at 0.74 V, and both lines keep moving apart until 30 ns
-# after the edge.
-proc split_case {splits {sense {9 8.5 9.5 9}}} {
+# reference then sits at 0.74 V. Each slice's tail crosses 80 % of the supply
+# `tail` ns after SAE rises. The lines hold for 1 ns, in which the tail kick
+# scales every split by `kick`, and then keep moving apart until 30 ns after
+# the edge.
+proc split_case {splits {sense {9 8.5 9.5 9}} {tail 0} {kick 1}} {
     set vectors [dict create]
     set rises {}
     set starts {}
@@ -293,19 +295,23 @@ proc split_case {splits {sense {9 8.5 9.5 9}}} {
         lappend starts [expr {$edge + $nominal}]
     }
     dict set vectors v(xcore.sae) [pulses $rises [lmap rise $rises {expr {$rise + 41}}]]
+    set tails [lmap rise $rises {expr {$rise + $tail - 0.3}}]
     for {set slice 0} {$slice < 4} {incr slice} {
+        dict set vectors v(xcore.xsense$slice.tail) [pulses $tails [lmap rise $tails {expr {$rise + 41}}]]
         set lines {a {0 0.8} b {0 0.8}}
         foreach edge {100 200 300 400} word {0 15 0 15} half {a a b b} other {b b a a} start $starts row $splits {
             set split [expr {[lindex $row $slice] / 1000.0}]
             if {($word >> $slice) & 1} {
                 set data [expr {0.74 + $split}]
+                set kicked [expr {0.74 + $kick * $split}]
                 set late 0.78
             } else {
                 set data [expr {0.74 - $split}]
+                set kicked [expr {0.74 - $kick * $split}]
                 set late 0.1
             }
-            dict append lines $half " [expr {$edge + 2}] 0.8 $start $data [expr {$edge + 30}] $late [expr {$edge + 50}] $late [expr {$edge + 60}] 0.8"
-            dict append lines $other " [expr {$edge + 2}] 0.8 $start 0.74 [expr {$edge + 30}] 0.5 [expr {$edge + 50}] 0.5 [expr {$edge + 60}] 0.8"
+            dict append lines $half " [expr {$edge + 2}] 0.8 $start $data [expr {$start + 0.2}] $kicked [expr {$start + 1.2}] $kicked [expr {$edge + 30}] $late [expr {$edge + 50}] $late [expr {$edge + 60}] 0.8"
+            dict append lines $other " [expr {$edge + 2}] 0.8 $start 0.74 [expr {$start + 1.2}] 0.74 [expr {$edge + 30}] 0.5 [expr {$edge + 50}] 0.5 [expr {$edge + 60}] 0.8"
         }
         dict set vectors v(xcore.dla$slice) [dict get $lines a]
         dict set vectors v(xcore.dlb$slice) [dict get $lines b]
@@ -319,6 +325,9 @@ write_wave split_last.txt [split_case [lreverse [lmap row $splits {lreverse $row
 write_wave split_negative.txt [split_case [altered $splits {1 2} -20]] 500
 write_wave split_late.txt [split_case $splits {9 8.5 55 9}] 500
 write_wave split_nodlb3.txt [dict remove [split_case $splits] v(xcore.dlb3)] 500
+write_wave split_kick.txt [split_case $splits {9 8.5 9.5 9} 1 0.5] 500
+write_wave split_notail.txt [dict remove [split_case $splits] v(xcore.xsense2.tail)] 500
+write_wave split_tail_late.txt [split_case $splits {9 8.5 9.5 9} 45] 500
 spoil split_first.txt split
 
 # Retention: the checkerboard at 1.1 V held at 0, 5 and 10 us. Cells xc0_0,

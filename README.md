@@ -121,18 +121,23 @@ make check
 
 `make check` regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells, runs the Icarus reset test and the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/.
 
-The CI run of commit 5a60474 on a clean clone, with an empty HOME on the development machine, took 5789 s, against the 30 minute aim. The pattern decks set that time. With the macro decks at reltol 1e-4 a pattern deck took 64 to 75 minutes a corner with the other cores busy, so the time-out of the pattern benches stays at 90 minutes. That run ended SIGNOFF FAIL on one item alone: the pending list still held the pattern row, which the run met at all five corners. The row was then removed from signoff/pending, and the later commits change only documents and project keys of the pending list, which the sign-off does not match. Every figure marked "CI run" above comes from that run.
+The CI run of commit 5a60474 on a clean clone, with an empty HOME on the development machine, took 5789 s, against the 30 minute aim. The pattern decks set that time. With the macro decks at reltol 1e-4 a pattern deck took 64 to 75 minutes a corner with the other cores busy. That run ended SIGNOFF FAIL on one item alone: the pending list still held the pattern row, which the run met at all five corners. The row was then removed from signoff/pending, and the later commits change only documents and project keys of the pending list, which the sign-off does not match. Every figure marked "CI run" above comes from that run.
 
-| Bench | Wall time of one run on one core, eight runs sharing the cores | Run |
-|---|---|---|
-| pattern, pattern_inverse | 64 to 75 min | CI run |
-| isolation | 5.1 to 9.0 min | CI run |
-| access | 3.7 min at -40 C, 2.2 min at 85 C | CI run |
-| energy | 4.5 min | CI run |
-| reset | 3.9 min | CI run |
-| write | 15 s a run (101 runs in a whole sign-off) | CI run |
-| cell | 1 to 4 s a run (520 runs) | CI run, design runs |
-| gr_array (DRC, LVS, extraction, row) | about 20 s in all | CI run |
+The macro decks now run at the simulator's default tolerances, and the pattern decks run the sequencer as kit-cell transistors with a 10 ns largest step (doc/ci_time.md). The table gives the CPU time of one run on one core, with five to seven other runs on the machine, from `signoff sim signoff/gurnard_ram.toml BENCH --corner C --samples 0 -j 1` on the schematic of the working tree. A run has its core to itself, so its wall time is within 2% of its CPU time. The reltol 1e-4 column is the committed pattern deck through d_cosim on the circuits of commit d5cf3a6, and for the other benches the netlist of the run beside it with `.options reltol=1e-4` added.
+
+| Bench | Corner | reltol 1e-4 | Default tolerances |
+|---|---|---|---|
+| pattern | tt | 3799 s | 1178 s |
+| pattern | ss | not run | 1335 s |
+| isolation | tt | not run | 201 s |
+| isolation | ss | 345 s | 206 s |
+| access | ss, -40 and 85 C | 215 s at 85 C | 353 s for both |
+| energy | tt | 191 s | 110 s |
+| energy | ss | not run | 117 s |
+| split | ss, -40 and 85 C | 93 s at 85 C | 163 s for both |
+| reset | fs | 246 s | 168 s |
+
+In the CI run of commit 5a60474, with eight runs sharing the cores, a pattern deck took 64 to 75 min of wall time, isolation 5.1 to 9.0 min, access 3.7 min at -40 C and 2.2 min at 85 C, energy 4.5 min and reset 3.9 min. A write run took 15 s (101 runs in a whole sign-off), a cell run 1 to 4 s (520 runs), and the gr_array configuration about 20 s in all.
 
 ## Design notes
 

@@ -31,3 +31,21 @@ The 40-sample sigma of this design was between 10.3 and 11.2 mV over three sets 
 ## Hysteresis and standby
 
 When the latch outputs drove the NAND latch through the swap gates, the load they saw depended on the stored Q. This moved the flip by about 4 mV toward the previous value. The buffers on OA and OB remove this dependence, and SN and RN drive the bottom device of each NAND stack. A standard-Vt PMOS pair in the NAND latch leaked 75 nA at ff, 1.98 V, 85 C, so these devices and the tail are hvt.
+
+## The tail kick and the offset as gr_core drives it
+
+In gr_core the data-lines are driven only by the microamps of a cell and a reference cell, not by a low-impedance source. While SAE is low the tail node floats a threshold above the lower data-line and the input pair sits near threshold. When the tail turns on, the pair goes into strong inversion and its gate capacitance grows by about 18 fF a side. Both data-lines jump up together (by about 150 mV at tt with the lines near 0.2 V), and their difference shrinks, because the differential charge is shared with the larger gate capacitance. The kick is the same on both inputs, since each sees one device of the same pair, so it costs gain and adds no offset of its own.
+
+bench/offset.sp now drives the slice as gr_core does. Each data-line has its column switch, 19.4 fF of bit-line (the extracted figure of row bitline_cap), 8 fF of wire and the write driver, and each bit-line is discharged by 4 uA, so the lines reach about 0.56 V at the sense. This is where the reference line of gr_core sits at tt. A differential current of plus and minus 0.6 uA steps across 100 senses. Both meas/offset.tcl and meas/split.tcl read the input difference once the tail is above 80 % of the supply, so every figure is the difference that the latch acts on, after the kick.
+
+| Figure | Condition | Value |
+|---|---|---|
+| Input offset, sigma of 40 | tt, lines near 0.56 V at the sense | 11.2 mV |
+| Input offset, sigma of 40 | ff, 1.98 V, 85 C, same bench | 10.0 mV |
+| Input offset, about 35 of 40 inside the ramp | tt, lines near 0.25 V at the sense (10 uA) | about 19 mV |
+| Difference after the kick over the difference at the SAE edge | tt, 10 uA, lines near 0.21 V | 0.65 to 0.72 |
+| Difference after the kick over the difference at the SAE edge | tt, 8 uA, lines near 0.35 V | 0.78 |
+
+All figures are from the schematic, with `signoff sim signoff/gurnard_ram.toml offset --corner tt` (and `--corner ff`) on the working tree, 40 mismatch samples. The first set of 40 with the old 1 kOhm drive at VPC gave 10.4 mV at tt and 12.8 mV at ff.
+
+The offset grows as the data-lines sit lower, because the pair then runs at a larger overdrive and gives less gain before the cross-coupled devices trip. A sense that comes late, after the reference line has fallen far, therefore costs offset as well as split. This is one more reason why the timer starts from the selects (see the note on the timer start). We kept the latch as it is. By a charge estimate (not simulated), input isolation would shrink the difference further, because the isolated gates would then share it with nothing but their own growing capacitance. A smaller pair would raise the offset past the specification's 12 mV.

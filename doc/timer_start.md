@@ -13,3 +13,9 @@ The timer now starts from the reference enables REFA and REFB, through a NAND of
 ## Standby leakage
 
 A breakdown deck at ff, 1.98 V, 85 C (each block on its own supply, outside CI) found the timer drawing 252 nA in standby, more than all the other periphery together. The replica stack's NMOS leaked across the full supply with only one off device, and the detector and SAE driver PMOS devices, which are off in standby, were standard-Vt. The replica pull-down is now gated by the start signal, so standby leaks through two off devices, and those PMOS devices are hvt. The same deck then gave 75 nA for the timer.
+
+## Start moved to the selects
+
+The reference enables leave gr_coldec one stage after the selects, through hvt drivers that are slower per unit load than the select drivers. At sf and fs the sense time then drifted away from the access gates it should follow. With the select-to-bit-line coupling of the drawn array in gr_wires, the split at fs, -40 C fell to 39.4 mV and at sf, -40 C to -25.9 mV, a wrong read (`signoff sim signoff/gurnard_ram.toml split --corner sf --at temp=-40,85 --samples 0`, schematic, working tree before this change, split still taken at the SAE edge).
+
+The timer now starts from the select nets themselves. A NAND of CSB0 to CSB3 opens the replica access device when any select falls, and RDEN gates the replica pull-down, so a write leaves the replica line up and standby still leaks through two off devices. The selects carry a NAND input each, about 2 fF on 120 fF. Tapping the real selects costs nothing in matching, while a separate replica select would need its own driver and load to follow the real ones at every corner.
