@@ -37,11 +37,6 @@ XWDRV dla dlb 0 ca1 0 vdd 0 gr_wdrv
 
 XSENSE dla dlb dlpre sae ca1 q vdd vpc 0 gr_sense
 
-* step probe: an ideal copy of the latch outputs onto 1 nF brings the
-* regeneration into the truncation-error control
-EPROBE probe 0 xsense.oa xsense.ob 1
-CPROBE probe 0 1n
-
 * next stage
 XLOAD 0 q 0 0 vdd vdd q_flop sky130_fd_sc_hd__dfxtp_1
 CQ q 0 20f

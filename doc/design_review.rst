@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - VPC must sink the charge of restored lines, and VPC before VDD forward-biases the column switches.
      - Serious
      - gr_core carries its own VPC and VDD decoupling (kit MIM, about 1.8 pF each). Benches feed VPC from a source through 10 ohm, which sinks.
-     - Power-up order and sink charge in the datasheet: not built. The source-only VPC run: not built.
+     - `make vpc-source-only` runs the pattern deck at tt with a regulator that only sources and 100 pF on the pin: VPC peaks at 0.955 V after the 64 writes (schematic, design run), so the supply must sink (signoff/pending, vpc_sink). Power-up order and sink charge in the datasheet: not built.
    * - R6
      - The model row could not run at every corner.
      - Serious
@@ -100,18 +100,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R15
      - The split generator wrote parameters in two forms. The reported schedule error was not confirmed in ngspice 45.
      - Minor
-     - Not made yet.
-     - The split report names the half of each read. Split at ss, -40 and 85 C met (design runs).
+     - The core deck generator keeps each control's last level itself, so every PWL value is written as {vdd} or 0.
+     - `make generated` compares bench/split.sp with the generator's output. The split report names the half of each read.
    * - R16
      - Select nets couple to bit-lines, and the dummy bit-line has no select track beside it.
      - Serious
-     - Not made yet.
-     - Not built (coupling in gr_wires, dummy select track, extracted array).
+     - REFAB and REFBB run beside the dummy bit-lines as dummy select tracks, drawn as the selects run beside theirs, with select-sized drivers in gr_coldec. gr_wires first took the couplings and loads of the extraction (3.2 fF from each select to its bit-line, 3.05 fF from each reference select to its dummy bit-line), and the macro benches now run the extracted array itself (doc/gr_array_layout.md).
+     - Rows isolation, split and access on the extracted array. The planted layout fault tests/cases/fault_select_spacing.patch (select tracks 0.14 um from their bit-lines) is caught by row bitline_cap of signoff/gr_array.toml.
    * - R17
      - The latch kicks its own data-lines when the tail turns on, so the macro decides where the slice alone decides rightly, and the decks need reltol 1e-4.
      - Serious
-     - The kick is common to both inputs and costs gain, not offset (doc/gr_sense.md). The latch is kept. The offset bench now drives the slice as gr_core does, with cell-sized currents into the bit-line and data-line capacitance, and both the offset and the split are read at the latch inputs once the tail is on. The offset grows when the lines sit low, so the sense must not come late, which the select-started timer of R20 gives.
-     - Row offset from the new bench (11.2 mV at tt and 10.0 mV at ff, 40 samples, design runs). Rows split and split_skewed read after the tail turns on. tcltest cases offset-1.6 and split-1.5 check that the reading is taken after the kick.
+     - The kick is common to both inputs and costs gain, not offset (doc/gr_sense.md). The latch is kept. The offset bench now drives the slice as gr_core does, with cell-sized currents into the bit-line and data-line capacitance, and both the offset and the split are read at the latch inputs once the tail is on. The wrong decisions at the default tolerances came from the step, not the latch: ngspice stepped up to 1 ns through a regeneration of about 100 ps, because the latch nodes carry charges below the charge tolerance. Every macro deck and the split deck now hold a step guard, a dummy source with a corner every 100 ps over the sense of each read, and run at the default tolerances (doc/ci_time.md).
+     - Row offset from the new bench (11.2 mV at tt and 10.0 mV at ff, 40 samples, design runs). Rows split and split_skewed read after the tail turns on. tcltest cases offset-1.6 and split-1.5 check that the reading is taken after the kick. Pattern, isolation and access at the default tolerances.
    * - R18
      - The leakage bench pins both storage nodes, so the off device of the high node leaks into the source.
      - Serious
@@ -120,8 +120,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R19
      - CI runs past an hour. The pattern deck misses its 15 minute target at one corner.
      - Serious
-     - Not made yet. The pattern time stands in signoff/pending.
-     - CI wall time in the README.
+     - Decks at the default tolerances, save lists cut to what the measurements read, and the pattern decks on the kit-cell sequencer, because d_cosim forced trtol 1 on the whole circuit and, at trtol 7, crossed back over a clock edge (doc/ci_time.md). The pattern deck still misses its target, listed in signoff/pending.
+     - CPU table and CI wall time in the README.
    * - R20
      - The timer starts from the reference enables, not from the select net, so the sense time does not track the select at sf and fs.
      - Minor

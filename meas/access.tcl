@@ -61,7 +61,7 @@ proc access::measure {data schedule vdd} {
         }
 
         set wle [wave::cross $data v(xram.wle) $level rise $clock $stop]
-        set gate v(xram.xcore.xarray.xc[expr {$address >> 2}]_[expr {$address & 3}].ag)
+        set gate v(xram.xcore.xarray.xc[expr {$address >> 2}]_[expr {$address & 3}]_ag)
         set opened [wave::cross $data $gate $level rise $clock $stop]
         set sense [wave::cross $data v(xram.xcore.sae) $level rise $clock $stop]
         lappend results [list $access [expr {$wle - $clock}] [expr {$sense - $opened}]]

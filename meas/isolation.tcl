@@ -34,7 +34,7 @@ proc isolation::vectors {} {
 }
 
 proc isolation::gate {row column} {
-    return v(xram.xcore.xarray.xc${row}_$column.ag)
+    return v(xram.xcore.xarray.xc${row}_${column}_ag)
 }
 
 # Access windows, from WLE rising to WLE falling

@@ -18,7 +18,7 @@ proc retention::flipped {data vdd} {
     set cells {}
     for {set r 0} {$r < 16} {incr r} {
         for {set c 0} {$c < 16} {incr c} {
-            set held [expr {[lindex [wave::column $data v(xarray.xc${r}_$c.q)] end] > $level}]
+            set held [expr {[lindex [wave::column $data v(xarray.xc${r}_${c}_q)] end] > $level}]
             if {$held != ($r + $c) % 2} {
                 lappend cells xc${r}_$c
             }

@@ -116,7 +116,7 @@ test access-2.2 {SAE that never rises} -body {
 
 test access-2.3 {missing access gate of the selected cell} -body {
     failure access [case access_noag.txt] [case access.expect]
-} -match glob -result {*no vector v(xram.xcore.xarray.xc1_1.ag)*}
+} -match glob -result {*no vector v(xram.xcore.xarray.xc1_1_ag)*}
 
 test access-2.4 {label without an address} -body {
     failure access [case access_first.txt] [case access_badlabel.expect]

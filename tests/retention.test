@@ -107,7 +107,7 @@ test retention-1.5 {default path from SIGNOFF_DIR} -setup {
 # Failures
 test retention-2.1 {missing cell} -body {
     failure retention [case retention_missing.txt]
-} -match glob -result {*no vector v(xarray.xc9_12.q)*}
+} -match glob -result {*no vector v(xarray.xc9_12_q)*}
 
 test retention-2.2 {missing waveform file} -body {
     failure retention [case retention_none.txt]

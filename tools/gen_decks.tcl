@@ -32,19 +32,23 @@ proc loads {deck {suffix ""}} {
     }
 }
 
-# Step probes. A latch node carries a few fF, far below the charge tolerance,
+# Step guard. A latch node carries a few fF, far below the charge tolerance,
 # so at the default tolerances ngspice stepped up to 1 ns through a StrongARM
-# that regenerates in about 100 ps and resolved it the wrong way. An ideal copy
-# of each latch's output difference and of SAE onto 1 nF brings those edges
-# into the truncation-error control. The copies draw nothing from the circuit.
-proc probes {deck core} {
-    puts $deck "* step probes on the sense decisions"
-    for {set s 0} {$s < 4} {incr s} {
-        puts $deck "eprobe$s probe$s 0 $core.xsense$s.oa $core.xsense$s.ob 1"
-        puts $deck "cprobe$s probe$s 0 1n"
+# that regenerates in about 100 ps and resolved it the wrong way. A dummy
+# source with a corner every 100 ps from 3 to 11 ns after each read edge holds
+# the step near 40 ps wherever SAE can fire and the latch resolve.
+proc guard {deck edges} {
+    set points "0 0"
+    set level 0
+    foreach edge $edges {
+        for {set k 0} {$k < 80} {incr k} {
+            append points " [format %.8g [expr {$edge + 3e-9 + $k * 100e-12}]] $level"
+            set level [expr {1 - $level}]
+        }
     }
-    puts $deck "eprobesae probesae 0 $core.sae 0 1"
-    puts $deck "cprobesae probesae 0 1n"
+    puts $deck "* step guard over the sense of every read"
+    puts $deck "vguard guard 0 pwl($points)"
+    puts $deck "rguard guard 0 1meg"
 }
 
 # Cell starting values: a command giving each cell's value from (row, column)
@@ -52,7 +56,7 @@ proc initial {deck instance value_of} {
     for {set r 0} {$r < 16} {incr r} {
         for {set c 0} {$c < 16} {incr c} {
             set bit [{*}$value_of $r $c]
-            puts $deck ".ic v($instance.xarray.xc${r}_$c.q)=[level $bit] v($instance.xarray.xc${r}_$c.qb)=[level [expr {1 - $bit}]]"
+            puts $deck ".ic v($instance.xarray.xc${r}_${c}_q)=[level $bit] v($instance.xarray.xc${r}_${c}_qb)=[level [expr {1 - $bit}]]"
         }
     }
 }
@@ -142,7 +146,15 @@ proc macro {name title cycles words saves {clock run} {default 0} {largest 2n}} 
     pin_sources $deck $cycles $clock
     puts $deck "xram clk rstn cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vpc 0 gurnard_ram"
     loads $deck
-    probes $deck xram.xcore
+    set edges {}
+    set index 0
+    foreach cycle $cycles {
+        if {[lindex $cycle 0] eq "read"} {
+            lappend edges [expr {($index + 1) * $period}]
+        }
+        incr index
+    }
+    guard $deck $edges
     initial $deck xram.xcore [list from_words $words $default]
     control $deck [expr {([llength $cycles] + 1) * $period}] $saves $name.txt 50p $largest
     close $deck
@@ -161,7 +173,7 @@ set saves {}
 for {set i 0} {$i < 4} {incr i} { lappend saves v(q$i) }
 for {set c 0} {$c < 16} {incr c} { lappend saves v(xram.xcore.bl$c) }
 foreach row {0 5 10 15} {
-    for {set c 0} {$c < 16} {incr c} { lappend saves v(xram.xcore.xarray.xc${row}_$c.ag) }
+    for {set c 0} {$c < 16} {incr c} { lappend saves v(xram.xcore.xarray.xc${row}_${c}_ag) }
 }
 foreach net {ra0 ra1 ra2 ra3 ca0 ca1 wle} { lappend saves v(xram.$net) }
 macro isolation "gurnard_ram isolation: unselected bit-lines and access gates through back-to-back accesses" $cycles $words $saves
@@ -173,7 +185,7 @@ set cycles [list {reset 1 1 0 0} {read 0 1 58 0 0} {read 0 1 5 0 15} {read 0 1 5
 set saves {v(clk) v(xram.wle) v(xram.xcore.sae)}
 for {set i 0} {$i < 4} {incr i} { lappend saves v(q$i) }
 foreach address [dict keys $words] {
-    lappend saves v(xram.xcore.xarray.xc[expr {$address >> 2}]_[expr {$address & 3}].ag)
+    lappend saves v(xram.xcore.xarray.xc[expr {$address >> 2}]_[expr {$address & 3}]_ag)
 }
 macro access "gurnard_ram read access: clock to output, with the word-line and sense enable" $cycles $words $saves
 schedule access $cycles 12e-9
@@ -255,7 +267,9 @@ supplies $deck
 core_controls $deck $reads
 puts $deck "xcore ra0 ra1 ra2 ra3 ca0 ca1 wle cse rden we dw0 dw1 dw2 dw3 dlpre q0 q1 q2 q3 vdd vpc 0 gr_core"
 loads $deck
-probes $deck xcore
+set edges {}
+for {set index 1} {$index <= [llength $reads]} {incr index} { lappend edges [expr {$index * $period}] }
+guard $deck $edges
 initial $deck xcore [list from_words $words 0]
 set saves {v(xcore.sae)}
 for {set s 0} {$s < 4} {incr s} { lappend saves v(xcore.dla$s) v(xcore.dlb$s) v(xcore.xsense$s.tail) }
@@ -290,8 +304,8 @@ set saves {}
 for {set r 0} {$r < 16} {incr r} {
     for {set c 0} {$c < 16} {incr c} {
         set bit [expr {($r + $c) % 2}]
-        puts $deck ".ic v(xarray.xc${r}_$c.q)=[level $bit] v(xarray.xc${r}_$c.qb)=[level [expr {1 - $bit}]]"
-        lappend saves v(xarray.xc${r}_$c.q)
+        puts $deck ".ic v(xarray.xc${r}_${c}_q)=[level $bit] v(xarray.xc${r}_${c}_qb)=[level [expr {1 - $bit}]]"
+        lappend saves v(xarray.xc${r}_${c}_q)
     }
 }
 control $deck 10e-6 $saves retention.txt 10n 100n

@@ -90,8 +90,8 @@ set saves {}
 for {set r 0} {$r < 16} {incr r} {
     for {set c 0} {$c < 16} {incr c} {
         set bit [preset $r $c]
-        puts $deck ".ic v([cell $r $c].q)=[level $bit] v([cell $r $c].qb)=[level [expr {1 - $bit}]]"
-        lappend saves v([cell $r $c].q) v([cell $r $c].qb)
+        puts $deck ".ic v([cell $r $c]_q)=[level $bit] v([cell $r $c]_qb)=[level [expr {1 - $bit}]]"
+        lappend saves v([cell $r $c]_q) v([cell $r $c]_qb)
     }
 }
 
@@ -109,7 +109,7 @@ proc index_at {deck name t} {
 
 proc difference {row column index} {
     set name [cell $row $column]
-    return "(v($name.q)\[$index\] - v($name.qb)\[$index\])"
+    return "(v(${name}_q)\[$index\] - v(${name}_qb)\[$index\])"
 }
 
 # Written word: each bit at new or old once Q - QB passes half the supply

@@ -120,20 +120,20 @@ proc isolation_case {rise fall gate1 gate2 {wle {}}} {
     dict set vectors v(xram.xcore.bl12) [list 0 0.8 310 0.8 315 [expr {0.8 - $fall}] 325 0.8]
     foreach r {0 5 10 15} {
         for {set c 0} {$c < 16} {incr c} {
-            dict set vectors v(xram.xcore.xarray.xc${r}_$c.ag) {0 0}
+            dict set vectors v(xram.xcore.xarray.xc${r}_${c}_ag) {0 0}
         }
     }
     foreach c {2 6 10 14} {
-        dict set vectors v(xram.xcore.xarray.xc5_$c.ag) [pulses 204 249]
+        dict set vectors v(xram.xcore.xarray.xc5_${c}_ag) [pulses 204 249]
     }
     foreach c {1 5 9 13} {
-        dict set vectors v(xram.xcore.xarray.xc10_$c.ag) [pulses 304 349]
+        dict set vectors v(xram.xcore.xarray.xc10_${c}_ag) [pulses 304 349]
     }
-    dict set vectors v(xram.xcore.xarray.xc0_0.ag) {0 0 200 0 201 0.3 201.8 0}
-    dict set vectors v(xram.xcore.xarray.xc0_2.ag) {0 0 225 0 230 0.05 235 0}
-    dict set vectors v(xram.xcore.xarray.xc5_3.ag) [list 0 0 225 0 230 $gate1 235 0]
-    dict set vectors v(xram.xcore.xarray.xc10_0.ag) [list 0 0 325 0 330 $gate2 335 0]
-    dict set vectors v(xram.xcore.xarray.xc15_15.ag) {0 0 265 0 270 0.6 275 0}
+    dict set vectors v(xram.xcore.xarray.xc0_0_ag) {0 0 200 0 201 0.3 201.8 0}
+    dict set vectors v(xram.xcore.xarray.xc0_2_ag) {0 0 225 0 230 0.05 235 0}
+    dict set vectors v(xram.xcore.xarray.xc5_3_ag) [list 0 0 225 0 230 $gate1 235 0]
+    dict set vectors v(xram.xcore.xarray.xc10_0_ag) [list 0 0 325 0 330 $gate2 335 0]
+    dict set vectors v(xram.xcore.xarray.xc15_15_ag) {0 0 265 0 270 0.6 275 0}
     for {set bit 0} {$bit < 4} {incr bit} {
         dict set vectors v(xram.ra$bit) [steps 0 [list 150 [level 5 $bit] 303 [level 10 $bit]]]
     }
@@ -195,14 +195,14 @@ proc access_case {reads {initial 15}} {
     }
     foreach r {1 14} {
         for {set k 0} {$k < 4} {incr k} {
-            dict set vectors v(xram.xcore.xarray.xc${r}_$k.ag) {0 0}
+            dict set vectors v(xram.xcore.xarray.xc${r}_${k}_ag) {0 0}
         }
     }
     # The decoys sit on the gate a swapped column bit would pick
-    dict set vectors v(xram.xcore.xarray.xc14_2.ag) [pulses $starts(gate58) $stops(gate58)]
-    dict set vectors v(xram.xcore.xarray.xc14_1.ag) [pulses $starts(decoy58) $stops(decoy58)]
-    dict set vectors v(xram.xcore.xarray.xc1_1.ag) [pulses $starts(gate5) $stops(gate5)]
-    dict set vectors v(xram.xcore.xarray.xc1_2.ag) [pulses $starts(decoy5) $stops(decoy5)]
+    dict set vectors v(xram.xcore.xarray.xc14_2_ag) [pulses $starts(gate58) $stops(gate58)]
+    dict set vectors v(xram.xcore.xarray.xc14_1_ag) [pulses $starts(decoy58) $stops(decoy58)]
+    dict set vectors v(xram.xcore.xarray.xc1_1_ag) [pulses $starts(gate5) $stops(gate5)]
+    dict set vectors v(xram.xcore.xarray.xc1_2_ag) [pulses $starts(decoy5) $stops(decoy5)]
     return $vectors
 }
 
@@ -218,7 +218,7 @@ write_wave access_glitch.txt [access_case [altered $reads {1 3 3} {8.0 9.5 11.2}
 write_wave access_quiet.txt [access_case [altered $reads {0 3} {{} {} {} {}}] 0] 600
 write_wave access_stuck.txt [access_case [altered $reads {2 3 1} {}]] 600
 write_wave access_nosae.txt [access_case [altered $reads {2 2} {}]] 600
-write_wave access_noag.txt [dict remove [access_case $reads] v(xram.xcore.xarray.xc1_1.ag)] 600
+write_wave access_noag.txt [dict remove [access_case $reads] v(xram.xcore.xarray.xc1_1_ag)] 600
 spoil access_first.txt access
 
 # Energy: accesses at 200 and 300 ns, a costly and a cheap one in the given
@@ -352,7 +352,7 @@ proc retention_case {flipped} {
                     set end 0.6
                 }
             }
-            dict set vectors v(xarray.xc${r}_$c.q) [list 0 $held 5000 $middle 10000 $end]
+            dict set vectors v(xarray.xc${r}_${c}_q) [list 0 $held 5000 $middle 10000 $end]
         }
     }
     return $vectors
@@ -360,7 +360,7 @@ proc retention_case {flipped} {
 
 write_wave retention_clean.txt [retention_case 0] 10000
 write_wave retention_flips.txt [retention_case 1] 10000
-write_wave retention_missing.txt [dict remove [retention_case 0] v(xarray.xc9_12.q)] 10000
+write_wave retention_missing.txt [dict remove [retention_case 0] v(xarray.xc9_12_q)] 10000
 spoil retention_flips.txt retention
 
 # Pattern: outputs at word 5 from 210 ns and word 10 from 310 ns. In the

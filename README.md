@@ -143,5 +143,12 @@ In the CI run of commit 5a60474, with eight runs sharing the cores, a pattern de
 
 - doc/design_review.rst: the review findings, their fixes and what covers them
 - doc/write_assist.md: why the cell has a column write assist, and the write proven on free cells
+- doc/gr_sense.md: the sense latch, its offset and the kick of its tail on the data-lines
+- doc/timer_start.md: where the sense timer starts
+- doc/isolation.md: what moves an unselected bit-line
+- doc/energy.md: the access energy by block
+- doc/ci_time.md: the run time of the macro decks and the step guard over the sense
 - doc/reset_in_write.md: reset during a write
 - doc/gr_array_layout.md: the drawn array
+- doc/crossings.md: block benches at the crossings of the ranges
+- doc/sense_output_latch.md and doc/decoder_enable_guard.rst: earlier failures of the output latch and the decoder enables

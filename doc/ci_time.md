@@ -36,4 +36,8 @@ On the working tree with the select-started timer, the stronger reference select
 | split, ss, 85 C | 183.1 mV | 165.2 mV, 93 s |
 | reset, fs | no flip, every written word ends old, 168 s | the same, 246 s |
 
-In the access run SAE rose 8.5 ns after the clock, all four latches resolved to 1, and the output was still high at the next edge. In the isolation run the bit-line of the cell fell the same way in both reads of word 63, so the cell held its value and the latch decided differently. This matches the solver sensitivity of the StrongARM in doc/sense_output_latch.md. It must be mended in gr_sense, because the decks stay at the default tolerances. The split deck also needs care. At reltol 1e-5 it gives 164.2 mV, so the figure at 1e-4 has converged and the one at the default tolerances is 18 mV high.
+In the access run SAE rose 8.5 ns after the clock, all four latches resolved to 1, and the output was still high at the next edge. In the isolation run the bit-line of the cell fell the same way in both reads of word 63, so the cell held its value and the latch decided differently. ## Step guard over the sense
+
+The wrong reads came from the time step, not from the latch. In the access run at ss, 85 C the solver took steps of 0.4 ns (206.41, 206.82 and 207.23 ns) straight through a regeneration of about 100 ps, and the trapezoidal rule with a step that long turns the growing difference of OA and OB over, so the latch resolved the wrong way with 246 mV at its inputs. At reltol 1e-4 the same netlist took steps of 20 to 40 ps there. The latch nodes carry a few fF, so their charges sit below ngspice's charge tolerance and never limit the step.
+
+Every macro deck and the split deck now hold a step guard, a dummy source through 1 MOhm with a corner every 100 ps from 3 to 11 ns after each read edge. ngspice lands on every corner and restarts its step small after each one, so the step stays near 40 ps wherever SAE can fire and the latch resolve, and the tolerances stay at their defaults. On the failing access netlist at ss, 85 C, with the extracted array, the guarded deck read every word right (access 9.10 ns) in 218 s of CPU. A first try with ideal copies of each latch's output difference and of SAE onto 1 nF, meant to bring those edges into the truncation-error control, read right on the schematic but failed with "timestep too small" on the copy of SAE, and on the extracted array the solver still stepped 1 ns through the sense, so it was dropped.
