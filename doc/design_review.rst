@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was raised later from the same documents. R13 to R21 came later from a review of the first whole-macro build, whose decks were rerun for it. The table keeps each finding with its failing case, the fix, and the test or run that covers it. A run named here is a `signoff` run of signoff/gurnard_ram.toml on the schematic unless it says otherwise. "Not built" means the covering part does not exist yet and stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was raised later from the same documents. R13 to R21 came later from a review of the first whole-macro build, whose decks were rerun for it. The table keeps each finding with its failing case, the fix, and the test or run that covers it. A run named here is a `signoff` run of signoff/gurnard_ram.toml, on the schematic unless it says otherwise, and from commit e4d27de on its macro benches run the extracted array. "Not built" means the covering part does not exist yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - While VCS is low, each stored '0' of the written column keeps QB only as high as its pull-up passes from VCS.
      - Serious
      - Chosen with R13. I1's pull-up is L 2, so a stored '0' keeps Q low while its QB sits at VPC for the pulse.
-     - Rows write_hold and write_disturb of the write bench, in which the other 15 cells of each written column hold the opposite value, and row write_hold_low_vpc at ff, 85 C, VPC 0.76 V.
+     - Rows write_hold and write_disturb of the write bench, in which the other 15 cells of each written column hold the opposite value, and row write_hold_low_vpc at ff, 85 C, VPC 0.76 V. On the extracted array the pattern deck at tt loses half-selected '0's of a written column, which the write bench on schematic cells does not show (doc/pattern_tt.md, rows pattern and pattern_inverse in signoff/pending).
    * - R15
      - The split generator wrote parameters in two forms. The reported schedule error was not confirmed in ngspice 45.
      - Minor

@@ -118,13 +118,13 @@ The selects carry about three times the 45 fF that the plan assumed. Of the 153.
 
 ## Loads in the macro
 
-spice/gr_wires.sp, written by tools/gen_core.tcl, carries these figures as the wire loads of gr_core while the macro benches run the schematic array. A ground load there is the net's wiring less the couplings written out as capacitors between the nets, taken from a column away from the edges. The data-line adds 8 fF for the undrawn run from the array to the sense slice.
+Before the hook-up, spice/gr_wires.sp (written by tools/gen_core.tcl) carried these figures as the wire loads of gr_core on the schematic array, in commit 3485bb5. A ground load there is the net's wiring less the couplings written out as capacitors between the nets, taken from a column away from the edges. The data-line adds 8 fF for the undrawn run from the array to the sense slice.
 
-Once the benches run the extracted array (a `layout` key for gr_array in signoff/gurnard_ram.toml), gr_wires must keep only what lies outside the array, which is the 8 fF of each data-line run and the 16 fF of SAE. Every macro bench reaches gr_array through gr_core, so every one gets the same set. The exception is retention, which places gr_array alone with no wire loads of its own, so it gets the extracted wiring and nothing more. Note that a `--schematic` run then has no array wiring at all.
+The benches now run the extracted array (the `layout` key for gr_array in signoff/gurnard_ram.toml), and gr_wires keeps only what lies outside the array, which is the 8 fF of each data-line run and the 16 fF of SAE. Every macro bench reaches gr_array through gr_core, so every one gets the same set. The exception is retention, which places gr_array alone with no wire loads of its own, so it gets the extracted wiring and nothing more. Note that a `--schematic` run then has no array wiring at all.
 
-The extracted netlist is flat, so a net inside a cell is named xc0_0_q and not xc0_0.q. signoff passes the deck's probes through unchanged, and ngspice treats an `.ic` on a node that does not exist as a syntax error, which voids the run. The decks and measurements that name cell nodes (the .ic lines of every macro deck, the access gate probes of isolation and access, and the stored values of retention) must use the flat names before the macro can run on the extracted array.
+The extracted netlist is flat, so a net inside a cell is named xc0_0_q and not xc0_0.q. signoff passes the deck's probes through unchanged, and ngspice treats an `.ic` on a node that does not exist as a syntax error, which voids the run. The decks and measurements that name cell nodes (the .ic lines of every macro deck, the access gate probes of isolation and access, and the stored values of retention) use the flat names.
 
-Until then, the macro figures below on the extracted array come from decks that `signoff sim` composed with that layout key and the reduced gr_wires, with the cell node names rewritten to the flat form in a copy under build/sim. ngspice ran that copy with signoff's start-up file, and meas/isolation.tcl and meas/access.tcl read the waveforms. All runs have no mismatch and are on the working tree with the timer started from CSB0 to CSB3.
+The macro figures below on the extracted array, taken before the hook-up, come from decks that `signoff sim` composed with that layout key and the reduced gr_wires, with the cell node names rewritten to the flat form in a copy under build/sim. ngspice ran that copy with signoff's start-up file, and meas/isolation.tcl and meas/access.tcl read the waveforms. All runs have no mismatch and are on the working tree with the timer started from CSB0 to CSB3.
 
 | Row | Extracted array | Schematic array with the gr_wires above | Limit |
 |---|---|---|---|
