@@ -6,7 +6,7 @@ Once the macro benches ran the extracted gr_array, the checkerboard read back wi
 
 A copy of the tt pattern deck run to 2.95 us, with the cells of column 3 and the column's nets saved (outside CI), shows that the writes themselves are good. Word 7 is written at 0.9 us and its cells reach Q = 0 and QB = 1.8 V by 0.93 us. The stored '0's of column 3 (rows 1, 3 and 5 in every slice) are lost together at 2.919 us, during the write of 1111 into word 27 (row 6, column 3), the third write of a '1' into that column since word 7 was written.
 
-In that write the column supply VCS3 sits at VPC (0.80 V) from 4 to 19 ns after the clock, and QB of each half-selected '0' follows it down to 0.80 V through I2's lvt pull-up. Its access gate stays between -0.04 and 0 V, so nothing enters through the access device. About 15 ns after the clock, still inside the assist pulse, Q of those cells starts to rise and QB falls, and by 22 ns they hold '1'. In the write of word 19 (row 4), 800 ns earlier, the same cells spent the same 15 ns with QB at 0.80 V and kept their '0'. The difference between the two writes that would explain this was not found. The extracted couplings inside the cell are the first suspect, because QB of a written cell was kicked to -0.23 V when its select fell, which the schematic cell of the write bench never sees.
+In that write the column supply VCS3 sits at VPC (0.80 V) from 4 to 19 ns after the clock, and QB of each half-selected '0' follows it down to 0.80 V through I2's lvt pull-up. Its access gate stays between -0.04 and 0 V, so nothing enters through the access device. About 15 ns after the clock, still inside the assist pulse, Q of those cells starts to rise and QB falls, and by 22 ns they hold '1'. In the write of word 19 (row 4), 800 ns earlier, the same cells spent the same 15 ns with QB at 0.80 V and kept their '0'. The difference between the two writes that would explain this was not found. The same deck on the schematic array of commit 3485bb5 (schematic cells with the extracted wire loads in gr_wires, run to 3.0 us outside CI) keeps those '0's through the write of word 27, so the loss comes with the extracted array itself. Its couplings inside the cell are the first suspect, because QB of a written cell was kicked to -0.23 V when its select fell, which no schematic cell sees.
 
 ## State
 
