@@ -110,6 +110,8 @@ The VPC column does not add up to the bench figure, because the bench nets the c
 
 The write bench writes column 0 of the four slices with free cells, each with its 15 neighbours holding the opposite value, through the decoders, the write drivers and gr_wassist (doc/write_assist.md). The cell bench takes I2's thresholds with its input forced and every other level from free cells in transient after the state is set. It sizes the devices, and the write bench and the macro decks prove them.
 
+The cell rows below come from the same CI run of e4d27de, on schematic cells.
+
 | Cell row | Limit | Worst figure | Where |
 |---|---|---|---|
 | cell_read, free read level of a 0 below the I2 threshold | above 0 | 117.8 mV | sf, 85 C, VPC 0.84 V |
