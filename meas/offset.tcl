@@ -31,15 +31,9 @@ proc offset::decisions {data} {
         if {$fall eq ""} {
             continue
         }
-        set threshold [expr {$low + 0.8 * $swing}]
-        if {[wave::at $data v(xsense.tail) $rise] >= $threshold} {
-            set on $rise
-        } else {
-            set on [wave::crossings $data v(xsense.tail) $threshold rise $rise $fall]
-            if {[llength $on] == 0} {
-                error "the tail does not turn on between [format %.4g $rise] s and [format %.4g $fall] s"
-            }
-            set on [lindex $on 0]
+        set on [wave::reached $data v(xsense.tail) [expr {$low + 0.8 * $swing}] $rise $fall]
+        if {$on eq ""} {
+            error "the tail does not turn on between [format %.4g $rise] s and [format %.4g $fall] s"
         }
         set difference [expr {[wave::at $data v(dla) $on] - [wave::at $data v(dlb) $on]}]
         set q [wave::at $data v(q) $fall]

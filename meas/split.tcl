@@ -66,14 +66,9 @@ proc split::measure {data reads vdd} {
         set fall [expr {[llength $falls] ? [lindex $falls 0] : $rise + $reach}]
         set other [expr {$half eq "a" ? "b" : "a"}]
         for {set slice 0} {$slice < 4} {incr slice} {
-            if {[wave::at $data v(xcore.xsense$slice.tail) $rise] >= $on} {
-                set sense $rise
-            } else {
-                set tail [wave::crossings $data v(xcore.xsense$slice.tail) $on rise $rise $fall]
-                if {[llength $tail] == 0} {
-                    error "split: the tail of slice $slice does not turn on while SAE is high after $rise s"
-                }
-                set sense [lindex $tail 0]
+            set sense [wave::reached $data v(xcore.xsense$slice.tail) $on $rise $fall]
+            if {$sense eq ""} {
+                error "split: the tail of slice $slice does not turn on while SAE is high after $rise s"
             }
             set line [wave::at $data v(xcore.dl$half$slice) $sense]
             set reference [wave::at $data v(xcore.dl$other$slice) $sense]

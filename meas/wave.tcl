@@ -128,6 +128,15 @@ proc wave::cross {data name level direction {start -Inf} {stop Inf}} {
     return [lindex $found 0]
 }
 
+# First time in the window at which name is at or above level: the start if it
+# already is, else its first rising crossing; empty if it never gets there
+proc wave::reached {data name level start stop} {
+    if {[at $data $name $start] >= $level} {
+        return $start
+    }
+    return [lindex [crossings $data $name $level rise $start $stop] 0]
+}
+
 # Trapezoidal integral of name over the window
 proc wave::integrate {data name start stop} {
     if {$stop <= $start} {

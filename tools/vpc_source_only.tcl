@@ -70,7 +70,6 @@ foreach line $lines {
     if {[regexp {^(save|wrdata \S+) (.*)$} $line -> command vectors]} {
         set line "$command $vectors v(vpc)"
     }
-    regsub -all {\$ROOT} $line $here line
     puts $deck $line
 }
 close $deck

@@ -157,6 +157,8 @@ The macro decks run at the simulator's default tolerances with a step guard over
 | split | ss, -40 and 85 C | 93 s at 85 C | 163 s for both |
 | reset | fs | 246 s | 168 s |
 
+The logs of the decks that run the kit-cell sequencer carry two warnings, "redefinition of .subckt sky130_fd_sc_hd__buf_2" and the same for dfxtp_1, because build/gr_seq_syn.sp includes the kit's whole cell library beside the copies of those two cells that each run brings. The definitions are equal, and the item stands in signoff/pending. The other logs of the CI run of e4d27de (split, offset, write, cell, reset, retention) hold no warning.
+
 On the extracted array with the step guard, in the CI run of e4d27de with eight runs sharing the cores, a pattern deck took 46 to 67 minutes of wall time (46.5 at tt and ff, 48.2 at fs, 51.2 at ss, 66.8 at sf, 45.7 for pattern_inverse). One access run at ss, 85 C on the extracted array took 218 s of CPU with the guard (design run, outside CI).
 
 ## Design notes
