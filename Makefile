@@ -78,18 +78,28 @@ $(BUILD)/gr_seq_cosim.mod: $(BUILD)/gr_seq_cosim.vvp Makefile
 
 # Sequencer in kit cells
 
-synth: $(BUILD)/gr_seq_syn.sp
+synth: $(BUILD)/gr_seq_syn.sp $(BUILD)/gr_run_cells.sp
 
 $(BUILD)/gr_seq_syn.json: tools/synth_seq.tcl $(SEQ_RTL) | $(BUILD)
 	yosys -q -l $(BUILD)/gr_seq_syn.log -c tools/synth_seq.tcl
 
-# The kit's cell netlists come along by an include, because the benches name
-# only the sequencer and not the cells inside it.
-$(BUILD)/gr_seq_syn.sp: $(BUILD)/gr_seq_syn.json tools/json_to_spice.tcl Makefile
+# The netlist carries copies of the kit cells it uses, because the benches
+# name only the sequencer and not the cells inside it, except the pin drivers
+# and output loads of bench/pins.inc, which each signoff run brings itself.
+RUN_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
+
+$(BUILD)/gr_seq_syn.sp: $(BUILD)/gr_seq_syn.json tools/json_to_spice.tcl tools/kit_cells.tcl Makefile
 	tclsh tools/json_to_spice.tcl $< $(KIT_SPICE) gr_seq $@.body $(SEQ_PORTS)
-	{ echo '* gr_seq in kit cells, with the kit netlists it uses'; \
-	  echo '.include $(KIT_SPICE)'; cat $@.body; } > $@
-	rm -f $@.body
+	tclsh tools/kit_cells.tcl $(KIT_SPICE) $@.body $@.cells $(RUN_CELLS)
+	{ echo '* gr_seq in kit cells, with the kit cells it uses but $(RUN_CELLS)'; \
+	  cat $@.cells $@.body; } > $@
+	rm -f $@.body $@.cells
+
+# The cells that signoff runs bring, for decks run outside signoff
+$(BUILD)/gr_run_cells.sp: $(BUILD)/gr_seq_syn.sp tools/kit_cells.tcl
+	echo '$(RUN_CELLS)' > $@.names
+	tclsh tools/kit_cells.tcl $(KIT_SPICE) $@.names $@
+	rm -f $@.names
 
 # Reset test in Icarus
 
@@ -132,3 +142,19 @@ vpc-source-only: cosim synth
 	cd $(BUILD)/vpc_source_only && ngspice -b pattern.sp > run.log 2>&1
 	tclsh tools/vpc_source_only.tcl peak
 	SIGNOFF_VDD=1.8 SIGNOFF_DIR=$(BUILD)/vpc_source_only tclsh meas/pattern.tcl pattern
+
+# Each macro deck at its hardest corner with the CI step control and with
+# reltol 1e-4 and a tenth of the largest step, outside CI
+CONVERGENCE_JOBS ?= 8
+
+.PHONY: convergence
+convergence: all array-layout
+	tclsh tools/convergence.tcl prepare
+	-xargs -d '\n' -n 1 -P $(CONVERGENCE_JOBS) sh -c < $(BUILD)/convergence/runs.txt
+	tclsh tools/convergence.tcl report
+
+# The checkerboard through the macro at tt, each word read back and the error count
+.PHONY: pattern
+pattern: all array-layout
+	signoff sim signoff/gurnard_ram.toml pattern --corner tt --samples 0 -j 1 --out $(BUILD)/pattern
+	tclsh tools/show_pattern.tcl $(BUILD)/pattern/spec/pattern/tt/pattern.txt bench/pattern.expect 1.8

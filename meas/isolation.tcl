@@ -87,8 +87,11 @@ proc isolation::span {times start stop} {
     return [list $first $last]
 }
 
-# Largest bit-line deviation from VPC and largest access gate voltage, in
-# volts, over the unselected columns and cells of every window
+# Largest bit-line deviation from VPC over the unselected columns, largest
+# access gate voltage outside the accessed column, and largest gate of the
+# accessed column's other rows, in volts, over every window. The last are
+# held only through their pass PMOS from a low word-line while the select is
+# low, so they are kept apart from the grounded gates.
 proc isolation::measure {data vdd vpc} {
     variable gate_rows
 
@@ -101,6 +104,7 @@ proc isolation::measure {data vdd vpc} {
     set times [wave::column $data time]
     set deviations {}
     set gates {}
+    set lifts {}
 
     foreach window [windows $data $level] {
         lassign $window start stop
@@ -119,12 +123,16 @@ proc isolation::measure {data vdd vpc} {
 
         foreach r $gate_rows {
             for {set c 0} {$c < 16} {incr c} {
-                if {$r == $row && $c % 4 == $column} continue
-                lappend gates [tcl::mathfunc::max {*}[lrange [wave::column $data [gate $r $c]] $first $last]]
+                set high [tcl::mathfunc::max {*}[lrange [wave::column $data [gate $r $c]] $first $last]]
+                if {$c % 4 != $column} {
+                    lappend gates $high
+                } elseif {$r != $row} {
+                    lappend lifts $high
+                }
             }
         }
     }
-    return [list [tcl::mathfunc::max {*}$deviations] [tcl::mathfunc::max {*}$gates]]
+    return [list [tcl::mathfunc::max {*}$deviations] [tcl::mathfunc::max {*}$gates] [tcl::mathfunc::max {*}$lifts]]
 }
 
 proc isolation::main {arguments} {
@@ -146,7 +154,7 @@ proc isolation::main {arguments} {
     set data [wave::read $wavefile]
     set reads [read_schedule $schedule]
 
-    lassign [measure $data $vdd $vpc] deviation gate
+    lassign [measure $data $vdd $vpc] deviation gate lift
 
     lassign [count_errors $data $reads $vdd] errors failed
     if {[llength $failed] > 0} {
@@ -155,6 +163,7 @@ proc isolation::main {arguments} {
 
     wave::report deviation_mv [expr {1000 * $deviation}]
     wave::report ag_max_mv [expr {1000 * $gate}]
+    wave::report ag_lift_mv [expr {1000 * $lift}]
     wave::report errors $errors %d
 }
 

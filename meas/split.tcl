@@ -54,7 +54,7 @@ proc split::measure {data reads vdd} {
     variable reach
     set level [expr {$vdd / 2.0}]
     set on [expr {0.8 * $vdd}]
-    set splits {a {} b {}}
+    set splits {a {} b {} 0 {} 1 {}}
     foreach read $reads {
         lassign $read edge expected half
         set crossings [wave::crossings $data v(xcore.sae) $level rise $edge [expr {$edge + $reach}]]
@@ -72,11 +72,10 @@ proc split::measure {data reads vdd} {
             }
             set line [wave::at $data v(xcore.dl$half$slice) $sense]
             set reference [wave::at $data v(xcore.dl$other$slice) $sense]
-            if {($expected >> $slice) & 1} {
-                dict lappend splits $half [expr {$line - $reference}]
-            } else {
-                dict lappend splits $half [expr {$reference - $line}]
-            }
+            set bit [expr {($expected >> $slice) & 1}]
+            set split [expr {$bit ? $line - $reference : $reference - $line}]
+            dict lappend splits $half $split
+            dict lappend splits $bit $split
         }
     }
     foreach half {a b} {
@@ -110,6 +109,13 @@ proc split::main {arguments} {
     wave::report split_mv [expr {1000 * min($low_a, $low_b)}]
     wave::report split_a_mv [expr {1000 * $low_a}]
     wave::report split_b_mv [expr {1000 * $low_b}]
+    foreach bit {0 1} {
+        set values [dict get $splits $bit]
+        if {[llength $values] == 0} {
+            error "split: no read of a $bit"
+        }
+        wave::report split${bit}_mv [expr {1000 * [tcl::mathfunc::min {*}$values]}]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -71,13 +71,18 @@ proc case {name} {
 # Known answers
 test isolation-1.1 {worst bit-line rise and gate in the first window} -body {
     set result [figures isolation [case isolation_first.txt] [case isolation.expect]]
-    lmap name {deviation_mv ag_max_mv errors} {dict get $result $name}
-} -match near -result {45 120 0}
+    lmap name {deviation_mv ag_max_mv ag_lift_mv errors} {dict get $result $name}
+} -match near -result {45 120 70 0}
 
 test isolation-1.2 {worst bit-line fall and gate in the last window} -body {
     set result [figures isolation [case isolation_last.txt] [case isolation.expect]]
-    lmap name {deviation_mv ag_max_mv errors} {dict get $result $name}
-} -match near -result {45 120 0}
+    lmap name {deviation_mv ag_max_mv ag_lift_mv errors} {dict get $result $name}
+} -match near -result {45 120 70 0}
+
+test isolation-1.2a {a lifted gate of the accessed column is kept out of ag_max} -body {
+    set result [figures isolation [case isolation_lift.txt] [case isolation.expect]]
+    lmap name {ag_max_mv ag_lift_mv} {dict get $result $name}
+} -match near -result {120 200}
 
 test isolation-1.3 {deviation is taken from the corner's VPC} -setup {
     set env(SIGNOFF_VPC) 0.78
@@ -101,12 +106,12 @@ test isolation-1.5 {default paths from SIGNOFF_DIR and the working folder} -setu
     cd $folder
 } -body {
     set result [figures isolation]
-    lmap name {deviation_mv ag_max_mv errors} {dict get $result $name}
+    lmap name {deviation_mv ag_max_mv ag_lift_mv errors} {dict get $result $name}
 } -cleanup {
     cd $here
     unset env(SIGNOFF_DIR)
     file delete -force $folder
-} -match near -result {45 120 0}
+} -match near -result {45 120 70 0}
 
 # Failures
 test isolation-2.1 {WLE that never falls} -body {

@@ -71,23 +71,23 @@ proc case {name} {
 # Known answers. Reads of 0, 15, 0 and 15 in halves a, a, b and b.
 test split-1.1 {smallest split in the first read and slice} -body {
     set result [figures split [case split_first.txt] [case split.expect]]
-    lmap name {split_mv split_a_mv split_b_mv} {dict get $result $name}
-} -match near -result {70 70 85}
+    lmap name {split_mv split_a_mv split_b_mv split0_mv split1_mv} {dict get $result $name}
+} -match near -result {70 70 85 70 95}
 
 test split-1.2 {smallest split in the last read and slice} -body {
     set result [figures split [case split_last.txt] [case split.expect]]
-    lmap name {split_mv split_a_mv split_b_mv} {dict get $result $name}
-} -match near -result {70 85 70}
+    lmap name {split_mv split_a_mv split_b_mv split0_mv split1_mv} {dict get $result $name}
+} -match near -result {70 85 70 95 70}
 
 test split-1.3 {a 1 read below its reference gives a negative split} -body {
     set result [figures split [case split_negative.txt] [case split.expect]]
-    lmap name {split_mv split_a_mv split_b_mv} {dict get $result $name}
-} -match near -result {-20 -20 85}
+    lmap name {split_mv split_a_mv split_b_mv split0_mv split1_mv} {dict get $result $name}
+} -match near -result {-20 -20 85 70 -20}
 
 test split-1.5 {the split is read after the tail kick, not at the SAE edge} -body {
     set result [figures split [case split_kick.txt] [case split.expect]]
-    lmap name {split_mv split_a_mv split_b_mv} {dict get $result $name}
-} -match near -result {35 35 42.5}
+    lmap name {split_mv split_a_mv split_b_mv split0_mv split1_mv} {dict get $result $name}
+} -match near -result {35 35 42.5 35 47.5}
 
 test split-1.4 {default paths from SIGNOFF_DIR and the working folder} -setup {
     set folder [file join $scratch run]
@@ -122,6 +122,10 @@ test split-2.3 {half that does not exist} -body {
 test split-2.4 {reads of one half only} -body {
     failure split [case split_first.txt] [case split_onehalf.expect]
 } -match glob -result {*no read of half b*}
+
+test split-2.4a {reads of 0 only} -body {
+    failure split [case split_first.txt] [case split_zeros.expect]
+} -match glob -result {*no read of a 1*}
 
 test split-2.5 {schedule without reads} -body {
     failure split [case split_first.txt] [case split_empty.expect]

@@ -96,8 +96,13 @@ proc header {name title} {
     return $deck
 }
 
+# Gear integration in every deck. With the trapezoidal rule and a 10 ns
+# largest step, ngspice flipped three half-selected '0's in one 3 ns step of
+# the pattern deck while nothing drove them: a cell whose column supply sits
+# at VPC is held weakly, and its few fF of charge never limit the step.
 proc control {deck stop saves wavefile {step 50p} {largest 2n} {start ""}} {
     puts $deck ""
+    puts $deck ".options method=gear"
     puts $deck ".control"
     puts $deck "set num_threads=1"
     puts $deck "set wr_singlescale"
@@ -163,12 +168,44 @@ proc macro {name title cycles words saves {clock run} {default 0} {largest 2n}} 
 pattern 0
 pattern 1
 
-# Isolation: accesses whose address and enable toggle every bit from the one before
+# Words that an address race between two accesses would reach: the old row
+# on the new column (word-line late to fall) and the new row on the old
+# column (select late to rise). Each starts opposite to the data of the first
+# write that could reach it, so a race shows in its read at the end.
+proc collateral {cycles words} {
+    set accesses {}
+    foreach cycle $cycles {
+        if {[lindex $cycle 0] in {read write}} {
+            lappend accesses $cycle
+        }
+    }
+    set reached [dict create]
+    foreach previous [lrange $accesses 0 end-1] next [lrange $accesses 1 end] {
+        set old [lindex $previous 3]
+        set new [lindex $next 3]
+        set write [expr {[lindex $next 0] eq "write"}]
+        set value [expr {$write ? 15 - [lindex $next 4] : 0}]
+        foreach address [list [expr {($old & ~3) | ($new & 3)}] [expr {($new & ~3) | ($old & 3)}]] {
+            if {$address == $old || $address == $new || [dict exists $words $address]} continue
+            if {![dict exists $reached $address] || ($write && ![lindex [dict get $reached $address] 1])} {
+                dict set reached $address [list $value $write]
+            }
+        }
+    }
+    return [dict map {address entry} $reached {lindex $entry 0}]
+}
+
+# Isolation: accesses whose address and enable toggle every bit from the one
+# before, then reads of every word that a race could have written
 set words [dict create 0 5 63 10 21 12 42 3]
 set cycles [list {reset 1 1 0 0} \
     {read 0 1 0 0 5} {write 0 0 63 3} {read 0 1 0 0 5} {read 0 1 63 0 3} \
     {write 0 0 0 10} {read 0 1 63 0 3} {write 0 0 21 5} {read 0 1 42 0 3} \
     {write 0 0 21 10} {read 0 1 42 0 3} {read 0 1 21 0 10} {read 0 1 0 0 10}]
+dict for {address value} [collateral $cycles $words] {
+    dict set words $address $value
+    lappend cycles [list read 0 1 $address 0 $value]
+}
 set saves {}
 for {set i 0} {$i < 4} {incr i} { lappend saves v(q$i) }
 for {set c 0} {$c < 16} {incr c} { lappend saves v(xram.xcore.bl$c) }

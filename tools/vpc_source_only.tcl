@@ -38,12 +38,14 @@ foreach cell {gr_cell gr_ref gr_array gr_rowdec gr_coldec gr_timer gr_sense gr_w
     puts $deck ".include $here/spice/$cell.sp"
 }
 
-# The sequencer netlist brings the kit's cell library with it
-if {![file exists [file join $here build gr_seq_syn.sp]]} {
-    puts stderr "vpc_source_only: no build/gr_seq_syn.sp, run make synth"
-    exit 1
+# The sequencer netlist and the pin cells that a signoff run would bring
+foreach file {gr_seq_syn.sp gr_run_cells.sp} {
+    if {![file exists [file join $here build $file]]} {
+        puts stderr "vpc_source_only: no build/$file, run make synth"
+        exit 1
+    }
+    puts $deck ".include $here/build/$file"
 }
-puts $deck ".include $here/build/gr_seq_syn.sp"
 
 # The regulator sources up to its 10 ohm output and sinks nothing, with
 # 100 pF of board capacitance on the pin.

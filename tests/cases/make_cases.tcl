@@ -102,7 +102,7 @@ proc altered {list indices value} {
 # bl5 rises by rise in the first window and bl12 falls by fall in the second,
 # and unselected gates xc5_3 and xc10_0 reach gate1 and gate2. Selected lines
 # swing far, and decoys move outside the windows.
-proc isolation_case {rise fall gate1 gate2 {wle {}}} {
+proc isolation_case {rise fall gate1 gate2 {wle {}} {lift1 0.05} {lift2 0.07}} {
     if {$wle eq ""} {
         set wle [pulses {202 302} {250 350}]
     }
@@ -130,7 +130,8 @@ proc isolation_case {rise fall gate1 gate2 {wle {}}} {
         dict set vectors v(xram.xcore.xarray.xc10_${c}_ag) [pulses 304 349]
     }
     dict set vectors v(xram.xcore.xarray.xc0_0_ag) {0 0 200 0 201 0.3 201.8 0}
-    dict set vectors v(xram.xcore.xarray.xc0_2_ag) {0 0 225 0 230 0.05 235 0}
+    dict set vectors v(xram.xcore.xarray.xc0_2_ag) [list 0 0 225 0 230 $lift1 235 0]
+    dict set vectors v(xram.xcore.xarray.xc15_1_ag) [list 0 0 325 0 330 $lift2 335 0]
     dict set vectors v(xram.xcore.xarray.xc5_3_ag) [list 0 0 225 0 230 $gate1 235 0]
     dict set vectors v(xram.xcore.xarray.xc10_0_ag) [list 0 0 325 0 330 $gate2 335 0]
     dict set vectors v(xram.xcore.xarray.xc15_15_ag) {0 0 265 0 270 0.6 275 0}
@@ -145,7 +146,8 @@ proc isolation_case {rise fall gate1 gate2 {wle {}}} {
 }
 
 write_wave isolation_first.txt [isolation_case 0.045 0.030 0.120 0.090] 400
-write_wave isolation_last.txt [isolation_case 0.030 0.045 0.090 0.120] 400
+write_wave isolation_last.txt [isolation_case 0.030 0.045 0.090 0.120 {} 0.07 0.05] 400
+write_wave isolation_lift.txt [isolation_case 0.030 0.045 0.090 0.120 {} 0.2 0.05] 400
 write_wave isolation_nofall.txt [isolation_case 0.045 0.030 0.120 0.090 [pulses {202 302} {250 500}]] 400
 write_wave isolation_nowle.txt [isolation_case 0.045 0.030 0.120 0.090 {0 0}] 400
 write_wave isolation_nobl7.txt [dict remove [isolation_case 0.045 0.030 0.120 0.090] v(xram.xcore.bl7)] 400
