@@ -32,25 +32,6 @@ proc loads {deck {suffix ""}} {
     }
 }
 
-# Step guard. A latch node carries a few fF, far below the charge tolerance,
-# so at the default tolerances ngspice stepped up to 1 ns through a StrongARM
-# that regenerates in about 100 ps and resolved it the wrong way. A dummy
-# source with a corner every 100 ps from 3 to 11 ns after each read edge holds
-# the step near 40 ps wherever SAE can fire and the latch resolve.
-proc guard {deck edges} {
-    set points "0 0"
-    set level 0
-    foreach edge $edges {
-        for {set k 0} {$k < 80} {incr k} {
-            append points " [format %.8g [expr {$edge + 3e-9 + $k * 100e-12}]] $level"
-            set level [expr {1 - $level}]
-        }
-    }
-    puts $deck "* step guard over the sense of every read"
-    puts $deck "vguard guard 0 pwl($points)"
-    puts $deck "rguard guard 0 1meg"
-}
-
 # Cell starting values: a command giving each cell's value from (row, column)
 proc initial {deck instance value_of} {
     for {set r 0} {$r < 16} {incr r} {
@@ -98,8 +79,10 @@ proc header {name title} {
 
 # Gear integration in every deck. With the trapezoidal rule and a 10 ns
 # largest step, ngspice flipped three half-selected '0's in one 3 ns step of
-# the pattern deck while nothing drove them: a cell whose column supply sits
-# at VPC is held weakly, and its few fF of charge never limit the step.
+# the pattern deck while nothing drove them, and turned a StrongARM over in a
+# 0.4 ns step through its regeneration. Both sit below the charge tolerance,
+# so their error never limits the step. Gear at the default tolerances keeps
+# both right with no step guard (doc/pattern_tt.md, doc/convergence.md).
 proc control {deck stop saves wavefile {step 50p} {largest 2n} {start ""}} {
     puts $deck ""
     puts $deck ".options method=gear"
@@ -151,15 +134,6 @@ proc macro {name title cycles words saves {clock run} {default 0} {largest 2n}} 
     pin_sources $deck $cycles $clock
     puts $deck "xram clk rstn cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vpc 0 gurnard_ram"
     loads $deck
-    set edges {}
-    set index 0
-    foreach cycle $cycles {
-        if {[lindex $cycle 0] eq "read"} {
-            lappend edges [expr {($index + 1) * $period}]
-        }
-        incr index
-    }
-    guard $deck $edges
     initial $deck xram.xcore [list from_words $words $default]
     control $deck [expr {([llength $cycles] + 1) * $period}] $saves $name.txt 50p $largest
     close $deck
@@ -304,9 +278,6 @@ supplies $deck
 core_controls $deck $reads
 puts $deck "xcore ra0 ra1 ra2 ra3 ca0 ca1 wle cse rden we dw0 dw1 dw2 dw3 dlpre q0 q1 q2 q3 vdd vpc 0 gr_core"
 loads $deck
-set edges {}
-for {set index 1} {$index <= [llength $reads]} {incr index} { lappend edges [expr {$index * $period}] }
-guard $deck $edges
 initial $deck xcore [list from_words $words 0]
 set saves {v(xcore.sae)}
 for {set s 0} {$s < 4} {incr s} { lappend saves v(xcore.dla$s) v(xcore.dlb$s) v(xcore.xsense$s.tail) }

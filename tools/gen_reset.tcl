@@ -95,7 +95,10 @@ for {set r 0} {$r < 16} {incr r} {
     }
 }
 
+# Gear, because the trapezoidal rule flipped weakly held cells in one long
+# step of the pattern deck (doc/pattern_tt.md)
 puts $deck ""
+puts $deck ".options method=gear"
 puts $deck ".control"
 puts $deck "set num_threads=1"
 puts $deck "save $saves"
