@@ -158,3 +158,11 @@ convergence: all array-layout
 pattern: all array-layout
 	signoff sim signoff/gurnard_ram.toml pattern --corner tt --samples 0 -j 1 --out $(BUILD)/pattern
 	tclsh tools/show_pattern.tcl $(BUILD)/pattern/spec/pattern/tt/pattern.txt bench/pattern.expect 1.8
+
+# Write, split and access benches at the crossed resistor and capacitor
+# corners of bench/crossings.toml, outside CI
+CROSSINGS_JOBS ?= 4
+
+.PHONY: crossings
+crossings: synth array-layout
+	tclsh tools/crossings.tcl $(CROSSINGS_JOBS)

@@ -1,6 +1,97 @@
 # Crossings of the ranges
 
-The locked corners put the slow process at 1.62 V and -40 C and the fast process at 1.98 V and 85 C. The crossings that the ranges also allow are run here once per block bench, outside CI, on the schematic of the cell with the write fix (commit 5a60474). Each run is `signoff sim signoff/gurnard_ram.toml BENCH --corner C --at ... --samples 0 -j 1`, without mismatch.
+The locked corners put the slow process at 1.62 V and -40 C and the fast process at 1.98 V and 85 C, and they tie the kit's resistor and capacitor corner to the process (ss with high, ff with low). Three timers in the macro are MIM capacitors discharged by NMOS devices: the assist pulse in gr_wassist (about 50 fF), the write wait in gr_coldec (about 32 fF) and the sense delay in gr_timer (about 50 fF). The kit's low capacitor corner takes about 11 % off the MIM capacitance per area, so at slow transistors it shortens the pulse, the wait and the sense delay while the cell is as slow as ever. The locked corners never run that case, and `signoff sim` has no switch that crosses the two corners.
+
+bench/crossings.toml includes the project's configuration and adds the two crossed corners. It lives outside signoff/, so CI does not run it.
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors | VPC | Reason for VPC |
+|---|---|---|---|---|---|---|
+| ss_lowrc | ss | 1.62 V | -40 C | low | 0.84 V | The written '1' has to pull QB down through the column supply drawn towards VPC, which is hardest at the upper end |
+| ff_highrc_lowv | ff | 1.62 V | 85 C | high | 0.76 V | The half-selected '0's of the written column hold with QB at VPC through the longest pulse, and I1's pull-up has the most gate drive at the lower end |
+
+Every bench runs at both VPC ends anyway, because each run takes one to six minutes.
+
+## Running it
+
+`make crossings` builds the sequencer netlist and the array GDS and then runs `tclsh tools/crossings.tcl 2`. The script runs the write, split and access benches at both corners and both VPC ends, two at a time, each as
+
+    signoff sim bench/crossings.toml BENCH --corner C --samples 0 -j 1 --at temp=T --at vpc=V --out build/crossings/BENCH_C_vpcV
+
+The temperature is pinned to the corner's own, because the rows of these benches sweep -40 and 85 C and would otherwise run the crossed corner at both. `--samples 0` leaves out the rows with mismatch, so every figure here is nominal. The script prints each run's figures and CPU time. It fails when a run exits non-zero, when signoff reports a row of the bench as missed, or when a figure is missing from the output. Beside each run folder it keeps the output (.log), the CPU time (.time) and the working tree the run started from (.identity: the commit and the git blob of every changed source file and of the two built netlists).
+
+The write bench runs gr_core with the extracted gr_array and every cell free. The split and access decks also run the extracted gr_array, with the periphery as schematics.
+
+## Results
+
+No row failed on the last run of each bench. The one failure seen, the written '1' lost at ss_lowrc with VPC at 0.84 V, came on the tree before the drop NMOS of gr_wassist was changed to lvt, and is described below.
+
+### Write
+
+Commit 2b5cec4 with the working tree's bench/write.sp (blob 631ff4a), spice/gr_wassist.sp (b279692, lvt drop NMOS) and spice/gr_sense.sp (bff016f), run by `tclsh tools/crossings.tcl 2 write`. Times are from the clock edge. The slack is the time from the flip of the slowest written cell to the end of its assist pulse. The limits are the project's write rows (Q - QB above 0 for written and kept cells) and the write_disturb row (swing of Q at most 200 mV).
+
+| Corner | VPC | Write '1' / '0' (mV) | Others kept (mV) | Largest swing of Q (mV) | Select opens | Pulse ends | Slack '1' / '0' | Rows | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_lowrc | 0.76 V | 1620 / 1620 | 1620 | 43.9 | 8.54 ns | 24.1 ns | 13.3 / 27.4 ns | met | 54 s |
+| ss_lowrc | 0.84 V | 1620 / 1620 | 1620 | 35.3 | 8.49 ns | 24.3 ns | 3.4 / 39.1 ns | met | 60 s |
+| ff_highrc_lowv | 0.76 V | 1620 / 1620 | 1620 | 69.2 | 7.57 ns | 27.0 ns | 18.2 / 41.6 ns | met | 49 s |
+| ff_highrc_lowv | 0.84 V | 1620 / 1620 | 1620 | 51.3 | 7.65 ns | 27.0 ns | 17.9 / 42.0 ns | met | 83 s |
+
+For comparison, the same tree at the locked pairing (`signoff sim bench/crossings.toml write --corner ss --at temp=-40 --at vpc=0.76,0.84`, and the same with `--corner fs` and `--corner ff --at vdd=1.62 --at temp=85`) gives:
+
+| Corner | VPC | Select opens | Pulse ends | Slack '1' / '0' |
+|---|---|---|---|---|
+| ss, high | 0.76 V | 10.53 ns | 29.7 ns | 17.1 / 22.2 ns |
+| ss, high | 0.84 V | 10.48 ns | 29.6 ns | 13.0 / 33.2 ns |
+| fs, nominal | 0.84 V | 7.01 ns | 19.6 ns | 7.6 / 43.0 ns |
+| ff, low, 1.62 V | 0.76 V | 6.09 ns | 22.1 ns | 15.1 / 43.0 ns |
+
+The low capacitor corner at ss moves the select 2 ns earlier and ends the pulse 5.3 ns earlier, so the '1' at VPC 0.84 V keeps 3.4 ns of its 13.0 ns. That is the smallest slack of any case here.
+
+### Split
+
+Limit 60 mV (the specification's figure, there with 40 mismatch runs). Figures are nominal. Both runs at ss_lowrc are on commit 9153eb2 with the working tree's bench/split.sp (blob 4d7719c, method=gear) and meas/split.tcl (4a1eb91, split by value). Both runs at ff_highrc_lowv are on commit 2b5cec4 with the working tree's spice/gr_wassist.sp (b279692), which a read does not use.
+
+| Corner | VPC | Split (mV) | Half A / half B (mV) | Reading '0' / '1' (mV) | Meets 60 mV | CPU |
+|---|---|---|---|---|---|---|
+| ss_lowrc | 0.76 V | 241.8 | 244.2 / 241.8 | 241.8 / 291.4 | yes | 156 s |
+| ss_lowrc | 0.84 V | 282.6 | 282.6 / 290.3 | 290.3 / 282.6 | yes | 146 s |
+| ff_highrc_lowv | 0.76 V | 153.0 | 153.0 / 154.6 | 153.0 / 429.0 | yes | 143 s |
+| ff_highrc_lowv | 0.84 V | 172.5 | 172.5 / 176.4 | 172.5 / 417.2 | yes | 186 s |
+
+At the locked ss, -40 C, VPC 0.76 V the split deck gave 185.2 mV (`signoff sim bench/crossings.toml split access --corner ss --at temp=-40 --at vpc=0.76 --samples 0 -j 2`, commit 2b5cec4 with the working tree's gr_wassist and gr_sense, whose cross-coupled PMOS had been made wider). The two ss figures therefore differ in the latch as well as in the capacitors, and are not an exact pair.
+
+### Access
+
+Limit 12 ns (the specification's figure at the slow corner, applied here at both). The runs are the same trees as the split runs of the same corner.
+
+| Corner | VPC | Access (ns) | CLK to WLE (ns) | Access gate to SAE (ns) | Meets 12 ns | CPU |
+|---|---|---|---|---|---|---|
+| ss_lowrc | 0.76 V | 8.068 | 1.077 | 2.640 | yes | 246 s |
+| ss_lowrc | 0.84 V | 8.018 | 1.077 | 2.639 | yes | 231 s |
+| ff_highrc_lowv | 0.76 V | 6.000 | 0.609 | 2.423 | yes | 242 s |
+| ff_highrc_lowv | 0.84 V | 5.978 | 0.609 | 2.422 | yes | 248 s |
+
+At the locked ss, -40 C, VPC 0.76 V the access gate to SAE is 3.281 ns and the access 8.382 ns (the comparison run above, with the wider latch PMOS), so the low capacitor corner brings SAE about 0.64 ns earlier. The nominal split still clears 60 mV by a factor of four.
+
+## The '1' lost at ss_lowrc, VPC 0.84 V
+
+On commit 9153eb2 with the working tree's bench/write.sp (blob 5d8df73, drawn array), gr_wassist as committed (standard-Vt drop NMOS), the write bench at ss_lowrc, -40 C, VPC 0.84 V did not write the '1' in any of the four columns (write1_margin_mv -1620, the other rows met, 51 s of CPU). VPC 0.76 V wrote it with 4.0 ns to spare, and ff_highrc_lowv wrote everything.
+
+We reran a copy of that run's deck with the column supply, selects, write wait, pulse timer, access gate, bit-line, data-line and the written cell's Q and QB saved, once as it was and once with the high resistor and capacitor includes in place of the low ones (build/crossings/waves, ngspice directly, 51 and 50 s of CPU). The copy at the low corner reproduced signoff's figures exactly. With the high corner the '1' is written with 5.5 ns to spare.
+
+| Time after the clock | Low corner | High corner |
+|---|---|---|
+| WAIT falls | 7.0 ns | 9.0 ns |
+| Select opens | 8.5 ns | 10.5 ns |
+| Column supply 13.5 ns after the select | 0.98 V | 0.97 V |
+| QB 13.5 ns after the select | 1.16 V | 0.04 V (flipped) |
+| Pulse ends | 24.1 ns | 29.6 ns |
+
+The column supply stalled near 1.0 V instead of reaching VPC, because the standard-Vt drop NMOS has its source at 0.84 V and little gate drive left at ss, -40 C. Q rose to about 0.52 V through the access device and QB crept down with the supply, reaching I2's trip point about 13 ns after the select opened. With the low capacitor corner the write wait ended 2 ns sooner, so the select opened with the supply higher, and the pulse ended 5.4 ns sooner. The supply went back to VDD at 24 ns with QB still at 1.14 V and Q at 0.57 V, and the cell fell back to '0'. The working tree has since made the drop NMOS an lvt device (gr_wassist), which pulls the supply nearer VPC, and with it the case passes with 3.4 ns of slack (table above).
+
+## Other crossings
+
+These runs used the schematic of the cell with the write fix (commit 5a60474) and the earlier write bench of column 0 with schematic cells. Each was `signoff sim signoff/gurnard_ram.toml BENCH --corner C --at ... --samples 0 -j 1`, without mismatch, with the locked resistor and capacitor corner.
 
 | Bench | Blocks it holds | ss, 1.62 V, -40 C | ff, 1.62 V, 85 C |
 |---|---|---|---|
@@ -8,6 +99,8 @@ The locked corners put the slow process at 1.62 V and -40 C and the fast process
 | cell | gr_cell, gr_ref | read margin 332 mV, read1 175 mV, hold 273 mV, read current 32.8 uA | read margin 196 mV, read1 364 mV, hold 386 mV, read current 31.0 uA, leakage 1.55 nA |
 | offset | gr_sense | -0.49 mV (no mismatch) | -0.49 mV (no mismatch) |
 
-No block stopped working or missed a row at these crossings, so no new row was added. The ss run is the locked ss corner, repeated here so that every bench has both ends.
+No block stopped working or missed a row at these crossings. The write bench on the drawn array was rerun at ff, 1.62 V, 85 C in the comparison above, and wrote and kept every cell at both VPC ends.
 
-Not run: the passives against the transistors. The corners of the configuration tie the kit's resistor and capacitor corner to the process (ss with high, ff with low), and `signoff sim` has no setting that crosses them. The passives that set a time here are the MIM capacitors of the pulse timer in gr_wassist and of the write wait in gr_coldec. The whole-macro benches (split, access, pattern) were not run at the crossings either, since each takes from minutes to most of an hour.
+## Not run
+
+The split at the crossed corners has no mismatch run (40 samples would take about 100 CPU minutes a corner and VPC). The pattern, isolation, energy and standby decks were not run at the crossed corners. The cell and offset benches were not rerun after the gr_sense change.
