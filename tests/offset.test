@@ -44,8 +44,39 @@ test offset-1.6 {the difference is read after the tail kick, not at the SAE edge
     offset_of offset_kick.txt
 } 5.50
 
+test offset-1.7 {a flip at the second step still reads} {
+    offset_of offset_second.txt
+} -8.50
+
+test offset-1.8 {the level at tail-on is the mean of both lines} {
+    global script cases
+    set text [exec tclsh $script [file join $cases offset_plus5.txt]]
+    regexp {level_mv = (\S+)} $text -> value
+    set value
+} 800.0
+
+test offset-1.9 {inputs taken out of order by a search give the flip between the nearest two} {
+    offset_of offset_search.txt
+} 13.13
+
+test offset-1.10 {Q is read after a decision that settles past the SAE fall} {
+    offset_of offset_late.txt
+} 13.13
+
 test offset-2.1 {no flip within the staircase fails} {
     fails offset_noflip.txt
+} 1
+
+test offset-2.7 {a flip at the first step counts as outside the ramp} {
+    fails offset_first.txt
+} 1
+
+test offset-2.8 {a flip at the last step counts as outside the ramp} {
+    fails offset_last.txt
+} 1
+
+test offset-2.9 {a flip at the last step of a falling staircase counts as outside} {
+    fails offset_last_down.txt
 } 1
 
 test offset-2.2 {a garbled file fails} {

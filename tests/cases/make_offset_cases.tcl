@@ -6,10 +6,14 @@ set here [file dirname [info script]]
 # One sense cycle of 10 ns: SAE rises at 2.1 ns and the tail reaches the
 # supply at 2.4 ns, so it crosses 80 % at 2.34 ns. The inputs hold `before`
 # until 2.2 ns and `after` from 2.3 ns, as if the tail had kicked them.
-proc cycle {out t0 before after q decision columns {high 1.8}} {
+# With late set, Q keeps its old value through the SAE fall and changes 1 ns
+# after it.
+proc cycle {out t0 before after q decision columns {high 1.8} {late 0}} {
+    set early [expr {$late ? $q : $decision}]
     set points [list 0 0 0 $before $q 2e-9 0 0 $before $q 2.1e-9 1.8 0 $before $q \
         2.2e-9 1.8 0.6 $before $q 2.3e-9 1.8 1.2 $after $q 2.4e-9 1.8 1.8 $after $q \
-        3e-9 1.8 1.8 $after $decision 6e-9 1.8 1.8 $after $decision 6.1e-9 0 0 $after $decision]
+        3e-9 1.8 1.8 $after $early 6e-9 1.8 1.8 $after $early 6.1e-9 0 0 $after $early \
+        7e-9 0 0 $after $decision]
     foreach {dt sae tail difference qv} $points {
         set row [format "%.6e %.4f %.6f %.6f" [expr {$t0 + $dt}] $sae \
             [expr {0.8 + $difference / 2}] [expr {0.8 - $difference / 2}]]
@@ -38,6 +42,37 @@ proc decisions {path start_mv step_mv values {columns {v(sae) v(dla) v(dlb) v(q)
         set q $decision
         incr k
     }
+
+    # Q holds its last decision past the read 4 ns after the SAE fall
+    set row [format "%.6e %.4f %.6f %.6f" [expr {$k * 10e-9 + 5e-9}] 0 \
+        [expr {0.8 + $after / 2}] [expr {0.8 - $after / 2}]]
+    if {"v(q)" in $columns} {
+        append row [format " %.4f" [expr {$q * $high / 1.8}]]
+    }
+    if {"v(xsense.tail)" in $columns} {
+        append row [format " %.4f" 0]
+    }
+    puts $out $row
+    close $out
+}
+
+# Inputs in any order, as a successive approximation takes them, each with
+# its decision; late lists the cycles whose Q settles after the SAE fall
+proc search {path inputs_mv values {late {}}} {
+    set columns {v(sae) v(dla) v(dlb) v(q) v(xsense.tail)}
+    set out [open $path w]
+    puts $out "time $columns"
+    set q 0
+    set k 0
+    foreach input $inputs_mv value $values {
+        set after [expr {$input * 1e-3}]
+        set decision [expr {$value * 1.8}]
+        cycle $out [expr {$k * 10e-9}] $after $after $q $decision $columns 1.8 [expr {$k in $late}]
+        set q $decision
+        incr k
+    }
+    puts $out [format "%.6e 0 %.6f %.6f %.4f 0" [expr {$k * 10e-9 + 5e-9}] \
+        [expr {0.8 + $after / 2}] [expr {0.8 - $after / 2}] $q]
     close $out
 }
 
@@ -55,6 +90,15 @@ staircase [file join $here offset_minus5.txt] -10 -4.5
 staircase [file join $here offset_noflip.txt] -10 50
 staircase [file join $here offset_down.txt] 10 5.5 -1
 
+# Flips at the first and the last step of the ramp: the true flip may lie
+# anywhere beyond the end, so neither may read as a figure
+staircase [file join $here offset_first.txt] -10 -9.5
+staircase [file join $here offset_last.txt] -10 8.5
+staircase [file join $here offset_last_down.txt] 10 -8.5 -1
+
+# The second step decides the flip, one clean decision inside each end
+staircase [file join $here offset_second.txt] -10 -8.5
+
 # The inputs sit at twice their final difference until the tail turns on: the
 # flip must still read 5.5 mV, not the 11 mV that the SAE edge sees
 staircase [file join $here offset_kick.txt] -10 5.5 1 20 0.5
@@ -66,6 +110,14 @@ decisions [file join $here offset_chatter_down.txt] 2 -1 {1 1 0 1 0 0}
 decisions [file join $here offset_noq.txt] -3 1 {0 0 0 1 1 1} {v(sae) v(dla) v(dlb) v(xsense.tail)}
 decisions [file join $here offset_notail.txt] -3 1 {0 0 0 1 1 1} {v(sae) v(dla) v(dlb) v(q)}
 decisions [file join $here offset_midq.txt] -3 1 {0 0 0 1 1 1} {v(sae) v(dla) v(dlb) v(q) v(xsense.tail)} 0.5
+
+# A search over -80 to 80 mV toward a flip at 13.1 mV: the nearest inputs
+# are 12.5 mV (0) and 13.75 mV (1), so the flip reads 13.13 mV
+search [file join $here offset_search.txt] {80 80 -80 -80 0 40 20 10 15 12.5 13.75} {1 1 0 0 0 1 1 0 1 0 1}
+
+# The same search with the decisions at 10 and 12.5 mV reaching Q only after
+# the SAE fall; read at the fall they would move the flip
+search [file join $here offset_late.txt] {80 80 -80 -80 0 40 20 10 15 12.5 13.75} {1 1 0 0 0 1 1 0 1 0 1} {7 9}
 
 set out [open [file join $here offset_garbled.txt] w]
 puts $out "time v(sae) v(dla) v(dlb) v(q) v(xsense.tail)"
