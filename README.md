@@ -61,6 +61,20 @@ The macro is built as transistors at this stage. gr_array is drawn in Magic, sig
 | VPC | supply | 0.76 to 0.84 V, precharge and hold level of bit-lines and data-lines. It sources and sinks. |
 | VSS | supply | Ground |
 
+## Set-up
+
+On a fresh machine of this kind (ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, the SKY130 kit under PDK_ROOT and `signoff`), two commands do the work. The first writes the checkerboard into all 64 words of the macro at tt and reads it back, with the extracted array and the kit-cell sequencer, and prints each word read back and the error count (about 45 minutes on one core):
+
+```
+make pattern
+```
+
+The second installs the Debian packages that the checks use and runs the whole test command of the project, `make check` (see below):
+
+```
+bash .ci/run
+```
+
 ## Results
 
 The "CI run" is `bash .ci/run` on a clean clone of commit e4d27de, which holds the circuits of this revision, with an empty HOME. Its macro benches run the extracted gr_array (capacitance with coupling) and schematic periphery at the simulator's default tolerances. A "design run" is `signoff sim signoff/gurnard_ram.toml BENCH --corner CORNER --samples 0` on the working tree named beside it. Rows that are not met stand in signoff/pending.
