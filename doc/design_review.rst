@@ -110,8 +110,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R17
      - The latch kicks its own data-lines when the tail turns on, so the macro decides where the slice alone decides rightly, and the decks need reltol 1e-4.
      - Serious
-     - The kick is common to both inputs and costs gain, not offset (doc/gr_sense.md). The latch is kept. The offset bench now drives the slice as gr_core does, with cell-sized currents into the bit-line and data-line capacitance, and both the offset and the split are read at the latch inputs once the tail is on. The wrong decisions at the default tolerances came from the step, not the latch: ngspice stepped up to 1 ns through a regeneration of about 100 ps, because the latch nodes carry charges below the charge tolerance. Every macro deck and the split deck now hold a step guard, a dummy source with a corner every 100 ps over the sense of each read, and run at the default tolerances (doc/ci_time.md).
-     - Row offset from the new bench (11.2 mV at tt and 10.0 mV at ff, 40 samples, design runs). Rows split and split_skewed read after the tail turns on. tcltest cases offset-1.6 and split-1.5 check that the reading is taken after the kick. Pattern, isolation and access at the default tolerances.
+     - The kick is common to both inputs and costs gain, not offset (doc/gr_sense.md). The latch is kept. The offset bench now drives the slice as gr_core does, with cell-sized currents into the bit-line and data-line capacitance, and both the offset and the split are read at the latch inputs once the tail is on. The wrong decisions at the default tolerances came from the step, not the latch: with the trapezoidal rule ngspice stepped up to 1 ns through a regeneration of about 100 ps, because the latch nodes carry charges below the charge tolerance. The decks first held a step guard over each sense, and now run with gear at the default tolerances, which resolves the latch rightly without it (R22, doc/ci_time.md).
+     - Row offset at the macro's data-line level (R24). Rows split and split_skewed read after the tail turns on. tcltest cases offset-1.6 and split-1.5 check that the reading is taken after the kick. Pattern, isolation and access at the default tolerances.
    * - R18
      - The leakage bench pins both storage nodes, so the off device of the high node leaks into the source.
      - Serious
