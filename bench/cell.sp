@@ -16,8 +16,8 @@ vdbl dbl 0 {vpc}
 xref dbl vdd vdd 0 gr_ref
 
 * free cells, each on its own sources
-* The access gate opens at 5 ns. A written cell's column supply drops to VPC at 1 ns, before
-* its access gate opens, as gr_coldec orders it in the macro.
+* The access gate opens at 5 ns. The column supply of the written '0' drops to VPC at 1 ns,
+* before its access gate opens, as gr_coldec orders it in the macro.
 vopen open 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
 vdrop drop 0 pwl(0 {vdd} 1n {vdd} 1.5n {vpc})
 
@@ -27,15 +27,11 @@ xread0 blr0 vdd open vdd vdd 0 gr_cell
 vblr1 blr1 0 {vpc}
 xread1 blr1 vdd open vdd vdd 0 gr_cell
 
-* write of a 1 and of a 0
-vblw1 blw1 0 {vdd}
-xwrite1 blw1 vdd open drop vdd 0 gr_cell
+* write of a 0
+* The write of a 1 and the hold of the column's other cells are judged in the write bench,
+* where the column supply returns at the end of gr_wassist's pulse.
 vblw0 blw0 0 0
 xwrite0 blw0 vdd open drop vdd 0 gr_cell
-
-* stored 0 in an unselected row of the written column, its supply at VPC for the whole run
-xhold blh 0 vdd drop vdd 0 gr_cell
-vblh blh 0 {vpc}
 
 * idle cells holding 0 and 1, for leakage
 vddl0 vddl0 0 {vdd}
@@ -48,8 +44,7 @@ vbll1 bll1 0 {vpc}
 xleak1 bll1 0 vdd vcsl1 vddl1 0 gr_cell
 
 .ic v(xread0.q)=0 v(xread0.qb)={vdd} v(xread1.q)={vdd} v(xread1.qb)=0
-.ic v(xwrite1.q)=0 v(xwrite1.qb)={vdd} v(xwrite0.q)={vdd} v(xwrite0.qb)=0
-.ic v(xhold.q)=0 v(xhold.qb)={vdd}
+.ic v(xwrite0.q)={vdd} v(xwrite0.qb)=0
 .ic v(xleak0.q)=0 v(xleak0.qb)={vdd} v(xleak1.q)={vdd} v(xleak1.qb)=0
 
 .control
@@ -70,14 +65,12 @@ meas dc vma when v(xcell.qb)=v(fq)
 set vma = "$&vma"
 
 * free cells
-save v(xread0.q) v(xread1.q) v(xwrite1.q) v(xwrite0.q) v(xhold.q) i(vblr0)
+save v(xread0.q) v(xread1.q) v(xwrite0.q) i(vblr0)
 + i(vddl0) i(vcsl0) i(vbll0) i(vddl1) i(vcsl1) i(vbll1)
 tran 20p 200n 0 1n
 meas tran vread0 max v(xread0.q) from=5n to=60n
 meas tran vread1 min v(xread1.q) from=5n to=60n
-meas tran vwrite1 find v(xwrite1.q) at=60n
 meas tran vwrite0 find v(xwrite0.q) at=60n
-meas tran vhold max v(xhold.q) from=1n to=60n
 meas tran iread avg i(vblr0) from=40n to=60n
 meas tran lvdd0 avg i(vddl0) from=150n to=200n
 meas tran lvcs0 avg i(vcsl0) from=150n to=200n
@@ -89,9 +82,7 @@ meas tran lvpc1 avg i(vbll1) from=150n to=200n
 * figures
 let read_margin_mv = 1000 * ($vm - vread0)
 let read1_margin_mv = 1000 * (vread1 - $vm)
-let write_margin_mv = 1000 * (vwrite1 - $vma)
 let write0_margin_mv = 1000 * ($vma - vwrite0)
-let hold_margin_mv = 1000 * ($vma - vhold)
 let read_ua = -1e6 * iread
 let ref_ratio = $iref / iread
 let leak_vdd0_na = -1e9 * (lvdd0 + lvcs0)
@@ -107,12 +98,9 @@ end
 echo "threshold_v = $vm"
 echo "threshold_assist_v = $vma"
 echo "read_level_v = $&vread0"
-echo "write_level_v = $&vwrite1"
 echo "read_margin_mv = $&read_margin_mv"
 echo "read1_margin_mv = $&read1_margin_mv"
-echo "write_margin_mv = $&write_margin_mv"
 echo "write0_margin_mv = $&write0_margin_mv"
-echo "hold_margin_mv = $&hold_margin_mv"
 echo "read_ua = $&read_ua"
 echo "ref_ratio = $&ref_ratio"
 echo "leak_vdd0_na = $&leak_vdd0_na"

@@ -1,12 +1,13 @@
-* gr_cell write in transient: column 0 of the four slices with its drivers, switches and assist
+* gr_core write in transient: column 0 of the four slices on the drawn array, every cell free
+.include spice/gr_core.sp
+.include spice/gr_wires.sp
 .include bench/pins.inc
 
-* supplies through 10 ohm, VPC with the core's own decoupling
+* supplies through 10 ohm; the core carries its own decoupling
 vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 10
 vpc vpc_src 0 {vpc}
 rvpc vpc_src vpc 10
-xdecvpc vpc 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * control bus from sources through kit buffers, as the sequencer drives it
 * Two writes of row 5, column 0: D = 1010, then D = 0101. Enables open 0.5 ns
@@ -34,67 +35,8 @@ xpin_dw1 data_b_src dw1 vpin 0 gr_pin
 xpin_dw2 data_a_src dw2 vpin 0 gr_pin
 xpin_dw3 data_b_src dw3 vpin 0 gr_pin
 
-* periphery
-xrowdec ra0 ra1 ra2 ra3 wle wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14
-+ wl15 vdd 0 gr_rowdec
-xcoldec ca0 ca1 cse rden we csb0 csb1 csb2 csb3 cs0 cs1 cs2 cs3 ws0 ws1 ws2 ws3 refa refb refab refbb vdd
-+ 0 gr_coldec
-xassist ws0 ws1 ws2 ws3 we vcs0 vcs1 vcs2 vcs3 vdd vpc 0 gr_wassist
-xsense0 dla0 dlb0 dlpre 0 ca1 q0 vdd vpc 0 gr_sense
-xsense1 dla1 dlb1 dlpre 0 ca1 q1 vdd vpc 0 gr_sense
-xsense2 dla2 dlb2 dlpre 0 ca1 q2 vdd vpc 0 gr_sense
-xsense3 dla3 dlb3 dlpre 0 ca1 q3 vdd vpc 0 gr_sense
-xwdrv0 dla0 dlb0 we ca1 dw0 vdd 0 gr_wdrv
-xwdrv1 dla1 dlb1 we ca1 dw1 vdd 0 gr_wdrv
-xwdrv2 dla2 dlb2 we ca1 dw2 vdd 0 gr_wdrv
-xwdrv3 dla3 dlb3 we ca1 dw3 vdd 0 gr_wdrv
-
-* the four slices
-xs0 bl0 bl1 bl2 bl3 dla0 dlb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ csb0 csb1 csb2 csb3 cs0 cs1 cs2 cs3 vcs0 refa refb refab refbb vdd vpc 0 write_slice
-xs1 bl4 bl5 bl6 bl7 dla1 dlb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ csb0 csb1 csb2 csb3 cs0 cs1 cs2 cs3 vcs0 refa refb refab refbb vdd vpc 0 write_slice
-xs2 bl8 bl9 bl10 bl11 dla2 dlb2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ csb0 csb1 csb2 csb3 cs0 cs1 cs2 cs3 vcs0 refa refb refab refbb vdd vpc 0 write_slice
-xs3 bl12 bl13 bl14 bl15 dla3 dlb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ csb0 csb1 csb2 csb3 cs0 cs1 cs2 cs3 vcs0 refa refb refab refbb vdd vpc 0 write_slice
-ck3 bl3 bl4 2.5f
-ck7 bl7 bl8 2.5f
-ck11 bl11 bl12 2.5f
-
-* wire loads as in gr_wires, plus the cells of columns 1 to 3 that this bench leaves out
-* A cell loads its word-line with about 0.3 fF of pass-device junction and its select with
-* about 1.8 fF of gate (0.42/0.35 and 0.42/0.15 at 8.8 fF/um2).
-cwl0 wl0 0 11.6f
-cwl1 wl1 0 11.6f
-cwl2 wl2 0 11.6f
-cwl3 wl3 0 11.6f
-cwl4 wl4 0 11.6f
-cwl5 wl5 0 11.6f
-cwl6 wl6 0 11.6f
-cwl7 wl7 0 11.6f
-cwl8 wl8 0 11.6f
-cwl9 wl9 0 11.6f
-cwl10 wl10 0 11.6f
-cwl11 wl11 0 11.6f
-cwl12 wl12 0 11.6f
-cwl13 wl13 0 11.6f
-cwl14 wl14 0 11.6f
-cwl15 wl15 0 11.6f
-ccsb0 csb0 0 45f
-ccsb1 csb1 0 160f
-ccsb2 csb2 0 160f
-ccsb3 csb3 0 160f
-ccs0 cs0 0 12f
-ccs1 cs1 0 12f
-ccs2 cs2 0 12f
-ccs3 cs3 0 12f
-cvcs0 vcs0 0 45f
-cvcs1 vcs1 0 45f
-cvcs2 vcs2 0 45f
-cvcs3 vcs3 0 45f
-crefa refa 0 12f
-crefb refb 0 12f
+* the core as the macro has it, with the array's extracted netlist and couplings under signoff
+xcore ra0 ra1 ra2 ra3 ca0 ca1 wle cse rden we dw0 dw1 dw2 dw3 dlpre q0 q1 q2 q3 vdd vpc 0 gr_core
 
 * each output loads a flop input and 20 fF
 xload0 q0 vpin 0 gr_qload
@@ -102,137 +44,275 @@ xload1 q1 vpin 0 gr_qload
 xload2 q2 vpin 0 gr_qload
 xload3 q3 vpin 0 gr_qload
 
-* one slice: column 0 with its 16 cells, the switches and holds of columns 1 to 3, and both dummy lines
-.subckt write_slice BL0 BL1 BL2 BL3 DLA DLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
-+ WL13 WL14 WL15 CSB0 CSB1 CSB2 CSB3 CS0 CS1 CS2 CS3 VCS0 REFA REFB REFAB REFBB VDD VPC VSS
-xc0 BL0 WL0 CSB0 VCS0 VDD VSS gr_cell
-xc1 BL0 WL1 CSB0 VCS0 VDD VSS gr_cell
-xc2 BL0 WL2 CSB0 VCS0 VDD VSS gr_cell
-xc3 BL0 WL3 CSB0 VCS0 VDD VSS gr_cell
-xc4 BL0 WL4 CSB0 VCS0 VDD VSS gr_cell
-xc5 BL0 WL5 CSB0 VCS0 VDD VSS gr_cell
-xc6 BL0 WL6 CSB0 VCS0 VDD VSS gr_cell
-xc7 BL0 WL7 CSB0 VCS0 VDD VSS gr_cell
-xc8 BL0 WL8 CSB0 VCS0 VDD VSS gr_cell
-xc9 BL0 WL9 CSB0 VCS0 VDD VSS gr_cell
-xc10 BL0 WL10 CSB0 VCS0 VDD VSS gr_cell
-xc11 BL0 WL11 CSB0 VCS0 VDD VSS gr_cell
-xc12 BL0 WL12 CSB0 VCS0 VDD VSS gr_cell
-xc13 BL0 WL13 CSB0 VCS0 VDD VSS gr_cell
-xc14 BL0 WL14 CSB0 VCS0 VDD VSS gr_cell
-xc15 BL0 WL15 CSB0 VCS0 VDD VSS gr_cell
-
-* holds and switches as in gr_array
-xh0 BL0 CSB0 VPC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsn0 BL0 CS0 DLA VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xsp0 BL0 CSB0 DLA VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xh1 BL1 CSB1 VPC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsn1 BL1 CS1 DLA VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xsp1 BL1 CSB1 DLA VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xh2 BL2 CSB2 VPC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsn2 BL2 CS2 DLB VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xsp2 BL2 CSB2 DLB VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xh3 BL3 CSB3 VPC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsn3 BL3 CS3 DLB VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xsp3 BL3 CSB3 DLB VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-
-* dummy lines with their reference cells; the idle access loads are lumped with the wire
-xra DBA REFA VDD VSS gr_ref
-xdha DBA REFAB VPC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdsna DBA REFA DLA VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xdspa DBA REFAB DLA VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xrb DBB REFB VDD VSS gr_ref
-xdhb DBB REFBB VPC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdsnb DBB REFB DLB VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xdspb DBB REFBB DLB VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-
-* wires: bit-lines and dummy lines 10 fF, data-lines 8 fF, neighbours 2.5 fF
-* Columns 1 to 3 and the dummy lines carry a further 3 fF for the drains of their idle access devices.
-cbl0 BL0 VSS 10f
-cbl1 BL1 VSS 13f
-cbl2 BL2 VSS 13f
-cbl3 BL3 VSS 13f
-cdba DBA VSS 13f
-cdbb DBB VSS 13f
-cdla DLA VSS 8f
-cdlb DLB VSS 8f
-ck01 BL0 BL1 2.5f
-ck12 BL1 BL2 2.5f
-ck23 BL2 BL3 2.5f
-.ends write_slice
-
 * Slices 0 and 2 start with every cell at 0 and write a 1 into row 5, slices 1 and 3 the reverse,
-* so the other 15 cells hold the opposite of the value written. The second write reverses row 5.
-.ic v(xs0.xc0.q)=0 v(xs0.xc0.qb)={vdd}
-.ic v(xs0.xc1.q)=0 v(xs0.xc1.qb)={vdd}
-.ic v(xs0.xc2.q)=0 v(xs0.xc2.qb)={vdd}
-.ic v(xs0.xc3.q)=0 v(xs0.xc3.qb)={vdd}
-.ic v(xs0.xc4.q)=0 v(xs0.xc4.qb)={vdd}
-.ic v(xs0.xc5.q)=0 v(xs0.xc5.qb)={vdd}
-.ic v(xs0.xc6.q)=0 v(xs0.xc6.qb)={vdd}
-.ic v(xs0.xc7.q)=0 v(xs0.xc7.qb)={vdd}
-.ic v(xs0.xc8.q)=0 v(xs0.xc8.qb)={vdd}
-.ic v(xs0.xc9.q)=0 v(xs0.xc9.qb)={vdd}
-.ic v(xs0.xc10.q)=0 v(xs0.xc10.qb)={vdd}
-.ic v(xs0.xc11.q)=0 v(xs0.xc11.qb)={vdd}
-.ic v(xs0.xc12.q)=0 v(xs0.xc12.qb)={vdd}
-.ic v(xs0.xc13.q)=0 v(xs0.xc13.qb)={vdd}
-.ic v(xs0.xc14.q)=0 v(xs0.xc14.qb)={vdd}
-.ic v(xs0.xc15.q)=0 v(xs0.xc15.qb)={vdd}
-.ic v(xs1.xc0.q)={vdd} v(xs1.xc0.qb)=0
-.ic v(xs1.xc1.q)={vdd} v(xs1.xc1.qb)=0
-.ic v(xs1.xc2.q)={vdd} v(xs1.xc2.qb)=0
-.ic v(xs1.xc3.q)={vdd} v(xs1.xc3.qb)=0
-.ic v(xs1.xc4.q)={vdd} v(xs1.xc4.qb)=0
-.ic v(xs1.xc5.q)={vdd} v(xs1.xc5.qb)=0
-.ic v(xs1.xc6.q)={vdd} v(xs1.xc6.qb)=0
-.ic v(xs1.xc7.q)={vdd} v(xs1.xc7.qb)=0
-.ic v(xs1.xc8.q)={vdd} v(xs1.xc8.qb)=0
-.ic v(xs1.xc9.q)={vdd} v(xs1.xc9.qb)=0
-.ic v(xs1.xc10.q)={vdd} v(xs1.xc10.qb)=0
-.ic v(xs1.xc11.q)={vdd} v(xs1.xc11.qb)=0
-.ic v(xs1.xc12.q)={vdd} v(xs1.xc12.qb)=0
-.ic v(xs1.xc13.q)={vdd} v(xs1.xc13.qb)=0
-.ic v(xs1.xc14.q)={vdd} v(xs1.xc14.qb)=0
-.ic v(xs1.xc15.q)={vdd} v(xs1.xc15.qb)=0
-.ic v(xs2.xc0.q)=0 v(xs2.xc0.qb)={vdd}
-.ic v(xs2.xc1.q)=0 v(xs2.xc1.qb)={vdd}
-.ic v(xs2.xc2.q)=0 v(xs2.xc2.qb)={vdd}
-.ic v(xs2.xc3.q)=0 v(xs2.xc3.qb)={vdd}
-.ic v(xs2.xc4.q)=0 v(xs2.xc4.qb)={vdd}
-.ic v(xs2.xc5.q)=0 v(xs2.xc5.qb)={vdd}
-.ic v(xs2.xc6.q)=0 v(xs2.xc6.qb)={vdd}
-.ic v(xs2.xc7.q)=0 v(xs2.xc7.qb)={vdd}
-.ic v(xs2.xc8.q)=0 v(xs2.xc8.qb)={vdd}
-.ic v(xs2.xc9.q)=0 v(xs2.xc9.qb)={vdd}
-.ic v(xs2.xc10.q)=0 v(xs2.xc10.qb)={vdd}
-.ic v(xs2.xc11.q)=0 v(xs2.xc11.qb)={vdd}
-.ic v(xs2.xc12.q)=0 v(xs2.xc12.qb)={vdd}
-.ic v(xs2.xc13.q)=0 v(xs2.xc13.qb)={vdd}
-.ic v(xs2.xc14.q)=0 v(xs2.xc14.qb)={vdd}
-.ic v(xs2.xc15.q)=0 v(xs2.xc15.qb)={vdd}
-.ic v(xs3.xc0.q)={vdd} v(xs3.xc0.qb)=0
-.ic v(xs3.xc1.q)={vdd} v(xs3.xc1.qb)=0
-.ic v(xs3.xc2.q)={vdd} v(xs3.xc2.qb)=0
-.ic v(xs3.xc3.q)={vdd} v(xs3.xc3.qb)=0
-.ic v(xs3.xc4.q)={vdd} v(xs3.xc4.qb)=0
-.ic v(xs3.xc5.q)={vdd} v(xs3.xc5.qb)=0
-.ic v(xs3.xc6.q)={vdd} v(xs3.xc6.qb)=0
-.ic v(xs3.xc7.q)={vdd} v(xs3.xc7.qb)=0
-.ic v(xs3.xc8.q)={vdd} v(xs3.xc8.qb)=0
-.ic v(xs3.xc9.q)={vdd} v(xs3.xc9.qb)=0
-.ic v(xs3.xc10.q)={vdd} v(xs3.xc10.qb)=0
-.ic v(xs3.xc11.q)={vdd} v(xs3.xc11.qb)=0
-.ic v(xs3.xc12.q)={vdd} v(xs3.xc12.qb)=0
-.ic v(xs3.xc13.q)={vdd} v(xs3.xc13.qb)=0
-.ic v(xs3.xc14.q)={vdd} v(xs3.xc14.qb)=0
-.ic v(xs3.xc15.q)={vdd} v(xs3.xc15.qb)=0
+* so the other 15 cells of each written column hold the opposite of the value written. The second
+* write reverses row 5. Columns 0, 4, 8 and 12 share select 0 and column supply 0.
+.ic v(xcore.xarray.xc0_0_q)=0 v(xcore.xarray.xc0_0_qb)={vdd}
+.ic v(xcore.xarray.xc1_0_q)=0 v(xcore.xarray.xc1_0_qb)={vdd}
+.ic v(xcore.xarray.xc2_0_q)=0 v(xcore.xarray.xc2_0_qb)={vdd}
+.ic v(xcore.xarray.xc3_0_q)=0 v(xcore.xarray.xc3_0_qb)={vdd}
+.ic v(xcore.xarray.xc4_0_q)=0 v(xcore.xarray.xc4_0_qb)={vdd}
+.ic v(xcore.xarray.xc5_0_q)=0 v(xcore.xarray.xc5_0_qb)={vdd}
+.ic v(xcore.xarray.xc6_0_q)=0 v(xcore.xarray.xc6_0_qb)={vdd}
+.ic v(xcore.xarray.xc7_0_q)=0 v(xcore.xarray.xc7_0_qb)={vdd}
+.ic v(xcore.xarray.xc8_0_q)=0 v(xcore.xarray.xc8_0_qb)={vdd}
+.ic v(xcore.xarray.xc9_0_q)=0 v(xcore.xarray.xc9_0_qb)={vdd}
+.ic v(xcore.xarray.xc10_0_q)=0 v(xcore.xarray.xc10_0_qb)={vdd}
+.ic v(xcore.xarray.xc11_0_q)=0 v(xcore.xarray.xc11_0_qb)={vdd}
+.ic v(xcore.xarray.xc12_0_q)=0 v(xcore.xarray.xc12_0_qb)={vdd}
+.ic v(xcore.xarray.xc13_0_q)=0 v(xcore.xarray.xc13_0_qb)={vdd}
+.ic v(xcore.xarray.xc14_0_q)=0 v(xcore.xarray.xc14_0_qb)={vdd}
+.ic v(xcore.xarray.xc15_0_q)=0 v(xcore.xarray.xc15_0_qb)={vdd}
+.ic v(xcore.xarray.xc0_1_q)=0 v(xcore.xarray.xc0_1_qb)={vdd}
+.ic v(xcore.xarray.xc1_1_q)=0 v(xcore.xarray.xc1_1_qb)={vdd}
+.ic v(xcore.xarray.xc2_1_q)=0 v(xcore.xarray.xc2_1_qb)={vdd}
+.ic v(xcore.xarray.xc3_1_q)=0 v(xcore.xarray.xc3_1_qb)={vdd}
+.ic v(xcore.xarray.xc4_1_q)=0 v(xcore.xarray.xc4_1_qb)={vdd}
+.ic v(xcore.xarray.xc5_1_q)=0 v(xcore.xarray.xc5_1_qb)={vdd}
+.ic v(xcore.xarray.xc6_1_q)=0 v(xcore.xarray.xc6_1_qb)={vdd}
+.ic v(xcore.xarray.xc7_1_q)=0 v(xcore.xarray.xc7_1_qb)={vdd}
+.ic v(xcore.xarray.xc8_1_q)=0 v(xcore.xarray.xc8_1_qb)={vdd}
+.ic v(xcore.xarray.xc9_1_q)=0 v(xcore.xarray.xc9_1_qb)={vdd}
+.ic v(xcore.xarray.xc10_1_q)=0 v(xcore.xarray.xc10_1_qb)={vdd}
+.ic v(xcore.xarray.xc11_1_q)=0 v(xcore.xarray.xc11_1_qb)={vdd}
+.ic v(xcore.xarray.xc12_1_q)=0 v(xcore.xarray.xc12_1_qb)={vdd}
+.ic v(xcore.xarray.xc13_1_q)=0 v(xcore.xarray.xc13_1_qb)={vdd}
+.ic v(xcore.xarray.xc14_1_q)=0 v(xcore.xarray.xc14_1_qb)={vdd}
+.ic v(xcore.xarray.xc15_1_q)=0 v(xcore.xarray.xc15_1_qb)={vdd}
+.ic v(xcore.xarray.xc0_2_q)=0 v(xcore.xarray.xc0_2_qb)={vdd}
+.ic v(xcore.xarray.xc1_2_q)=0 v(xcore.xarray.xc1_2_qb)={vdd}
+.ic v(xcore.xarray.xc2_2_q)=0 v(xcore.xarray.xc2_2_qb)={vdd}
+.ic v(xcore.xarray.xc3_2_q)=0 v(xcore.xarray.xc3_2_qb)={vdd}
+.ic v(xcore.xarray.xc4_2_q)=0 v(xcore.xarray.xc4_2_qb)={vdd}
+.ic v(xcore.xarray.xc5_2_q)=0 v(xcore.xarray.xc5_2_qb)={vdd}
+.ic v(xcore.xarray.xc6_2_q)=0 v(xcore.xarray.xc6_2_qb)={vdd}
+.ic v(xcore.xarray.xc7_2_q)=0 v(xcore.xarray.xc7_2_qb)={vdd}
+.ic v(xcore.xarray.xc8_2_q)=0 v(xcore.xarray.xc8_2_qb)={vdd}
+.ic v(xcore.xarray.xc9_2_q)=0 v(xcore.xarray.xc9_2_qb)={vdd}
+.ic v(xcore.xarray.xc10_2_q)=0 v(xcore.xarray.xc10_2_qb)={vdd}
+.ic v(xcore.xarray.xc11_2_q)=0 v(xcore.xarray.xc11_2_qb)={vdd}
+.ic v(xcore.xarray.xc12_2_q)=0 v(xcore.xarray.xc12_2_qb)={vdd}
+.ic v(xcore.xarray.xc13_2_q)=0 v(xcore.xarray.xc13_2_qb)={vdd}
+.ic v(xcore.xarray.xc14_2_q)=0 v(xcore.xarray.xc14_2_qb)={vdd}
+.ic v(xcore.xarray.xc15_2_q)=0 v(xcore.xarray.xc15_2_qb)={vdd}
+.ic v(xcore.xarray.xc0_3_q)=0 v(xcore.xarray.xc0_3_qb)={vdd}
+.ic v(xcore.xarray.xc1_3_q)=0 v(xcore.xarray.xc1_3_qb)={vdd}
+.ic v(xcore.xarray.xc2_3_q)=0 v(xcore.xarray.xc2_3_qb)={vdd}
+.ic v(xcore.xarray.xc3_3_q)=0 v(xcore.xarray.xc3_3_qb)={vdd}
+.ic v(xcore.xarray.xc4_3_q)=0 v(xcore.xarray.xc4_3_qb)={vdd}
+.ic v(xcore.xarray.xc5_3_q)=0 v(xcore.xarray.xc5_3_qb)={vdd}
+.ic v(xcore.xarray.xc6_3_q)=0 v(xcore.xarray.xc6_3_qb)={vdd}
+.ic v(xcore.xarray.xc7_3_q)=0 v(xcore.xarray.xc7_3_qb)={vdd}
+.ic v(xcore.xarray.xc8_3_q)=0 v(xcore.xarray.xc8_3_qb)={vdd}
+.ic v(xcore.xarray.xc9_3_q)=0 v(xcore.xarray.xc9_3_qb)={vdd}
+.ic v(xcore.xarray.xc10_3_q)=0 v(xcore.xarray.xc10_3_qb)={vdd}
+.ic v(xcore.xarray.xc11_3_q)=0 v(xcore.xarray.xc11_3_qb)={vdd}
+.ic v(xcore.xarray.xc12_3_q)=0 v(xcore.xarray.xc12_3_qb)={vdd}
+.ic v(xcore.xarray.xc13_3_q)=0 v(xcore.xarray.xc13_3_qb)={vdd}
+.ic v(xcore.xarray.xc14_3_q)=0 v(xcore.xarray.xc14_3_qb)={vdd}
+.ic v(xcore.xarray.xc15_3_q)=0 v(xcore.xarray.xc15_3_qb)={vdd}
+.ic v(xcore.xarray.xc0_4_q)={vdd} v(xcore.xarray.xc0_4_qb)=0
+.ic v(xcore.xarray.xc1_4_q)={vdd} v(xcore.xarray.xc1_4_qb)=0
+.ic v(xcore.xarray.xc2_4_q)={vdd} v(xcore.xarray.xc2_4_qb)=0
+.ic v(xcore.xarray.xc3_4_q)={vdd} v(xcore.xarray.xc3_4_qb)=0
+.ic v(xcore.xarray.xc4_4_q)={vdd} v(xcore.xarray.xc4_4_qb)=0
+.ic v(xcore.xarray.xc5_4_q)={vdd} v(xcore.xarray.xc5_4_qb)=0
+.ic v(xcore.xarray.xc6_4_q)={vdd} v(xcore.xarray.xc6_4_qb)=0
+.ic v(xcore.xarray.xc7_4_q)={vdd} v(xcore.xarray.xc7_4_qb)=0
+.ic v(xcore.xarray.xc8_4_q)={vdd} v(xcore.xarray.xc8_4_qb)=0
+.ic v(xcore.xarray.xc9_4_q)={vdd} v(xcore.xarray.xc9_4_qb)=0
+.ic v(xcore.xarray.xc10_4_q)={vdd} v(xcore.xarray.xc10_4_qb)=0
+.ic v(xcore.xarray.xc11_4_q)={vdd} v(xcore.xarray.xc11_4_qb)=0
+.ic v(xcore.xarray.xc12_4_q)={vdd} v(xcore.xarray.xc12_4_qb)=0
+.ic v(xcore.xarray.xc13_4_q)={vdd} v(xcore.xarray.xc13_4_qb)=0
+.ic v(xcore.xarray.xc14_4_q)={vdd} v(xcore.xarray.xc14_4_qb)=0
+.ic v(xcore.xarray.xc15_4_q)={vdd} v(xcore.xarray.xc15_4_qb)=0
+.ic v(xcore.xarray.xc0_5_q)={vdd} v(xcore.xarray.xc0_5_qb)=0
+.ic v(xcore.xarray.xc1_5_q)={vdd} v(xcore.xarray.xc1_5_qb)=0
+.ic v(xcore.xarray.xc2_5_q)={vdd} v(xcore.xarray.xc2_5_qb)=0
+.ic v(xcore.xarray.xc3_5_q)={vdd} v(xcore.xarray.xc3_5_qb)=0
+.ic v(xcore.xarray.xc4_5_q)={vdd} v(xcore.xarray.xc4_5_qb)=0
+.ic v(xcore.xarray.xc5_5_q)={vdd} v(xcore.xarray.xc5_5_qb)=0
+.ic v(xcore.xarray.xc6_5_q)={vdd} v(xcore.xarray.xc6_5_qb)=0
+.ic v(xcore.xarray.xc7_5_q)={vdd} v(xcore.xarray.xc7_5_qb)=0
+.ic v(xcore.xarray.xc8_5_q)={vdd} v(xcore.xarray.xc8_5_qb)=0
+.ic v(xcore.xarray.xc9_5_q)={vdd} v(xcore.xarray.xc9_5_qb)=0
+.ic v(xcore.xarray.xc10_5_q)={vdd} v(xcore.xarray.xc10_5_qb)=0
+.ic v(xcore.xarray.xc11_5_q)={vdd} v(xcore.xarray.xc11_5_qb)=0
+.ic v(xcore.xarray.xc12_5_q)={vdd} v(xcore.xarray.xc12_5_qb)=0
+.ic v(xcore.xarray.xc13_5_q)={vdd} v(xcore.xarray.xc13_5_qb)=0
+.ic v(xcore.xarray.xc14_5_q)={vdd} v(xcore.xarray.xc14_5_qb)=0
+.ic v(xcore.xarray.xc15_5_q)={vdd} v(xcore.xarray.xc15_5_qb)=0
+.ic v(xcore.xarray.xc0_6_q)={vdd} v(xcore.xarray.xc0_6_qb)=0
+.ic v(xcore.xarray.xc1_6_q)={vdd} v(xcore.xarray.xc1_6_qb)=0
+.ic v(xcore.xarray.xc2_6_q)={vdd} v(xcore.xarray.xc2_6_qb)=0
+.ic v(xcore.xarray.xc3_6_q)={vdd} v(xcore.xarray.xc3_6_qb)=0
+.ic v(xcore.xarray.xc4_6_q)={vdd} v(xcore.xarray.xc4_6_qb)=0
+.ic v(xcore.xarray.xc5_6_q)={vdd} v(xcore.xarray.xc5_6_qb)=0
+.ic v(xcore.xarray.xc6_6_q)={vdd} v(xcore.xarray.xc6_6_qb)=0
+.ic v(xcore.xarray.xc7_6_q)={vdd} v(xcore.xarray.xc7_6_qb)=0
+.ic v(xcore.xarray.xc8_6_q)={vdd} v(xcore.xarray.xc8_6_qb)=0
+.ic v(xcore.xarray.xc9_6_q)={vdd} v(xcore.xarray.xc9_6_qb)=0
+.ic v(xcore.xarray.xc10_6_q)={vdd} v(xcore.xarray.xc10_6_qb)=0
+.ic v(xcore.xarray.xc11_6_q)={vdd} v(xcore.xarray.xc11_6_qb)=0
+.ic v(xcore.xarray.xc12_6_q)={vdd} v(xcore.xarray.xc12_6_qb)=0
+.ic v(xcore.xarray.xc13_6_q)={vdd} v(xcore.xarray.xc13_6_qb)=0
+.ic v(xcore.xarray.xc14_6_q)={vdd} v(xcore.xarray.xc14_6_qb)=0
+.ic v(xcore.xarray.xc15_6_q)={vdd} v(xcore.xarray.xc15_6_qb)=0
+.ic v(xcore.xarray.xc0_7_q)={vdd} v(xcore.xarray.xc0_7_qb)=0
+.ic v(xcore.xarray.xc1_7_q)={vdd} v(xcore.xarray.xc1_7_qb)=0
+.ic v(xcore.xarray.xc2_7_q)={vdd} v(xcore.xarray.xc2_7_qb)=0
+.ic v(xcore.xarray.xc3_7_q)={vdd} v(xcore.xarray.xc3_7_qb)=0
+.ic v(xcore.xarray.xc4_7_q)={vdd} v(xcore.xarray.xc4_7_qb)=0
+.ic v(xcore.xarray.xc5_7_q)={vdd} v(xcore.xarray.xc5_7_qb)=0
+.ic v(xcore.xarray.xc6_7_q)={vdd} v(xcore.xarray.xc6_7_qb)=0
+.ic v(xcore.xarray.xc7_7_q)={vdd} v(xcore.xarray.xc7_7_qb)=0
+.ic v(xcore.xarray.xc8_7_q)={vdd} v(xcore.xarray.xc8_7_qb)=0
+.ic v(xcore.xarray.xc9_7_q)={vdd} v(xcore.xarray.xc9_7_qb)=0
+.ic v(xcore.xarray.xc10_7_q)={vdd} v(xcore.xarray.xc10_7_qb)=0
+.ic v(xcore.xarray.xc11_7_q)={vdd} v(xcore.xarray.xc11_7_qb)=0
+.ic v(xcore.xarray.xc12_7_q)={vdd} v(xcore.xarray.xc12_7_qb)=0
+.ic v(xcore.xarray.xc13_7_q)={vdd} v(xcore.xarray.xc13_7_qb)=0
+.ic v(xcore.xarray.xc14_7_q)={vdd} v(xcore.xarray.xc14_7_qb)=0
+.ic v(xcore.xarray.xc15_7_q)={vdd} v(xcore.xarray.xc15_7_qb)=0
+.ic v(xcore.xarray.xc0_8_q)=0 v(xcore.xarray.xc0_8_qb)={vdd}
+.ic v(xcore.xarray.xc1_8_q)=0 v(xcore.xarray.xc1_8_qb)={vdd}
+.ic v(xcore.xarray.xc2_8_q)=0 v(xcore.xarray.xc2_8_qb)={vdd}
+.ic v(xcore.xarray.xc3_8_q)=0 v(xcore.xarray.xc3_8_qb)={vdd}
+.ic v(xcore.xarray.xc4_8_q)=0 v(xcore.xarray.xc4_8_qb)={vdd}
+.ic v(xcore.xarray.xc5_8_q)=0 v(xcore.xarray.xc5_8_qb)={vdd}
+.ic v(xcore.xarray.xc6_8_q)=0 v(xcore.xarray.xc6_8_qb)={vdd}
+.ic v(xcore.xarray.xc7_8_q)=0 v(xcore.xarray.xc7_8_qb)={vdd}
+.ic v(xcore.xarray.xc8_8_q)=0 v(xcore.xarray.xc8_8_qb)={vdd}
+.ic v(xcore.xarray.xc9_8_q)=0 v(xcore.xarray.xc9_8_qb)={vdd}
+.ic v(xcore.xarray.xc10_8_q)=0 v(xcore.xarray.xc10_8_qb)={vdd}
+.ic v(xcore.xarray.xc11_8_q)=0 v(xcore.xarray.xc11_8_qb)={vdd}
+.ic v(xcore.xarray.xc12_8_q)=0 v(xcore.xarray.xc12_8_qb)={vdd}
+.ic v(xcore.xarray.xc13_8_q)=0 v(xcore.xarray.xc13_8_qb)={vdd}
+.ic v(xcore.xarray.xc14_8_q)=0 v(xcore.xarray.xc14_8_qb)={vdd}
+.ic v(xcore.xarray.xc15_8_q)=0 v(xcore.xarray.xc15_8_qb)={vdd}
+.ic v(xcore.xarray.xc0_9_q)=0 v(xcore.xarray.xc0_9_qb)={vdd}
+.ic v(xcore.xarray.xc1_9_q)=0 v(xcore.xarray.xc1_9_qb)={vdd}
+.ic v(xcore.xarray.xc2_9_q)=0 v(xcore.xarray.xc2_9_qb)={vdd}
+.ic v(xcore.xarray.xc3_9_q)=0 v(xcore.xarray.xc3_9_qb)={vdd}
+.ic v(xcore.xarray.xc4_9_q)=0 v(xcore.xarray.xc4_9_qb)={vdd}
+.ic v(xcore.xarray.xc5_9_q)=0 v(xcore.xarray.xc5_9_qb)={vdd}
+.ic v(xcore.xarray.xc6_9_q)=0 v(xcore.xarray.xc6_9_qb)={vdd}
+.ic v(xcore.xarray.xc7_9_q)=0 v(xcore.xarray.xc7_9_qb)={vdd}
+.ic v(xcore.xarray.xc8_9_q)=0 v(xcore.xarray.xc8_9_qb)={vdd}
+.ic v(xcore.xarray.xc9_9_q)=0 v(xcore.xarray.xc9_9_qb)={vdd}
+.ic v(xcore.xarray.xc10_9_q)=0 v(xcore.xarray.xc10_9_qb)={vdd}
+.ic v(xcore.xarray.xc11_9_q)=0 v(xcore.xarray.xc11_9_qb)={vdd}
+.ic v(xcore.xarray.xc12_9_q)=0 v(xcore.xarray.xc12_9_qb)={vdd}
+.ic v(xcore.xarray.xc13_9_q)=0 v(xcore.xarray.xc13_9_qb)={vdd}
+.ic v(xcore.xarray.xc14_9_q)=0 v(xcore.xarray.xc14_9_qb)={vdd}
+.ic v(xcore.xarray.xc15_9_q)=0 v(xcore.xarray.xc15_9_qb)={vdd}
+.ic v(xcore.xarray.xc0_10_q)=0 v(xcore.xarray.xc0_10_qb)={vdd}
+.ic v(xcore.xarray.xc1_10_q)=0 v(xcore.xarray.xc1_10_qb)={vdd}
+.ic v(xcore.xarray.xc2_10_q)=0 v(xcore.xarray.xc2_10_qb)={vdd}
+.ic v(xcore.xarray.xc3_10_q)=0 v(xcore.xarray.xc3_10_qb)={vdd}
+.ic v(xcore.xarray.xc4_10_q)=0 v(xcore.xarray.xc4_10_qb)={vdd}
+.ic v(xcore.xarray.xc5_10_q)=0 v(xcore.xarray.xc5_10_qb)={vdd}
+.ic v(xcore.xarray.xc6_10_q)=0 v(xcore.xarray.xc6_10_qb)={vdd}
+.ic v(xcore.xarray.xc7_10_q)=0 v(xcore.xarray.xc7_10_qb)={vdd}
+.ic v(xcore.xarray.xc8_10_q)=0 v(xcore.xarray.xc8_10_qb)={vdd}
+.ic v(xcore.xarray.xc9_10_q)=0 v(xcore.xarray.xc9_10_qb)={vdd}
+.ic v(xcore.xarray.xc10_10_q)=0 v(xcore.xarray.xc10_10_qb)={vdd}
+.ic v(xcore.xarray.xc11_10_q)=0 v(xcore.xarray.xc11_10_qb)={vdd}
+.ic v(xcore.xarray.xc12_10_q)=0 v(xcore.xarray.xc12_10_qb)={vdd}
+.ic v(xcore.xarray.xc13_10_q)=0 v(xcore.xarray.xc13_10_qb)={vdd}
+.ic v(xcore.xarray.xc14_10_q)=0 v(xcore.xarray.xc14_10_qb)={vdd}
+.ic v(xcore.xarray.xc15_10_q)=0 v(xcore.xarray.xc15_10_qb)={vdd}
+.ic v(xcore.xarray.xc0_11_q)=0 v(xcore.xarray.xc0_11_qb)={vdd}
+.ic v(xcore.xarray.xc1_11_q)=0 v(xcore.xarray.xc1_11_qb)={vdd}
+.ic v(xcore.xarray.xc2_11_q)=0 v(xcore.xarray.xc2_11_qb)={vdd}
+.ic v(xcore.xarray.xc3_11_q)=0 v(xcore.xarray.xc3_11_qb)={vdd}
+.ic v(xcore.xarray.xc4_11_q)=0 v(xcore.xarray.xc4_11_qb)={vdd}
+.ic v(xcore.xarray.xc5_11_q)=0 v(xcore.xarray.xc5_11_qb)={vdd}
+.ic v(xcore.xarray.xc6_11_q)=0 v(xcore.xarray.xc6_11_qb)={vdd}
+.ic v(xcore.xarray.xc7_11_q)=0 v(xcore.xarray.xc7_11_qb)={vdd}
+.ic v(xcore.xarray.xc8_11_q)=0 v(xcore.xarray.xc8_11_qb)={vdd}
+.ic v(xcore.xarray.xc9_11_q)=0 v(xcore.xarray.xc9_11_qb)={vdd}
+.ic v(xcore.xarray.xc10_11_q)=0 v(xcore.xarray.xc10_11_qb)={vdd}
+.ic v(xcore.xarray.xc11_11_q)=0 v(xcore.xarray.xc11_11_qb)={vdd}
+.ic v(xcore.xarray.xc12_11_q)=0 v(xcore.xarray.xc12_11_qb)={vdd}
+.ic v(xcore.xarray.xc13_11_q)=0 v(xcore.xarray.xc13_11_qb)={vdd}
+.ic v(xcore.xarray.xc14_11_q)=0 v(xcore.xarray.xc14_11_qb)={vdd}
+.ic v(xcore.xarray.xc15_11_q)=0 v(xcore.xarray.xc15_11_qb)={vdd}
+.ic v(xcore.xarray.xc0_12_q)={vdd} v(xcore.xarray.xc0_12_qb)=0
+.ic v(xcore.xarray.xc1_12_q)={vdd} v(xcore.xarray.xc1_12_qb)=0
+.ic v(xcore.xarray.xc2_12_q)={vdd} v(xcore.xarray.xc2_12_qb)=0
+.ic v(xcore.xarray.xc3_12_q)={vdd} v(xcore.xarray.xc3_12_qb)=0
+.ic v(xcore.xarray.xc4_12_q)={vdd} v(xcore.xarray.xc4_12_qb)=0
+.ic v(xcore.xarray.xc5_12_q)={vdd} v(xcore.xarray.xc5_12_qb)=0
+.ic v(xcore.xarray.xc6_12_q)={vdd} v(xcore.xarray.xc6_12_qb)=0
+.ic v(xcore.xarray.xc7_12_q)={vdd} v(xcore.xarray.xc7_12_qb)=0
+.ic v(xcore.xarray.xc8_12_q)={vdd} v(xcore.xarray.xc8_12_qb)=0
+.ic v(xcore.xarray.xc9_12_q)={vdd} v(xcore.xarray.xc9_12_qb)=0
+.ic v(xcore.xarray.xc10_12_q)={vdd} v(xcore.xarray.xc10_12_qb)=0
+.ic v(xcore.xarray.xc11_12_q)={vdd} v(xcore.xarray.xc11_12_qb)=0
+.ic v(xcore.xarray.xc12_12_q)={vdd} v(xcore.xarray.xc12_12_qb)=0
+.ic v(xcore.xarray.xc13_12_q)={vdd} v(xcore.xarray.xc13_12_qb)=0
+.ic v(xcore.xarray.xc14_12_q)={vdd} v(xcore.xarray.xc14_12_qb)=0
+.ic v(xcore.xarray.xc15_12_q)={vdd} v(xcore.xarray.xc15_12_qb)=0
+.ic v(xcore.xarray.xc0_13_q)={vdd} v(xcore.xarray.xc0_13_qb)=0
+.ic v(xcore.xarray.xc1_13_q)={vdd} v(xcore.xarray.xc1_13_qb)=0
+.ic v(xcore.xarray.xc2_13_q)={vdd} v(xcore.xarray.xc2_13_qb)=0
+.ic v(xcore.xarray.xc3_13_q)={vdd} v(xcore.xarray.xc3_13_qb)=0
+.ic v(xcore.xarray.xc4_13_q)={vdd} v(xcore.xarray.xc4_13_qb)=0
+.ic v(xcore.xarray.xc5_13_q)={vdd} v(xcore.xarray.xc5_13_qb)=0
+.ic v(xcore.xarray.xc6_13_q)={vdd} v(xcore.xarray.xc6_13_qb)=0
+.ic v(xcore.xarray.xc7_13_q)={vdd} v(xcore.xarray.xc7_13_qb)=0
+.ic v(xcore.xarray.xc8_13_q)={vdd} v(xcore.xarray.xc8_13_qb)=0
+.ic v(xcore.xarray.xc9_13_q)={vdd} v(xcore.xarray.xc9_13_qb)=0
+.ic v(xcore.xarray.xc10_13_q)={vdd} v(xcore.xarray.xc10_13_qb)=0
+.ic v(xcore.xarray.xc11_13_q)={vdd} v(xcore.xarray.xc11_13_qb)=0
+.ic v(xcore.xarray.xc12_13_q)={vdd} v(xcore.xarray.xc12_13_qb)=0
+.ic v(xcore.xarray.xc13_13_q)={vdd} v(xcore.xarray.xc13_13_qb)=0
+.ic v(xcore.xarray.xc14_13_q)={vdd} v(xcore.xarray.xc14_13_qb)=0
+.ic v(xcore.xarray.xc15_13_q)={vdd} v(xcore.xarray.xc15_13_qb)=0
+.ic v(xcore.xarray.xc0_14_q)={vdd} v(xcore.xarray.xc0_14_qb)=0
+.ic v(xcore.xarray.xc1_14_q)={vdd} v(xcore.xarray.xc1_14_qb)=0
+.ic v(xcore.xarray.xc2_14_q)={vdd} v(xcore.xarray.xc2_14_qb)=0
+.ic v(xcore.xarray.xc3_14_q)={vdd} v(xcore.xarray.xc3_14_qb)=0
+.ic v(xcore.xarray.xc4_14_q)={vdd} v(xcore.xarray.xc4_14_qb)=0
+.ic v(xcore.xarray.xc5_14_q)={vdd} v(xcore.xarray.xc5_14_qb)=0
+.ic v(xcore.xarray.xc6_14_q)={vdd} v(xcore.xarray.xc6_14_qb)=0
+.ic v(xcore.xarray.xc7_14_q)={vdd} v(xcore.xarray.xc7_14_qb)=0
+.ic v(xcore.xarray.xc8_14_q)={vdd} v(xcore.xarray.xc8_14_qb)=0
+.ic v(xcore.xarray.xc9_14_q)={vdd} v(xcore.xarray.xc9_14_qb)=0
+.ic v(xcore.xarray.xc10_14_q)={vdd} v(xcore.xarray.xc10_14_qb)=0
+.ic v(xcore.xarray.xc11_14_q)={vdd} v(xcore.xarray.xc11_14_qb)=0
+.ic v(xcore.xarray.xc12_14_q)={vdd} v(xcore.xarray.xc12_14_qb)=0
+.ic v(xcore.xarray.xc13_14_q)={vdd} v(xcore.xarray.xc13_14_qb)=0
+.ic v(xcore.xarray.xc14_14_q)={vdd} v(xcore.xarray.xc14_14_qb)=0
+.ic v(xcore.xarray.xc15_14_q)={vdd} v(xcore.xarray.xc15_14_qb)=0
+.ic v(xcore.xarray.xc0_15_q)={vdd} v(xcore.xarray.xc0_15_qb)=0
+.ic v(xcore.xarray.xc1_15_q)={vdd} v(xcore.xarray.xc1_15_qb)=0
+.ic v(xcore.xarray.xc2_15_q)={vdd} v(xcore.xarray.xc2_15_qb)=0
+.ic v(xcore.xarray.xc3_15_q)={vdd} v(xcore.xarray.xc3_15_qb)=0
+.ic v(xcore.xarray.xc4_15_q)={vdd} v(xcore.xarray.xc4_15_qb)=0
+.ic v(xcore.xarray.xc5_15_q)={vdd} v(xcore.xarray.xc5_15_qb)=0
+.ic v(xcore.xarray.xc6_15_q)={vdd} v(xcore.xarray.xc6_15_qb)=0
+.ic v(xcore.xarray.xc7_15_q)={vdd} v(xcore.xarray.xc7_15_qb)=0
+.ic v(xcore.xarray.xc8_15_q)={vdd} v(xcore.xarray.xc8_15_qb)=0
+.ic v(xcore.xarray.xc9_15_q)={vdd} v(xcore.xarray.xc9_15_qb)=0
+.ic v(xcore.xarray.xc10_15_q)={vdd} v(xcore.xarray.xc10_15_qb)=0
+.ic v(xcore.xarray.xc11_15_q)={vdd} v(xcore.xarray.xc11_15_qb)=0
+.ic v(xcore.xarray.xc12_15_q)={vdd} v(xcore.xarray.xc12_15_qb)=0
+.ic v(xcore.xarray.xc13_15_q)={vdd} v(xcore.xarray.xc13_15_qb)=0
+.ic v(xcore.xarray.xc14_15_q)={vdd} v(xcore.xarray.xc14_15_qb)=0
+.ic v(xcore.xarray.xc15_15_q)={vdd} v(xcore.xarray.xc15_15_qb)=0
+
+* Gear, because the trapezoidal rule with large steps flipped weakly held half-selected cells
+.options method=gear
+
 .control
 set num_threads=1
-save v(vdd) v(vcs0) v(bl0) v(bl4) v(dla0) v(wl5) v(csb0) v(cs0) v(we)
-foreach s 0 1 2 3
+save v(vdd) v(vpc) v(xcore.vcs0) v(xcore.csb0) v(xcore.wl5) v(we)
+foreach c 0 4 8 12
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xs$s[0].xc$r[0].q) v(xs$s[0].xc$r[0].qb)
+    save v(xcore.xarray.xc$r[0]_$c[0]_q) v(xcore.xarray.xc$r[0]_$c[0]_qb)
   end
 end
 tran 50p 300n 0 1n
@@ -240,12 +320,12 @@ tran 50p 300n 0 1n
 * written cells, Q - QB against the value written, once each write has settled
 let write1_margin_mv = 1e4
 let write0_margin_mv = 1e4
-foreach s 0 1 2 3
-  meas tran q1 find v(xs$s[0].xc5.q) at=195n
-  meas tran qb1 find v(xs$s[0].xc5.qb) at=195n
-  meas tran q2 find v(xs$s[0].xc5.q) at=295n
-  meas tran qb2 find v(xs$s[0].xc5.qb) at=295n
-  let odd = $s - 2 * floor($s / 2)
+foreach c 0 4 8 12
+  meas tran q1 find v(xcore.xarray.xc5_$c[0]_q) at=195n
+  meas tran qb1 find v(xcore.xarray.xc5_$c[0]_qb) at=195n
+  meas tran q2 find v(xcore.xarray.xc5_$c[0]_q) at=295n
+  meas tran qb2 find v(xcore.xarray.xc5_$c[0]_qb) at=295n
+  let odd = $c / 4 - 2 * floor($c / 8)
   if odd = 0
     let m1 = 1000 * (q1 - qb1)
     let m0 = 1000 * (qb2 - q2)
@@ -253,7 +333,7 @@ foreach s 0 1 2 3
     let m0 = 1000 * (qb1 - q1)
     let m1 = 1000 * (q2 - qb2)
   end
-  echo "slice$s: write1 $&m1 mV, write0 $&m0 mV"
+  echo "column $c: write1 $&m1 mV, write0 $&m0 mV"
   if m1 < write1_margin_mv
     let write1_margin_mv = m1
   end
@@ -265,17 +345,17 @@ end
 * the other cells: final state against the held value, and the largest swing of Q
 let hold_margin_mv = 1e4
 let disturb_mv = 0
-foreach s 0 1 2 3
-  let odd = $s - 2 * floor($s / 2)
+foreach c 0 4 8 12
+  let odd = $c / 4 - 2 * floor($c / 8)
   foreach r 0 1 2 3 4 6 7 8 9 10 11 12 13 14 15
-    meas tran qe find v(xs$s[0].xc$r[0].q) at=295n
-    meas tran qbe find v(xs$s[0].xc$r[0].qb) at=295n
+    meas tran qe find v(xcore.xarray.xc$r[0]_$c[0]_q) at=295n
+    meas tran qbe find v(xcore.xarray.xc$r[0]_$c[0]_qb) at=295n
     if odd = 0
       let m = 1000 * (qbe - qe)
-      let d = 1000 * vecmax(v(xs$s[0].xc$r[0].q))
+      let d = 1000 * vecmax(v(xcore.xarray.xc$r[0]_$c[0]_q))
     else
       let m = 1000 * (qe - qbe)
-      let d = 1000 * (v(vdd)[0] - vecmin(v(xs$s[0].xc$r[0].q)))
+      let d = 1000 * (v(vdd)[0] - vecmin(v(xcore.xarray.xc$r[0]_$c[0]_q)))
     end
     if m < hold_margin_mv
       let hold_margin_mv = m
@@ -283,6 +363,48 @@ foreach s 0 1 2 3
     if d > disturb_mv
       let disturb_mv = d
     end
+  end
+end
+
+* assist pulse and select against each clock edge
+let half = (v(vdd)[0] + v(vpc)[0]) / 2
+let mid = v(vdd)[0] / 2
+meas tran vcs_down when v(xcore.vcs0)=$&half fall=1
+meas tran vcs_up when v(xcore.vcs0)=$&half rise=1
+meas tran vcs_up2 when v(xcore.vcs0)=$&half rise=2
+meas tran csb_down when v(xcore.csb0)=$&mid fall=1
+let assist_start_ns = 1e9 * vcs_down - 100
+let assist_end_ns = 1e9 * vcs_up - 100
+let select_open_ns = 1e9 * csb_down - 100
+
+* Time from each flip of a written cell to the end of what completes it, worst cell: the assist
+* pulse for a 1, and the word-line for a 0, whose QB rises only once the column supply is back
+* at VDD. A cell that has not flipped by 100 ns after the clock counts as flipping 1 s late.
+meas tran wl_down when v(xcore.wl5)=$&mid fall=1
+meas tran wl_down2 when v(xcore.wl5)=$&mid fall=2
+let window1 = (time gt 100n) * (time lt 200n)
+let window2 = (time gt 200n) * (time lt 300n)
+let write1_slack_ns = 1e4
+let write0_slack_ns = 1e4
+foreach c 0 4 8 12
+  let odd = $c / 4 - 2 * floor($c / 8)
+  let up = v(xcore.xarray.xc5_$c[0]_q) gt v(xcore.xarray.xc5_$c[0]_qb)
+  if odd = 0
+    let flip1 = vecmin(time + 1 - window1 * up)
+    let flip0 = vecmin(time + 1 - window2 * (1 - up))
+    let s1 = 1e9 * (vcs_up - flip1)
+    let s0 = 1e9 * (wl_down2 - flip0)
+  else
+    let flip0 = vecmin(time + 1 - window1 * (1 - up))
+    let flip1 = vecmin(time + 1 - window2 * up)
+    let s0 = 1e9 * (wl_down - flip0)
+    let s1 = 1e9 * (vcs_up2 - flip1)
+  end
+  if s1 < write1_slack_ns
+    let write1_slack_ns = s1
+  end
+  if s0 < write0_slack_ns
+    let write0_slack_ns = s0
   end
 end
 
@@ -295,5 +417,10 @@ echo "write0_margin_mv = $&write0_margin_mv"
 echo "write_margin_mv = $&write_margin_mv"
 echo "hold_margin_mv = $&hold_margin_mv"
 echo "disturb_mv = $&disturb_mv"
+echo "assist_start_ns = $&assist_start_ns"
+echo "select_open_ns = $&select_open_ns"
+echo "assist_end_ns = $&assist_end_ns"
+echo "write1_slack_ns = $&write1_slack_ns"
+echo "write0_slack_ns = $&write0_slack_ns"
 .endc
 .end

@@ -12,11 +12,13 @@ I2's pull-up now sits on a column supply VCS. There is one per select group (the
 
 The read path is untouched, because VCS stays at VDD on reads. We could therefore make I1's pull-down long (L 1 um), which keeps the read current at 15 to 40 uA. At that current the data-line split stays usable for about a nanosecond or more, so the timer's replica tracking is not stretched.
 
-The assist has a cost of its own. The other 15 stored '0's of the written column hold with QB at VPC, where I1's pull-up (hvt, L 0.7 um) sees VDD minus VPC on its gate and I1's pull-down only VPC. The cell bench prints this case as hold_margin_mv. The pull-up length was chosen for it. The column supply also swings by about 1 V every write, about 0.1 pJ for 45 fF.
+The assist has a cost of its own. The other 15 stored '0's of the written column hold with QB at VPC, where I1's pull-up (hvt, L 0.7 um) sees VDD minus VPC on its gate and I1's pull-down only VPC. The write bench judges this case (hold_margin_mv and disturb_mv). The pull-up length was chosen for it. The column supply also swings by about 1 V every write, about 0.1 pJ for 45 fF.
 
 ## Where it is checked
 
-The cell bench prints every margin with 40 mismatch samples at sf and fs, at -40 and 85 C, and at both VPC ends. It covers the read of a '0' and of a '1' against I2's threshold from VDD, the write of a '1' and of a '0' against the assisted threshold, and the hold of an assisted '0'. The read current is printed at ss and ff, and the leakage at ff. Each has a row in signoff/gurnard_ram.toml.
+The cell bench prints the read of a '0' and of a '1' against I2's threshold from VDD, the write of a '0' against the assisted threshold, the read current at ss and ff, and the leakage at ff, each with 40 mismatch samples. The write of a '1' and the hold of the other cells of a written column are judged in the write bench alone, on the drawn array, where the select, the word-line, the bit-line and the column supply move as the decoders and gr_wassist move them (see "The write on the drawn array" below).
+
+The cell bench used to judge both with its own sources, in states that the macro never presents. Its held '0' sat with the select high, so the access gate was grounded hard, and with the bit-line at VPC. In the macro that cell's select is low, its access gate is held only through the pass PMOS from a grounded word-line, and its bit-line sits at VDD or at 0 for the whole write. Its written '1' saw the column supply at VPC for 60 ns from an ideal bit-line, where gr_wassist returns the supply 12 to 38 ns after the clock. Those two rows (cell_write with its sigma row, and cell_assist_hold) are retired in favour of the write bench.
 
 ## Pulsed assist
 
@@ -26,7 +28,7 @@ The assist is now a pulse. A long NMOS pair discharges about 50 fF from the rise
 
 ## The write in transient
 
-The cell bench above forces QB, so its write margin described a cell that does not exist. bench/write.sp writes column 0 of all four slices as the core does: the row and column decoders, gr_wassist, the four write drivers and sense slices, the holds and switches of every column of a slice, the dummy lines with their reference cells, and 16 free cells on each bit-line, with the wire loads of gr_wires. Control inputs come from sources through kit buffers with the sequencer's timing. Slices 0 and 2 start with every cell at '0' and write a '1' into row 5, so the other 15 cells hold the opposite value. Slices 1 and 3 do the reverse, and a second write reverses row 5 again. The bench prints the written cells' final Q - QB, the other cells' final Q - QB against their stored value, and the largest swing of Q in any of them.
+The cell bench forces QB in its threshold sweeps, so it cannot show whether a cell is written. The write bench (bench/write.sp) writes free cells through the periphery. Its first version, used for the trials below, wrote column 0 of all four slices on a hand-built slice of the array (16 cells a column, the holds and switches of every column, the dummy lines with their reference cells) with the wire loads estimated before the array was drawn. Slices 0 and 2 start with every cell at '0' and write a '1' into row 5, so the other 15 cells hold the opposite value. Slices 1 and 3 do the reverse, and a second write reverses row 5 again. The bench prints the written cells' final Q - QB, the other cells' final Q - QB against their stored value, and the largest swing of Q in any of them. The bench as it now stands is described under "The write on the drawn array".
 
 ### What the first build did
 
@@ -92,8 +94,63 @@ In trial 21 the pulse outlasted the whole write at ss, 85 C, because the NMOS ti
 
 gr_coldec now holds every select shut in a write until WAIT falls, a few nanoseconds after WE and longer where NMOS devices are slow, and gives gr_wassist its own early column selects (WS0 to WS3), so the column supply starts down before the access gates open. The drop devices of gr_wassist are 4 um wide, and its pulse timer is 1.75 times longer. Reads are untouched apart from one more series PMOS in the select path.
 
-### Results
+### Results on the slice bench
 
 From the CI run of commit 5a60474 (`bash .ci/run` on a clean clone, schematic): the '1' and the '0' are written and every other cell of the column keeps its value at all five corners at -40 and 85 C, and at ff, 85 C with VPC at 0.76 V. With 40 samples at fs and at ss, -40 C none fails. The largest swing of Q in a cell of a written column is 71.6 mV, at fs, 85 C. The cell bench from free cells gives a worst read margin of 117.8 mV (sf, 85 C, VPC 0.84 V, 40 samples, sigma/mean 0.084) and a worst leakage of 3.54 nA (ff, 40 samples). The checkerboard now reads back with no error at all five corners, where the first build lost every '1' at ss, sf and fs.
 
 The lvt pull-up costs standby current. The standby deck at ff gives 0.731 uA with every cell holding '1' in the same run, against 0.100 uA before. That is within the 2 uA limit but misses the 500 nA stretch, which the first build met. The write of 1111 over 0000 also costs more, 4.31 pJ at tt against 4.06 pJ, because the wider drop devices move more charge on the column supply.
+
+## The write on the drawn array
+
+### The bench
+
+bench/write.sp now instantiates gr_core, the core as the macro has it without the sequencer: the decoders, gr_wassist, the timer, the four sense slices and write drivers, gr_wires and gr_array. gr_array is drawn, so signoff runs its extracted netlist (capacitance with coupling) in place of the instance, and the write sees the drawn loads with every coupling between lines and cells (about 37 fF of word-line, 142 to 155 fF of select and 96 fF of column supply, as the design review of the drawn array gives them). Control inputs come from sources through kit buffers with the sequencer's timing, and each output drives a flop input and 20 fF.
+
+Row 5 of column 0 of every slice is written twice, with D = 1010 and then 0101. Columns 0, 4, 8 and 12 share select 0 and column supply 0, so every written column sees the same pulse. In slices 0 and 2 every cell starts at '0', in slices 1 and 3 at '1', so the other 15 cells of each written column hold the opposite of the value written, and each of them sees its bit-line at VDD in one write and at 0 in the other. No node is forced. The cells start from `.ic` and the operating point, as in the retention deck (for example `v(xcore.xarray.xc5_0_q)`).
+
+| Figure | Meaning |
+|---|---|
+| write1_margin_mv, write0_margin_mv | Q - QB of the four written cells, signed by the value written, about 45 ns after each write ends, worst cell |
+| write_margin_mv | the lower of the two |
+| hold_margin_mv | Q - QB of the other 60 cells of the written columns at the end, signed by the value held, worst cell |
+| disturb_mv | the largest swing of Q away from its held level in those cells |
+| assist_start_ns, select_open_ns, assist_end_ns | column supply 0 half way down, select 0 half way down, and the supply half way back, from the first rising clock edge |
+| write1_slack_ns | end of the assist pulse less the time at which Q of the slowest written '1' passes QB |
+| write0_slack_ns | close of the word-line less the time at which Q of the slowest written '0' falls below QB |
+
+The two slack figures have no rows. They show how much of the window a write uses, and a cell that never flips prints -1e9. They differ because the two values are completed by different edges. A '1' must flip while the supply is low, because once it is back at VDD I2's pull-up holds QB high again. For a '0', Q falls at once, but QB rises only when the supply returns to VDD, since I2's lvt pull-up passes little from a supply near VPC with its well at VDD. The '0' therefore completes at the end of the pulse while the word-line still holds Q at 0 (at ss, -40 C, VPC 0.84 V, Q is 0.01 V and QB 0.08 V just before the pulse ends, and QB reaches 1.5 V about 4 ns later).
+
+The deck runs with `method=gear` at the default tolerances and a 1 ns largest step, like the other macro decks (design review, R22). A copy with `reltol=1e-4` at ss, -40 C, VPC 0.84 V, run on the circuits before the fix below, gave the same margins, a disturb of 28.2 against 25.6 mV, a '1' slack of 5.30 against 5.54 ns, and the pulse and select edges within 0.04 ns. One run at ss, -40 C takes about 52 s of user time for the whole `signoff sim` (extraction of gr_array included), where the slice bench took 13.6 s. The nominal set of 14 runs below took 858 s, and the 82 runs of the 40-sample set took 5400 s, 66 s a run.
+
+### The '1' at VPC 0.84 V
+
+The first 40-sample run at ss, -40 C, VPC 0.84 V was stopped after five samples, because samples 2 and 4 had lost the '1' (column 4 in sample 2, columns 0 and 4 in sample 4). In sample 2 the column supply fell from 1.62 V to only 1.10 V by the time the select opened, 10.9 ns after the clock, and to 0.98 V by the end of the pulse at 28.8 ns. The written cell's Q rose to 0.52 V and its QB fell to 1.21 V, and they crept to 0.56 and 1.15 V before the pulse ended. The cell then fell back, with Q at 0.34 V and falling 10 ns later.
+
+The supply never reached VPC. The NMOS drop device has its source at VPC, so at 0.84 V its gate drive is only 0.78 V against a body-raised threshold at ss, -40 C. The PMOS that finishes the drop has its source near 1 V and its well at VDD. Both are nearly off 0.15 V above VPC. The slice bench never showed this, because it carried 45 fF of column supply where the drawn one has 96 fF, besides the QB nodes of 64 cells.
+
+| Trial | Change | Column supply at select open and at pulse end, ss, -40 C, VPC 0.84 V, sample 2 | '1' written, samples 1 to 4 |
+|---|---|---|---|
+| 22 | as built before | 1.10 V, 0.98 V | 2 of 4 |
+| 23 | NMOS drop device of gr_wassist nfet_01v8_lvt, same 4/0.15 | 1.04 V, 0.85 V | 4 of 4, '1' slack 6.2 to 11.5 ns |
+
+Trial 23 is built. The lvt drop device is off with its gate at 0 and its source at VPC, so it adds no standby path. These runs used `signoff sim build/write/scratch.toml write_wave --corner ss --at temp=-40 --at vpc=0.84 --samples 4 -j 2`, a copy of the bench that also writes its waveforms, on the circuits of commit 9153eb2 (extracted array, schematic periphery).
+
+The deeper drop also takes the QB nodes of the held '0's lower. In nominal runs on the circuits of 9153eb2, before and after the change, the largest swing of Q went from 34.2 to 41.8 mV at ss, -40 C and from 57.6 to 94.9 mV at fs, -40 C, both at VPC 0.76 V. Because gr_wassist is part of gr_core, the change reaches every macro deck that writes (pattern, isolation, access, energy and reset), none of which has been rerun with it here.
+
+The write row's planted fault typed I2's pull-down as a standard-Vt device in gr_cell's schematic only. The write bench now runs the extracted array, so that patch no longer reaches the bench and would only break LVS. Its replacement (tests/cases/write_fault_pulldown_vt.patch) makes the same change in the layout script and the schematic alike. With the lvt drop device that fault still writes at ss and fs, -40 C, VPC 0.76 V, but it loses the '1' at both with VPC 0.84 V (nominal runs on a copy of the circuits of 2e58f01 with the patch applied and `make array-layout`), so it is aimed at the nominal row at VPC 0.84 V.
+
+### Results on the drawn array
+
+These are design runs on the circuits of commit 2e58f01 with the lvt drop device, the extracted gr_array and schematic periphery. `nominal` is `signoff sim build/write/scratch.toml write --samples 0 -j 2`, which runs every row of the write bench without mismatch (855 s of user time). `vpc084` is `signoff sim build/write/scratch.toml write --corner ss,fs --at temp=-40 --at vpc=0.84 --samples 40 -j 2`, and `vpc076` the same at fs alone with `--at vpc=0.76` (2593 s for its 41 runs). build/write/scratch.toml includes signoff/gurnard_ram.toml and adds the trial rows. Every run.log is free of warnings.
+
+| Figure | Corner | Samples | Worst | Run |
+|---|---|---|---|---|
+| write_margin_mv, hold_margin_mv | every corner at -40 and 85 C, tt at 25 C, ff at 85 C with VPC 0.76 V | nominal | every written cell at its new value and every held cell kept, at full swing (1619.6 mV at fs, 85 C) | nominal |
+| write_margin_mv, hold_margin_mv | ss and fs, -40 C, VPC 0.84 V | nominal | the same, '1' slack 12.7 ns (ss) and 7.6 ns (fs) | nominal |
+| disturb_mv | every corner at -40 and 85 C | nominal | 101.9 mV at ff, 85 C | nominal |
+| disturb_mv | tt, 25 C, and ff, 85 C with VPC 0.76 V | nominal | 82.7 and 142.2 mV | nominal |
+| write_margin_mv, hold_margin_mv | ss, -40 C, VPC 0.84 V | 40 | none of 40 fails, disturb 43.2 mV at most | vpc084 |
+| write_margin_mv, hold_margin_mv | fs, -40 C, VPC 0.84 V | 40 | none of 40 fails, disturb 59.6 mV at most | vpc084 |
+| write_margin_mv, hold_margin_mv | fs, -40 C, VPC 0.76 V | 40 | none of 40 fails, disturb 108.6 mV at most, '1' slack 9.6 to 11.4 ns | vpc076 |
+
+The '1' slack over the 40 samples at VPC 0.84 V was -2.6 to 14.3 ns at ss (mean 10.1 ns, sigma 3.6 ns) and 3.5 to 8.8 ns at fs (mean 7.1 ns, sigma 1.2 ns). Sample 17 at ss flipped 2.6 ns after the column supply had passed half way back, and was still written, so the slack is a measure of the window and not the edge of failure. The bench therefore shows every sample written but gives no sigma figure for the '1'. The retired cell_write_sigma row gave none either, because its figure was a written level at full swing (sigma/mean 0.0076).
