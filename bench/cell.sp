@@ -16,22 +16,15 @@ vdbl dbl 0 {vpc}
 xref dbl vdd vdd 0 gr_ref
 
 * free cells, each on its own sources
-* The access gate opens at 5 ns. The column supply of the written '0' drops to VPC at 1 ns,
-* before its access gate opens, as gr_coldec orders it in the macro.
+* The access gate opens at 5 ns. Writes are judged in the write bench, where the select,
+* word-line, bit-line and column supply move as the macro moves them.
 vopen open 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
-vdrop drop 0 pwl(0 {vdd} 1n {vdd} 1.5n {vpc})
 
 * read of a 0 and of a 1 from a bit-line held at VPC
 vblr0 blr0 0 {vpc}
 xread0 blr0 vdd open vdd vdd 0 gr_cell
 vblr1 blr1 0 {vpc}
 xread1 blr1 vdd open vdd vdd 0 gr_cell
-
-* write of a 0
-* The write of a 1 and the hold of the column's other cells are judged in the write bench,
-* where the column supply returns at the end of gr_wassist's pulse.
-vblw0 blw0 0 0
-xwrite0 blw0 vdd open drop vdd 0 gr_cell
 
 * idle cells holding 0 and 1, for leakage
 vddl0 vddl0 0 {vdd}
@@ -44,7 +37,6 @@ vbll1 bll1 0 {vpc}
 xleak1 bll1 0 vdd vcsl1 vddl1 0 gr_cell
 
 .ic v(xread0.q)=0 v(xread0.qb)={vdd} v(xread1.q)={vdd} v(xread1.qb)=0
-.ic v(xwrite0.q)={vdd} v(xwrite0.qb)=0
 .ic v(xleak0.q)=0 v(xleak0.qb)={vdd} v(xleak1.q)={vdd} v(xleak1.qb)=0
 
 .control
@@ -65,12 +57,11 @@ meas dc vma when v(xcell.qb)=v(fq)
 set vma = "$&vma"
 
 * free cells
-save v(xread0.q) v(xread1.q) v(xwrite0.q) i(vblr0)
+save v(xread0.q) v(xread1.q) i(vblr0)
 + i(vddl0) i(vcsl0) i(vbll0) i(vddl1) i(vcsl1) i(vbll1)
 tran 20p 200n 0 1n
 meas tran vread0 max v(xread0.q) from=5n to=60n
 meas tran vread1 min v(xread1.q) from=5n to=60n
-meas tran vwrite0 find v(xwrite0.q) at=60n
 meas tran iread avg i(vblr0) from=40n to=60n
 meas tran lvdd0 avg i(vddl0) from=150n to=200n
 meas tran lvcs0 avg i(vcsl0) from=150n to=200n
@@ -82,7 +73,6 @@ meas tran lvpc1 avg i(vbll1) from=150n to=200n
 * figures
 let read_margin_mv = 1000 * ($vm - vread0)
 let read1_margin_mv = 1000 * (vread1 - $vm)
-let write0_margin_mv = 1000 * ($vma - vwrite0)
 let read_ua = -1e6 * iread
 let ref_ratio = $iref / iread
 let leak_vdd0_na = -1e9 * (lvdd0 + lvcs0)
@@ -100,7 +90,6 @@ echo "threshold_assist_v = $vma"
 echo "read_level_v = $&vread0"
 echo "read_margin_mv = $&read_margin_mv"
 echo "read1_margin_mv = $&read1_margin_mv"
-echo "write0_margin_mv = $&write0_margin_mv"
 echo "read_ua = $&read_ua"
 echo "ref_ratio = $&ref_ratio"
 echo "leak_vdd0_na = $&leak_vdd0_na"
