@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was raised later from the same documents. R13 to R21 came later from a review of the first whole-macro build, whose decks were rerun for it. The table keeps each finding with its failing case, the fix, and the test or run that covers it. A run named here is a `signoff` run of signoff/gurnard_ram.toml, on the schematic unless it says otherwise, and from commit e4d27de on its macro benches run the extracted array. "Not built" means the covering part does not exist yet and stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was raised later from the same documents. R13 to R21 came later from a review of the first whole-macro build, whose decks were rerun for it. The table keeps each finding with its failing case, the fix, and the test or run that covers it. R22 to R30 came from a review of the build with the drawn array. A run named here is a `signoff` run of signoff/gurnard_ram.toml, on the schematic unless it says otherwise, and from commit e4d27de on its macro benches run the extracted array. "Not built" means the covering part does not exist yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -91,12 +91,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A '1' is not written when cold at the slow-PMOS corners. QB can fall only through I2's hvt pull-up, which stalls near Q plus a body-raised threshold, so the cell falls back. The cell bench forces QB with a source and so did not show it.
      - Serious
      - gr_coldec holds the selects shut in a write until the column supply is down, so QB of the cell being written starts low. I2 has an lvt pull-up (L 1.25) that lets QB follow the supply and a wide lvt pull-down (0.84/0.25) that turns on at the write level of Q (doc/write_assist.md, 22 trials).
-     - bench/write.sp, column 0 of four slices with free cells, rows write and write_hold at every corner, -40 and 85 C, and write_mismatch and write_hold_mismatch with 40 samples at fs and ss, -40 C.
+     - bench/write.sp, column 0 of four slices through gr_core on the extracted array with free cells, rows write and write_hold at every corner, -40 and 85 C, and write_mismatch and write_hold_mismatch with 40 samples at fs and ss, -40 C (R25).
    * - R14
      - While VCS is low, each stored '0' of the written column keeps QB only as high as its pull-up passes from VCS.
      - Serious
      - Chosen with R13. I1's pull-up is L 2, so a stored '0' keeps Q low while its QB sits at VPC for the pulse.
-     - Rows write_hold and write_disturb of the write bench, in which the other 15 cells of each written column hold the opposite value, and row write_hold_low_vpc at ff, 85 C, VPC 0.76 V. On the extracted array the pattern deck at tt loses half-selected '0's of a written column, which the write bench on schematic cells does not show (doc/pattern_tt.md, rows pattern and pattern_inverse in signoff/pending).
+     - Rows write_hold and write_disturb of the write bench, in which the other 15 cells of each written column hold the opposite value, and row write_hold_low_vpc at ff, 85 C, VPC 0.76 V. The half-selected '0's that the pattern deck lost at tt on the extracted array were lost by the solver, not the circuit (R22, doc/pattern_tt.md).
    * - R15
      - The split generator wrote parameters in two forms. The reported schedule error was not confirmed in ngspice 45.
      - Minor
@@ -132,3 +132,48 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Minor
      - signoff/pending has one row per unmet figure with its best value, and no wildcard.
      - The pending list printed by CI and the verdict of its sign-off run.
+   * - R22
+     - The half-selected '0's lost at tt on the extracted array were a step of the solver. With the trapezoidal rule and a 10 ns largest step ngspice flipped three cells in one 3.15 ns step while nothing drove them, and the step guard covered only the reads.
+     - Serious
+     - Every deck runs with gear at the default tolerances and no step guard. The waveforms of both step controls are in doc/pattern_tt.md. `make convergence` reruns each macro deck at its hardest corner with reltol 1e-4 and a tenth of the largest step, beside the CI settings (doc/convergence.md).
+     - The record of `make convergence` in doc/convergence.md. Rows pattern at every corner and pattern_inverse at tt.
+   * - R23
+     - Read errors and access gate lifts were printed and never judged, and the isolation schedule never read back the words an address race would write.
+     - Serious
+     - The isolation schedule ends with reads of every word that a race between two accesses could reach (old row on new column and new row on old column), each started opposite to the data that would reach it. meas/isolation.tcl prints the access gates outside the accessed column (ag_max_mv) apart from the other rows of the accessed column (ag_lift_mv).
+     - Rows isolation_errors at every corner and energy_errors at tt (0 bits), isolation_gate (100 mV) and assist_gate_lift (200 mV) at every corner, with their reasons in the configuration. tcltest case isolation-1.2a keeps a lifted gate of the accessed column out of ag_max_mv.
+   * - R24
+     - The offset row was met at data-lines near 0.56 V, where the macro senses near 0.3 to 0.45 V.
+     - Serious
+     - bench/offset.sp drives the slice from the real gr_coldec and gr_timer with the extracted select and data-line wire, so its lines reach the sense where the split deck does at every corner, and finds each sample's flip by successive approximation. There the sigma was about 31 mV, carried mostly by the cross-coupled PMOS, which now are W 4, L 0.15 (doc/gr_sense.md).
+     - Rows offset at tt and offset_ss at ss, -40 and 85 C, 40 samples each. tcltest cases for a flip at the first or last step, which fails.
+   * - R25
+     - The write of '1' was proven at VPC 0.76 V on estimated loads. On the drawn array at ss, -40 C, VPC 0.84 V the column supply stalls near 1.0 V and two of five samples lose the '1'.
+     - Serious
+     - The write bench runs gr_core on the extracted array. gr_wassist's NMOS drop device is lvt, so the supply reaches VPC within the pulse (doc/write_assist.md, trial 23).
+     - Rows write_high_vpc, write_mismatch and write_hold_mismatch at ss and fs, -40 C, VPC 0.84 V (40 samples), write_mismatch_low_vpc and write_hold_mismatch_low_vpc at fs, VPC 0.76 V, write_tt and write_hold_tt. The planted fault tests/cases/write_fault_pulldown_vt.patch on write_high_vpc.
+   * - R26
+     - cell_assist_hold and cell_write judged states that the macro never presents.
+     - Serious
+     - cell_write, cell_write_sigma, cell_write0 and cell_assist_hold are retired in favour of the write bench, where the select, word-line, bit-line and column supply move as in the macro.
+     - Rows write_mismatch, write_high_vpc and write_mismatch_low_vpc in place of the cell write rows, and write_hold_mismatch, write_hold_mismatch_low_vpc and write_hold_low_vpc in place of cell_assist_hold.
+   * - R27
+     - The costliest access takes 5.3 to 5.6 pJ against 4 pJ, and no lever was built.
+     - Serious
+     - Not fixed here. The levers (a narrower cell, a lighter assist, lighter selects, the sequencer's drive) are measured in doc/energy.md.
+     - Energy row, listed in signoff/pending with its figure.
+   * - R28
+     - The passives were never crossed with the transistors, so the shortest assist pulse at slow transistors was never run.
+     - Serious
+     - bench/crossings.toml adds ss, 1.62 V, -40 C with low resistors and capacitors and ff, 1.62 V, 85 C with high ones, outside CI. At the first of these the standard-Vt drop device lost the '1', which the lvt drop device of R25 mends.
+     - `make crossings` and its record in doc/crossings.md.
+   * - R29
+     - CI ran 88 minutes, with the pattern decks at 46 to 67 minutes each.
+     - Minor
+     - The step guard is gone under gear, the split deck ends after its last sense, the offset bench searches in 13 senses, and the whole-macro benches come first in the configuration (doc/ci_time.md).
+     - The CPU table and the CI wall time in the README. The 60 minute aim stands in signoff/pending where it is missed.
+   * - R30
+     - gr_ref and the timer replica keep a pull-down of L 1.0 where the cell has L 0.8, so the reference draws less than half the read current, and no row judged the ratio. The README left out one split_skewed run.
+     - Minor
+     - Kept, because a read '1' raises its own line through the access device, so the '1' split is the larger (405.6 against 185.5 mV at ss, 85 C), and a reference of half the current would take from the '0'. The timer replica's longer pull-down delays SAE a little, which adds split and costs access time that is met.
+     - Row ref_ratio (at most 0.5) at sf and fs, both temperatures and VPC ends, 40 samples. meas/split.tcl prints split0_mv and split1_mv. The README prints all four split_skewed runs.
