@@ -6,8 +6,8 @@ The tightened copies are written by tools/convergence.tcl into build/convergence
 
 | Deck | Corner | Figure | CI step control | reltol 1e-4, tenth of the step | Limit | Converged |
 |---|---|---|---|---|---|---|
-| pattern | tt | errors | 0 | PATTERN_TIGHT | 0 | PATTERN_OK |
-| pattern_inverse | tt | errors | 0 | INVERSE_TIGHT | 0 | INVERSE_OK |
+| pattern | tt | errors | 0 | 0 | 0 | yes |
+| pattern_inverse | tt | errors | 0 | 0 | 0 | yes |
 | isolation | fs | deviation_mv | 36.91 | 37.34 | 50 | yes, 0.43 of a 1.31 mV tenth |
 | isolation | fs | ag_max_mv, ag_lift_mv | 0.329, 0.066 | 0.331, 0.076 | 100, 200 | yes |
 | isolation | fs | errors | 0 | 0 | 0 | yes |
@@ -26,4 +26,4 @@ The tightened copies are written by tools/convergence.tcl into build/convergence
 
 Two figures come close to the line. The split at default tolerances reads 11 mV above the strict run. The split is the difference of two lines driven by microamps, taken just after the tail kicks both by about 150 mV, so a relative tolerance of 1e-3 on the lines is a few millivolts of each. The largest swing of a held Q in the write bench moves by 14 mV in the same way. Both stay within a tenth of their margin, and the CI rows have ample room (the split's worst of 40 is near 150 mV against 60 mV).
 
-The ngspice log of every run above is free of warnings. The strict pattern decks take about CPU_TIGHT of CPU each, against 38 minutes at the CI settings, which is why they run here and not in CI.
+The ngspice log of every run above is free of warnings. The strict pattern decks took 101 and 103 minutes of wall time, against 38 minutes at the CI settings, with eight to ten runs sharing the eight cores, which is why they run here and not in CI.
