@@ -112,14 +112,16 @@ proc prepare {} {
     close $list
 }
 
-# Figures of one run log: lines 'BENCH WHERE: name=value, ...'
-proc figures {path} {
+# Figures of one run log: lines 'BENCH WHERE: name=value, ...', where WHERE
+# is the corner and any swept setting
+proc figures {path bench} {
     if {![file readable $path]} {
         error "convergence: no log $path"
     }
     set result [dict create]
     foreach line [split [read_deck $path] \n] {
-        if {![regexp {^\S+ (\S+): (.*)$} $line -> where rest]} continue
+        if {![regexp "^[string map {. \\.} $bench] (\[^:\]+): (.*)\$" $line -> where rest]} continue
+        set where [string map {" " ,} $where]
         foreach item [split $rest ,] {
             if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]} {
                 dict set result "$where $name" $value
@@ -142,8 +144,8 @@ proc report {} {
     set failed 0
     foreach {name corner sweep} $runs {
         if {[catch {
-            set ci [figures [file join $folder ${name}_ci.log]]
-            set tight [figures [file join $folder ${name}_tight.log]]
+            set ci [figures [file join $folder ${name}_ci.log] $name]
+            set tight [figures [file join $folder ${name}_tight.log] ${name}_tight]
         } message]} {
             puts stderr $message
             incr failed
@@ -151,12 +153,15 @@ proc report {} {
         }
         dict for {key value} $ci {
             lassign $key where figure
-            set other [expr {[dict exists $tight $key] ? [dict get $tight $key] : "missing"}]
+            if {![dict exists $tight $key]} {
+                puts stderr "convergence: $name prints $figure at $where with the CI settings only"
+                incr failed
+                continue
+            }
+            set other [dict get $tight $key]
             set difference ""
             if {[string is double -strict $value] && [string is double -strict $other]} {
                 set difference [format %.4g [expr {$other - $value}]]
-            } else {
-                incr failed
             }
             puts $out "| $name | $where | $figure | $value | $other | $difference |"
         }
