@@ -118,7 +118,10 @@ proc pattern {inverse} {
         dict set opposite $a [expr {15 - [checker $a $inverse]}]
     }
     set title "gurnard_ram [expr {$inverse ? "inverse checkerboard" : "checkerboard"}] written and read back"
-    macro $name $title $cycles $opposite {v(q0) v(q1) v(q2) v(q3)} run 0 10n
+    # The 2 ns largest step of the other macro decks. With 10 ns the
+    # sequencer's kit flops at ff kept CA0 low through a clock edge with A0
+    # high for 50 ns before it, and with 1 ns they took it (doc/pattern_tt.md).
+    macro $name $title $cycles $opposite {v(q0) v(q1) v(q2) v(q3)} run 0 2n
     schedule $name $cycles 45e-9
 }
 

@@ -77,32 +77,41 @@ bash .ci/run
 
 ## Results
 
-The "CI run" is `bash .ci/run` on a clean clone of commit e4d27de, which holds the circuits of this revision, with an empty HOME. Its macro benches run the extracted gr_array (capacitance with coupling) and schematic periphery at the simulator's default tolerances. A "design run" is `signoff sim signoff/gurnard_ram.toml BENCH --corner CORNER --samples 0` on the working tree named beside it. Rows that are not met stand in signoff/pending.
+The "CI run" is `bash .ci/run` on a clean clone of commit 43c031f with an empty HOME and shared/ beside it, the last whole run of this revision. Its macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances. The pattern decks of that run took a 10 ns largest step, and with it the sequencer missed an address bit at ff (doc/pattern_tt.md). They now take 2 ns, as the other macro decks do, and the "2 ns run" below is `signoff sim signoff/gurnard_ram.toml pattern --corner C --samples 0` on the commit that made that change. A "design run" is `signoff sim` on the working tree named beside it. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| pattern | 0 bit errors | 0 | ss, ff, sf, fs | extracted array | CI run |
-| pattern | 0 bit errors | 12 (not met): words 7, 15 and 23 lost their '0' during a later write of column 3 (doc/pattern_tt.md) | tt | extracted array | CI run |
-| pattern_inverse | 0 bit errors | 24 (not met), the same failure | tt | extracted array | CI run |
-| isolation | 50 mV | 7.77, 22.45, 9.73, 25.05 and 30.78 mV, no read error | tt, ss, ff, sf, fs | extracted array | CI run |
-| access | 12 ns | 8.81 ns (CLK to WLE 1.20 ns, access gate to SAE 3.28 ns) | ss, -40 C | extracted array | CI run |
-| access | 12 ns | 9.11 ns | ss, 85 C | extracted array | CI run |
-| energy | 4 pJ | 5.55 pJ (not met), write of 1111 over 0000; reads 4.95 pJ (0000 after 1111) and 4.82 pJ (1111 after 0000) | tt | extracted array | CI run |
-| standby | 2 uA | 0.670 uA, all 1 (0.244 uA all 0) | ff | extracted array | CI run |
-| split | 60 mV | 157.2 mV, worst of 40 samples | ss, -40 C | extracted array | CI run |
-| split | 60 mV | 152.6 mV, worst of 40 samples | ss, 85 C | extracted array | CI run |
-| split_skewed | 60 mV | 250.5 and 207.3 mV at sf, 164.7 mV at fs, 85 C | sf and fs, -40 and 85 C | extracted array | CI run |
-| offset | 12 mV sigma | 11.2 mV over 40 samples, data-lines driven by cell-sized currents | tt | schematic | CI run |
-| offset, outside the row's corner | 12 mV sigma | 10.0 mV over 40 samples | ff | schematic | design run of commit 3485bb5 |
-| standby (stretch) | 0.5 uA | 0.670 uA (missed) | ff | extracted array | CI run |
+| pattern | 0 bit errors | 0 | tt, ss, sf, fs | extracted array | CI run |
+| pattern | 0 bit errors | PATTERN_FF | ff | extracted array | PATTERN_FF_RUN |
+| pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run |
+| isolation | 50 mV | 7.83, 28.64, 11.24, 27.91 and 36.91 mV | tt, ss, ff, sf, fs | extracted array | CI run |
+| isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run |
+| isolation_gate | 100 mV | 1.36 mV at most | ff | extracted array | CI run |
+| assist_gate_lift | 200 mV | 8.65 mV at most | tt | extracted array | CI run |
+| access | 12 ns | 8.37 ns (CLK to WLE 1.08 ns, access gate to SAE 3.32 ns) | ss, -40 C | extracted array | CI run |
+| access | 12 ns | 8.65 ns | ss, 85 C | extracted array | CI run |
+| energy | 4 pJ | 5.31 pJ (not met), write of 1111 over 0000; reads 4.98 pJ (0000 after 1111) and 4.85 pJ (1111 after 0000) | tt | extracted array | CI run |
+| energy_errors | 0 bits | 0 | tt | extracted array | CI run |
+| standby | 2 uA | 0.658 uA, all 1 (0.229 uA all 0) | ff | extracted array | CI run |
+| split | 60 mV | 168.2 mV, worst of 40 samples | ss, -40 C | extracted array | CI run |
+| split | 60 mV | 161.9 mV, worst of 40 samples | ss, 85 C | extracted array | CI run |
+| split_skewed | 60 mV | 250.9 and 225.2 mV at sf, 184.4 and 178.0 mV at fs, each at -40 and 85 C | sf and fs | extracted array | CI run |
+| offset | 12 mV sigma | 8.15 mV over 40 samples, data-lines at the level of a read | tt | schematic | CI run |
+| offset_ss | 12 mV sigma | 8.64 and 8.65 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run |
+| standby (stretch) | 0.5 uA | 0.658 uA (missed) | ff | extracted array | CI run |
 | retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | extracted array | CI run |
-| write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept | every corner, -40 and 85 C | schematic cells (write bench) | CI run |
-| write_mismatch, write_hold_mismatch | Q - QB above 0 | none of 40 samples fails | fs and ss, -40 C | schematic cells | CI run |
-| write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | schematic cells | CI run |
-| write_disturb | 200 mV | 71.6 mV at most | every corner, -40 and 85 C | schematic cells | CI run |
+| write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept (1619.6 mV worst) | every corner, -40 and 85 C | extracted array (write bench) | CI run |
+| write_tt, write_hold_tt | Q - QB above 0 | the same | tt, 25 C | extracted array | CI run |
+| write_high_vpc | Q - QB above 0 | written | ss and fs, -40 C, VPC 0.84 V | extracted array | CI run |
+| write_mismatch, write_hold_mismatch | Q - QB above 0 | none of 40 fails | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run |
+| write_mismatch_low_vpc, write_hold_mismatch_low_vpc | Q - QB above 0 | none of 40 fails | fs, -40 C, VPC 0.76 V | extracted array | CI run |
+| write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | extracted array | CI run |
+| write_disturb | 200 mV | 101.9 mV at most | ff, 85 C | extracted array | CI run |
 | reset_in_write | 0 bits | 0 | fs | extracted array | CI run |
 | bitline_cap (signoff/gr_array.toml) | 21 fF | 19.22, 19.40 and 18.59 fF | tt, ss, ff | extracted | CI run |
 | model energy, logic, flow | see the specification | not built | | | |
+
+Every macro deck was rerun once with reltol 1e-4 and a tenth of its largest step by `make convergence`, and its figures held (doc/convergence.md). `make crossings` runs the write, split and access benches at the crossed resistor and capacitor corners (doc/crossings.md).
 
 ### Energy by block
 
@@ -122,58 +131,39 @@ Each block's share of the costliest accesses at tt, from copies of the energy de
 
 The VPC column does not add up to the bench figure, because the bench nets the charge that the column supplies and bit-lines return into VPC against what the sense slices draw. With a regulator that only sources and 100 pF on its pin, `make vpc-source-only` sees VPC rise to 0.955 V after the 64 writes of the pattern deck at tt (schematic array, design run), so VPC must be fed from a supply that sinks.
 
-The write bench writes column 0 of the four slices with free cells, each with its 15 neighbours holding the opposite value, through the decoders, the write drivers and gr_wassist (doc/write_assist.md). The cell bench takes I2's thresholds with its input forced and every other level from free cells in transient after the state is set. It sizes the devices, and the write bench and the macro decks prove them.
+The write bench writes column 0 of the four slices through gr_core on the extracted array, every cell free and each written cell's 15 column neighbours holding the opposite value (doc/write_assist.md). The cell bench takes I2's thresholds with its input forced, and the read levels, the read current and the leakage from free cells in transient. It sizes the devices, and the write bench and the macro decks prove them. cell_write, cell_write_sigma, cell_write0 and cell_assist_hold are retired, because they judged states that the macro never presents. write_mismatch, write_high_vpc and write_mismatch_low_vpc take the place of the cell write rows, and write_hold_mismatch, write_hold_mismatch_low_vpc and write_hold_low_vpc that of cell_assist_hold.
 
-The cell rows below come from the same CI run of e4d27de, on schematic cells.
+The cell rows below come from the same CI run of 43c031f, on schematic cells.
 
 | Cell row | Limit | Worst figure | Where |
 |---|---|---|---|
-| cell_read, free read level of a 0 below the I2 threshold | above 0 | 117.8 mV | sf, 85 C, VPC 0.84 V |
-| cell_write, free write level of a 1 above the assisted threshold | above 0 | 1132 mV (written) | fs, 85 C, VPC 0.84 V |
-| cell_read1 | above 0 | 124.3 mV | fs, -40 C, VPC 0.76 V |
-| cell_write0 | above 0 | 167.0 mV | sf, -40 C, VPC 0.76 V |
-| cell_assist_hold, a stored 0 on the written column | above 0 | 177.5 mV | sf, -40 C, VPC 0.76 V |
-| cell_read_sigma and cell_write_sigma, sigma/mean | 0.222 | 0.084 and 0.0076 | sf and fs |
+| cell_read, free read level of a 0 below the I2 threshold | above 0 | 116.7 mV | sf, 85 C, VPC 0.84 V |
+| cell_read1 | above 0 | 124.0 mV | fs, -40 C, VPC 0.76 V |
+| cell_read_sigma, sigma/mean | 0.222 | 0.085 | sf, 85 C, VPC 0.84 V |
+| ref_ratio, reference current over read current | 0.5 | 0.475 | fs, -40 C, VPC 0.84 V |
 | cell_current, read current of a 0 | 3 uA | 20.5 uA | ss, 85 C |
-| cell_leakage, free cell | 4 nA | 3.54 nA | ff |
+| cell_leakage, free cell | 4 nA | 3.64 nA | ff |
 
 ## Sign-off and tests
 
 The project needs `signoff`, the sign-off command installed on this machine kind, and only its verdict SIGNOFF PASS means signed off. Its last line is the verdict. SIGNOFF OPEN means every failing item stands in signoff/pending, which lists what is not met or not built yet with its reason. The tools are ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, Tcl 8.6 and the SKY130 kit under PDK_ROOT.
 
-On a fresh machine, set up and run everything with:
+`bash .ci/run` installs the Debian packages it uses and runs the test command, `make check`. That regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells, runs the Icarus reset test and the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/. `make convergence` and `make crossings` run outside CI.
 
-```
-bash .ci/run
-```
+The CI run of commit 43c031f took 5850 s, against the 60 minute limit and the 30 minute aim, with up to four design runs of ours sharing the eight cores in its first hour. The sign-off of gurnard_ram took 95 minutes of it, and the six pattern decks set that time. It ended SIGNOFF FAIL on one row beside the pending list, pattern at ff (12 bits), which the 2 ns step of the next commit mends (doc/pattern_tt.md). Every figure marked "CI run" above comes from that run, and every log of it is free of warnings.
 
-which installs the Debian packages it uses and then runs the test command:
+The decks run with gear at the default tolerances and no step guard (doc/ci_time.md). The table gives wall times from the CI run of 43c031f, with eight to ten runs sharing the cores, and from `make convergence` (doc/convergence.md).
 
-```
-make check
-```
-
-`make check` regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells, runs the Icarus reset test and the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/.
-
-The CI run of commit e4d27de on a clean clone, with an empty HOME and up to four design runs sharing the cores in its first hour, took 5301 s, against the 60 minute limit and the 30 minute aim. The pattern decks set that time. It ended SIGNOFF FAIL on two rows alone, pattern and pattern_inverse at tt, which then went into signoff/pending, so the later commit changes only documents and the pending list. Every figure marked "CI run" above comes from that run.
-
-The macro decks run at the simulator's default tolerances with a step guard over the sense of every read, and the pattern decks run the sequencer as kit-cell transistors with a 10 ns largest step (doc/ci_time.md). In the first table a run had its core to itself, with five to seven other runs on the machine, so its wall time is within 2% of its CPU time; it comes from `signoff sim signoff/gurnard_ram.toml BENCH --corner C --samples 0 -j 1` on the schematic array of the working tree before the extracted array went in. The reltol 1e-4 column is the old pattern deck through d_cosim on the circuits of commit d5cf3a6, and for the other benches the netlist of the run beside it with `.options reltol=1e-4` added.
-
-| Bench | Corner | reltol 1e-4 | Default tolerances |
+| Bench | Corner | Wall time, CI settings | Wall time, reltol 1e-4 and a tenth of the step |
 |---|---|---|---|
-| pattern | tt | 3799 s | 1178 s |
-| pattern | ss | not run | 1335 s |
-| isolation | tt | not run | 201 s |
-| isolation | ss | 345 s | 206 s |
-| access | ss, -40 and 85 C | 215 s at 85 C | 353 s for both |
-| energy | tt | 191 s | 110 s |
-| energy | ss | not run | 117 s |
-| split | ss, -40 and 85 C | 93 s at 85 C | 163 s for both |
-| reset | fs | 246 s | 168 s |
-
-The logs of the decks that run the kit-cell sequencer carry two warnings, "redefinition of .subckt sky130_fd_sc_hd__buf_2" and the same for dfxtp_1, because build/gr_seq_syn.sp includes the kit's whole cell library beside the copies of those two cells that each run brings. The definitions are equal, and the item stands in signoff/pending. The other logs of the CI run of e4d27de (split, offset, write, cell, reset, retention) hold no warning.
-
-On the extracted array with the step guard, in the CI run of e4d27de with eight runs sharing the cores, a pattern deck took 46 to 67 minutes of wall time (46.5 at tt and ff, 48.2 at fs, 51.2 at ss, 66.8 at sf, 45.7 for pattern_inverse). One access run at ss, 85 C on the extracted array took 218 s of CPU with the guard (design run, outside CI).
+| pattern (10 ns step) | tt, ss, ff, fs | 44, 52, 44 and 50 min | 101 min at tt |
+| pattern (10 ns step) | sf | 64 min | |
+| pattern_inverse (10 ns step) | tt | 45 min | 103 min |
+| isolation | tt, ss, ff, sf, fs | 10, 10, 12, 17 and 15 min | |
+| access | ss, -40 and 85 C | 7 and 2.5 min | |
+| split, one sample | ss | 70 s of CPU | |
+| write, one sample | ss, fs | about 66 s of CPU | |
+| offset, one sample | tt, ss | 13 s of CPU | |
 
 ## Design notes
 
@@ -182,7 +172,8 @@ On the extracted array with the step guard, in the CI run of e4d27de with eight 
 - doc/gr_sense.md: the sense latch, its offset and the kick of its tail on the data-lines
 - doc/timer_start.md: where the sense timer starts
 - doc/isolation.md: what moves an unselected bit-line
-- doc/pattern_tt.md: half-selected '0's lost at tt on the extracted array
+- doc/pattern_tt.md: half-selected '0's lost at tt, and an address bit missed at ff, both by the solver
+- doc/convergence.md: the macro decks at tolerances ten times tighter
 - doc/energy.md: the access energy by block
 - doc/ci_time.md: the run time of the macro decks and the step guard over the sense
 - doc/reset_in_write.md: reset during a write

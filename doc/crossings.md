@@ -23,55 +23,33 @@ The write bench runs gr_core with the extracted gr_array and every cell free. Th
 
 ## Results
 
-No row failed on the last run of each bench. The one failure seen, the written '1' lost at ss_lowrc with VPC at 0.84 V, came on the tree before the drop NMOS of gr_wassist was changed to lvt, and is described below.
+Every figure below comes from one run of `make crossings CROSSINGS_JOBS=2` on commit 43c031f, whose circuits are those of this revision (lvt drop device in gr_wassist, widened cross-coupled PMOS in gr_sense, every deck on gear). No row failed. The one failure seen on an earlier tree, the written '1' lost at ss_lowrc with VPC at 0.84 V, came before the drop NMOS of gr_wassist was made lvt, and is described below.
 
 ### Write
 
-Commit 2b5cec4 with the working tree's bench/write.sp (blob 631ff4a), spice/gr_wassist.sp (b279692, lvt drop NMOS) and spice/gr_sense.sp (bff016f), run by `tclsh tools/crossings.tcl 2 write`. Times are from the clock edge. The slack is the time from the flip of the slowest written cell to the end of its assist pulse. The limits are the project's write rows (Q - QB above 0 for written and kept cells) and the write_disturb row (swing of Q at most 200 mV).
+Times are from the clock edge. The slack is the time from the flip of the slowest written cell to the end of its assist pulse. The limits are the project's write rows (Q - QB above 0 for written and kept cells) and write_disturb (swing of Q at most 200 mV).
 
-| Corner | VPC | Write '1' / '0' (mV) | Others kept (mV) | Largest swing of Q (mV) | Select opens | Pulse ends | Slack '1' / '0' | Rows | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_lowrc | 0.76 V | 1620 / 1620 | 1620 | 43.9 | 8.54 ns | 24.1 ns | 13.3 / 27.4 ns | met | 54 s |
-| ss_lowrc | 0.84 V | 1620 / 1620 | 1620 | 35.3 | 8.49 ns | 24.3 ns | 3.4 / 39.1 ns | met | 60 s |
-| ff_highrc_lowv | 0.76 V | 1620 / 1620 | 1620 | 69.2 | 7.57 ns | 27.0 ns | 18.2 / 41.6 ns | met | 49 s |
-| ff_highrc_lowv | 0.84 V | 1620 / 1620 | 1620 | 51.3 | 7.65 ns | 27.0 ns | 17.9 / 42.0 ns | met | 83 s |
+| Corner | VPC | Write '1' / '0' (mV) | Others kept (mV) | Largest swing of Q (mV) | Select opens | Pulse ends | Slack '1' / '0' | CPU |
+|---|---|---|---|---|---|---|---|---|
+| ss_lowrc | 0.76 V | 1620 / 1620 | 1620 | 43.9 | 8.54 ns | 24.1 ns | 13.3 / 27.4 ns | 57 s |
+| ss_lowrc | 0.84 V | 1620 / 1620 | 1620 | 35.3 | 8.49 ns | 24.3 ns | 3.4 / 39.1 ns | 83 s |
+| ff_highrc_lowv | 0.76 V | 1620 / 1619.8 | 1619.8 | 69.2 | 7.57 ns | 27.0 ns | 18.2 / 41.6 ns | 50 s |
+| ff_highrc_lowv | 0.84 V | 1620 / 1619.8 | 1619.8 | 51.3 | 7.65 ns | 27.0 ns | 17.9 / 42.0 ns | 103 s |
 
-For comparison, the same tree at the locked pairing (`signoff sim bench/crossings.toml write --corner ss --at temp=-40 --at vpc=0.76,0.84`, and the same with `--corner fs` and `--corner ff --at vdd=1.62 --at temp=85`) gives:
+At the locked ss corner (high resistors and capacitors), VPC 0.84 V, the select opens at 10.5 ns, the pulse ends at 29.6 ns and the '1' keeps 13.0 ns of slack (`signoff sim bench/crossings.toml write --corner ss --at temp=-40 --at vpc=0.84 --samples 0`, a design run on the same circuits with an earlier copy of the write deck). The low capacitor corner opens the select 2 ns earlier and ends the pulse 5.3 ns earlier, so the '1' at VPC 0.84 V keeps 3.4 ns. That is the smallest slack of any case here.
 
-| Corner | VPC | Select opens | Pulse ends | Slack '1' / '0' |
-|---|---|---|---|---|
-| ss, high | 0.76 V | 10.53 ns | 29.7 ns | 17.1 / 22.2 ns |
-| ss, high | 0.84 V | 10.48 ns | 29.6 ns | 13.0 / 33.2 ns |
-| fs, nominal | 0.84 V | 7.01 ns | 19.6 ns | 7.6 / 43.0 ns |
-| ff, low, 1.62 V | 0.76 V | 6.09 ns | 22.1 ns | 15.1 / 43.0 ns |
+### Split and access
 
-The low capacitor corner at ss moves the select 2 ns earlier and ends the pulse 5.3 ns earlier, so the '1' at VPC 0.84 V keeps 3.4 ns of its 13.0 ns. That is the smallest slack of any case here.
+The split limit is the specification's 60 mV (there with 40 mismatch runs), and the access limit its 12 ns at the slow corner, applied here at both. Figures are nominal.
 
-### Split
+| Corner | VPC | Split (mV) | Reading '0' / '1' (mV) | Access (ns) | CLK to WLE (ns) | Access gate to SAE (ns) | CPU, split and access |
+|---|---|---|---|---|---|---|---|
+| ss_lowrc | 0.76 V | 254.7 | 254.7 / 288.9 | 7.757 | 1.077 | 2.687 | 104 s, 211 s |
+| ss_lowrc | 0.84 V | 272.5 | 301.6 / 272.5 | 7.767 | 1.077 | 2.639 | 76 s, 252 s |
+| ff_highrc_lowv | 0.76 V | 171.2 | 171.2 / 427.5 | 5.697 | 0.609 | 2.414 | 78 s, 104 s |
+| ff_highrc_lowv | 0.84 V | 189.3 | 189.3 / 408.5 | 5.701 | 0.609 | 2.409 | 75 s, 208 s |
 
-Limit 60 mV (the specification's figure, there with 40 mismatch runs). Figures are nominal. Both runs at ss_lowrc are on commit 9153eb2 with the working tree's bench/split.sp (blob 4d7719c, method=gear) and meas/split.tcl (4a1eb91, split by value). Both runs at ff_highrc_lowv are on commit 2b5cec4 with the working tree's spice/gr_wassist.sp (b279692), which a read does not use.
-
-| Corner | VPC | Split (mV) | Half A / half B (mV) | Reading '0' / '1' (mV) | Meets 60 mV | CPU |
-|---|---|---|---|---|---|---|
-| ss_lowrc | 0.76 V | 241.8 | 244.2 / 241.8 | 241.8 / 291.4 | yes | 156 s |
-| ss_lowrc | 0.84 V | 282.6 | 282.6 / 290.3 | 290.3 / 282.6 | yes | 146 s |
-| ff_highrc_lowv | 0.76 V | 153.0 | 153.0 / 154.6 | 153.0 / 429.0 | yes | 143 s |
-| ff_highrc_lowv | 0.84 V | 172.5 | 172.5 / 176.4 | 172.5 / 417.2 | yes | 186 s |
-
-At the locked ss, -40 C, VPC 0.76 V the split deck gave 185.2 mV (`signoff sim bench/crossings.toml split access --corner ss --at temp=-40 --at vpc=0.76 --samples 0 -j 2`, commit 2b5cec4 with the working tree's gr_wassist and gr_sense, whose cross-coupled PMOS had been made wider). The two ss figures therefore differ in the latch as well as in the capacitors, and are not an exact pair.
-
-### Access
-
-Limit 12 ns (the specification's figure at the slow corner, applied here at both). The runs are the same trees as the split runs of the same corner.
-
-| Corner | VPC | Access (ns) | CLK to WLE (ns) | Access gate to SAE (ns) | Meets 12 ns | CPU |
-|---|---|---|---|---|---|---|
-| ss_lowrc | 0.76 V | 8.068 | 1.077 | 2.640 | yes | 246 s |
-| ss_lowrc | 0.84 V | 8.018 | 1.077 | 2.639 | yes | 231 s |
-| ff_highrc_lowv | 0.76 V | 6.000 | 0.609 | 2.423 | yes | 242 s |
-| ff_highrc_lowv | 0.84 V | 5.978 | 0.609 | 2.422 | yes | 248 s |
-
-At the locked ss, -40 C, VPC 0.76 V the access gate to SAE is 3.281 ns and the access 8.382 ns (the comparison run above, with the wider latch PMOS), so the low capacitor corner brings SAE about 0.64 ns earlier. The nominal split still clears 60 mV by a factor of four.
+At the locked ss corner, -40 C, the CI run of 43c031f gives 8.37 ns of access with 3.32 ns from the access gate to SAE, so the low capacitor corner brings SAE about 0.64 ns earlier.
 
 ## The '1' lost at ss_lowrc, VPC 0.84 V
 
@@ -87,7 +65,7 @@ We reran a copy of that run's deck with the column supply, selects, write wait, 
 | QB 13.5 ns after the select | 1.16 V | 0.04 V (flipped) |
 | Pulse ends | 24.1 ns | 29.6 ns |
 
-The column supply stalled near 1.0 V instead of reaching VPC, because the standard-Vt drop NMOS has its source at 0.84 V and little gate drive left at ss, -40 C. Q rose to about 0.52 V through the access device and QB crept down with the supply, reaching I2's trip point about 13 ns after the select opened. With the low capacitor corner the write wait ended 2 ns sooner, so the select opened with the supply higher, and the pulse ended 5.4 ns sooner. The supply went back to VDD at 24 ns with QB still at 1.14 V and Q at 0.57 V, and the cell fell back to '0'. The working tree has since made the drop NMOS an lvt device (gr_wassist), which pulls the supply nearer VPC, and with it the case passes with 3.4 ns of slack (table above).
+The column supply stalled near 1.0 V instead of reaching VPC, because the standard-Vt drop NMOS has its source at 0.84 V and little gate drive left at ss, -40 C. Q rose to about 0.52 V through the access device and QB crept down with the supply, reaching I2's trip point about 13 ns after the select opened. With the low capacitor corner the write wait ended 2 ns sooner, so the select opened with the supply higher, and the pulse ended 5.4 ns sooner. The supply went back to VDD at 24 ns with QB still at 1.14 V and Q at 0.57 V, and the cell fell back to '0'. The drop NMOS is now an lvt device (gr_wassist), which pulls the supply nearer VPC, and with it the case passes with 3.4 ns of slack (table above).
 
 ## Other crossings
 

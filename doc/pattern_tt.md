@@ -18,3 +18,9 @@ A storage node carries a few fF and less charge than the charge tolerance (1e-14
 ## Fix
 
 Every deck that tools/gen_decks.tcl writes, and the reset and write benches, now run with `.options method=gear`. The convergence runs in doc/convergence.md show each macro deck's figures unchanged when the tolerances are tightened tenfold.
+
+## The sequencer at ff with a 10 ns step
+
+With gear and the 10 ns largest step the pattern deck then read 12 bits wrong at ff (CI run of commit 43c031f): words 13, 21 and 29, all in column 1, read 1111 where 0000 was written. A copy cut at 1.6 us with the sequencer's outputs and the column nets saved (`signoff sim` on a scratch configuration, ff, extracted array) shows that the write of word 13 at 1.5 us went to column 0. A0 had been high at the sequencer's input for 50 ns, but its registered copy CA0 stayed low through the clock edge, so WS0 rose in place of WS1 and the select of column 0 opened. The same copy with a 1 ns largest step registered CA0 high within 1 ns of the edge and wrote word 13 into column 1. The master latch of a kit flop holds a few fF, below the charge tolerance like a cell, so a long step let it settle in its old state although its input was driven.
+
+The pattern decks therefore take the 2 ns largest step of the other macro decks, under which the isolation deck, which toggles every address bit between accesses, has read every word right at every corner.
