@@ -27,3 +27,5 @@ The tightened copies are written by tools/convergence.tcl into build/convergence
 Two figures come close to the line. The split at default tolerances reads 11 mV above the strict run. The split is the difference of two lines driven by microamps, taken just after the tail kicks both by about 150 mV, so a relative tolerance of 1e-3 on the lines is a few millivolts of each. The largest swing of a held Q in the write bench moves by 14 mV in the same way. Both stay within a tenth of their margin, and the CI rows have ample room (the split's worst of 40 is near 150 mV against 60 mV).
 
 The ngspice log of every run above is free of warnings. The strict pattern decks took 101 and 103 minutes of wall time, against 38 minutes at the CI settings, with eight to ten runs sharing the eight cores, which is why they run here and not in CI.
+
+The pattern rows above are of the decks as they were then, with a 10 ns largest step, beside a strict run at 1 ns. The CI run then read 12 bits wrong at ff, where the sequencer's kit flops kept an address bit in its old state through a 10 ns step (doc/pattern_tt.md), so the pattern decks now take 2 ns as the other macro decks do. Their strict run at 0.2 ns has not been made, and stands in signoff/pending.
