@@ -175,7 +175,7 @@ The decks run with gear at the default tolerances and no step guard (doc/ci_time
 - doc/pattern_tt.md: half-selected '0's lost at tt, and an address bit missed at ff, both by the solver
 - doc/convergence.md: the macro decks at tolerances ten times tighter
 - doc/energy.md: the access energy by block
-- doc/ci_time.md: the run time of the macro decks and the step guard over the sense
+- doc/ci_time.md: where the run time of the macro decks goes, and the step guard they no longer need
 - doc/reset_in_write.md: reset during a write
 - doc/gr_array_layout.md: the drawn array
 - doc/crossings.md: block benches at the crossings of the ranges
