@@ -24,3 +24,5 @@ Every deck that tools/gen_decks.tcl writes, and the reset and write benches, now
 With gear and the 10 ns largest step the pattern deck then read 12 bits wrong at ff (CI run of commit 43c031f): words 13, 21 and 29, all in column 1, read 1111 where 0000 was written. A copy cut at 1.6 us with the sequencer's outputs and the column nets saved (`signoff sim` on a scratch configuration, ff, extracted array) shows that the write of word 13 at 1.5 us went to column 0. A0 had been high at the sequencer's input for 50 ns, but its registered copy CA0 stayed low through the clock edge, so WS0 rose in place of WS1 and the select of column 0 opened. The same copy with a 1 ns largest step registered CA0 high within 1 ns of the edge and wrote word 13 into column 1. The master latch of a kit flop holds a few fF, below the charge tolerance like a cell, so a long step let it settle in its old state although its input was driven.
 
 The pattern decks therefore take the 2 ns largest step of the other macro decks, under which the isolation deck, which toggles every address bit between accesses, has read every word right at every corner.
+
+With the 2 ns step the pattern deck at ff reads every word right (`signoff sim signoff/gurnard_ram.toml pattern --corner ff --samples 0 -j 1` on commit 20bf182, extracted array, 37 minutes of wall time with six runs on eight cores, no warning in its log).
