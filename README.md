@@ -81,9 +81,9 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 43c031f with an empty 
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| pattern | 0 bit errors | 0 | tt, ss, sf, fs | extracted array | CI run |
+| pattern | 0 bit errors | 0 with the 10 ns step, and again 0 at tt, ss and fs with the 2 ns step (sf with the 2 ns step had not finished when this was written) | tt, ss, sf, fs | extracted array | CI run, and 2 ns runs of commit 20bf182 |
 | pattern | 0 bit errors | 0 with the 2 ns step (12 with the 10 ns step of the CI run, doc/pattern_tt.md) | ff | extracted array | 2 ns run of commit 20bf182 |
-| pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run |
+| pattern_inverse | 0 bit errors | 0 with the 10 ns and with the 2 ns step | tt | extracted array | CI run, and 2 ns run of commit 20bf182 |
 | isolation | 50 mV | 7.83, 28.64, 11.24, 27.91 and 36.91 mV | tt, ss, ff, sf, fs | extracted array | CI run |
 | isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run |
 | isolation_gate | 100 mV | 1.36 mV at most | ff | extracted array | CI run |
