@@ -32,12 +32,21 @@ proc loads {deck {suffix ""}} {
     }
 }
 
-# Cell starting values: a command giving each cell's value from (row, column)
-proc initial {deck instance value_of} {
+# Cell starting values: a command giving each cell's value from (row, column).
+# ngspice holds every .ic node in each iteration of the operating point at a
+# cost of the node count times the circuit's nodes, about 15 s of a 75 s split
+# run with both nodes, so decks that converge with Q alone set only Q. The
+# macro decks keep both, because with Q alone their operating point fell back
+# on gmin stepping and took longer.
+proc initial {deck instance value_of {both 1}} {
     for {set r 0} {$r < 16} {incr r} {
         for {set c 0} {$c < 16} {incr c} {
             set bit [{*}$value_of $r $c]
-            puts $deck ".ic v($instance.xarray.xc${r}_${c}_q)=[level $bit] v($instance.xarray.xc${r}_${c}_qb)=[level [expr {1 - $bit}]]"
+            set line ".ic v($instance.xarray.xc${r}_${c}_q)=[level $bit]"
+            if {$both} {
+                append line " v($instance.xarray.xc${r}_${c}_qb)=[level [expr {1 - $bit}]]"
+            }
+            puts $deck $line
         }
     }
 }
@@ -235,42 +244,6 @@ close $deck
 
 # Split: gr_core alone, controls from sources through kit buffers, reads of a
 # 0 and a 1 in both halves of every slice
-proc core_controls {deck reads} {
-    global period edge
-    set signals [dict create]
-    set held [dict create]
-    foreach net {ra0 ra1 ra2 ra3 ca0 ca1 wle cse rden we dw0 dw1 dw2 dw3} {
-        dict set signals $net "0 0"
-        dict set held $net 0
-    }
-    dict set signals dlpre "0 {vdd}"
-    set index 1
-    foreach address $reads {
-        set t0 [expr {$index * $period}]
-        set bits [dict create ra0 [expr {($address >> 2) & 1}] ra1 [expr {($address >> 3) & 1}] \
-            ra2 [expr {($address >> 4) & 1}] ra3 [expr {($address >> 5) & 1}] \
-            ca0 [expr {$address & 1}] ca1 [expr {($address >> 1) & 1}]]
-        dict for {net bit} $bits {
-            set old [level [dict get $held $net]]
-            dict append signals $net " [format %.8g [expr {$t0 + 0.4e-9}]] $old [format %.8g [expr {$t0 + 0.5e-9}]] [level $bit]"
-            dict set held $net $bit
-        }
-        foreach net {wle cse rden} {
-            dict append signals $net " [format %.8g [expr {$t0 + 1.4e-9}]] 0 [format %.8g [expr {$t0 + 1.5e-9}]] {vdd}"
-            dict append signals $net " [format %.8g [expr {$t0 + 50e-9}]] {vdd} [format %.8g [expr {$t0 + 50.1e-9}]] 0"
-        }
-        dict append signals dlpre " [format %.8g [expr {$t0 + 1.4e-9}]] {vdd} [format %.8g [expr {$t0 + 1.5e-9}]] 0"
-        dict append signals dlpre " [format %.8g [expr {$t0 + 50e-9}]] 0 [format %.8g [expr {$t0 + 50.1e-9}]] {vdd}"
-        incr index
-    }
-    puts $deck "* controls from sources through kit buffers on their own supply"
-    puts $deck "vpin vpin 0 {vdd}"
-    dict for {net points} $signals {
-        puts $deck "v$net ${net}_src 0 pwl($points)"
-        puts $deck "xpin_$net ${net}_src $net vpin 0 gr_pin"
-    }
-}
-
 set words [dict create 0 0 4 15 2 0 6 15]
 set reads {0 4 2 6}
 set deck [header split "gr_core data-line split at sense enable, a 0 and a 1 in both halves of every slice"]
@@ -278,10 +251,10 @@ puts $deck ".include spice/gr_core.sp"
 puts $deck ".include spice/gr_wires.sp"
 puts $deck ".include bench/pins.inc"
 supplies $deck
-core_controls $deck $reads
+core_controls $deck [lmap address $reads {list read $address 0}]
 puts $deck "xcore ra0 ra1 ra2 ra3 ca0 ca1 wle cse rden we dw0 dw1 dw2 dw3 dlpre q0 q1 q2 q3 vdd vpc 0 gr_core"
 loads $deck
-initial $deck xcore [list from_words $words 0]
+initial $deck xcore [list from_words $words 0] 0
 set saves {v(xcore.sae)}
 for {set s 0} {$s < 4} {incr s} { lappend saves v(xcore.dla$s) v(xcore.dlb$s) v(xcore.xsense$s.tail) }
 # The run ends 30 ns after the last read edge, once every slice has sensed

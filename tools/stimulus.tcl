@@ -59,3 +59,50 @@ proc pin_sources {deck cycles {clock run} {reset ""} {note ""}} {
         puts $deck "xpin_$pin ${pin}_src $pin vpin 0 gr_pin"
     }
 }
+
+# gr_core's control bus from sources through kit buffers, one access a cycle
+# from the second: {read ADDRESS 0} or {write ADDRESS DATA}. Address and data
+# change 0.5 ns after the cycle starts, the enables open 1 ns later and close
+# at mid-cycle, as the sequencer drives them.
+proc core_controls {deck accesses {supply vpin}} {
+    global period
+    set signals [dict create]
+    set held [dict create]
+    foreach net {ra0 ra1 ra2 ra3 ca0 ca1 wle cse rden we dw0 dw1 dw2 dw3} {
+        dict set signals $net "0 0"
+        dict set held $net 0
+    }
+    dict set signals dlpre "0 {vdd}"
+    set index 1
+    foreach access $accesses {
+        lassign $access kind address data
+        set t0 [expr {$index * $period}]
+        set bits [dict create ra0 [expr {($address >> 2) & 1}] ra1 [expr {($address >> 3) & 1}] \
+            ra2 [expr {($address >> 4) & 1}] ra3 [expr {($address >> 5) & 1}] \
+            ca0 [expr {$address & 1}] ca1 [expr {($address >> 1) & 1}]]
+        if {$kind eq "write"} {
+            for {set i 0} {$i < 4} {incr i} { dict set bits dw$i [expr {($data >> $i) & 1}] }
+            set enables {wle cse we}
+        } else {
+            set enables {wle cse rden}
+        }
+        dict for {net bit} $bits {
+            set old [level [dict get $held $net]]
+            dict append signals $net " [format %.8g [expr {$t0 + 0.4e-9}]] $old [format %.8g [expr {$t0 + 0.5e-9}]] [level $bit]"
+            dict set held $net $bit
+        }
+        foreach net $enables {
+            dict append signals $net " [format %.8g [expr {$t0 + 1.4e-9}]] 0 [format %.8g [expr {$t0 + 1.5e-9}]] {vdd}"
+            dict append signals $net " [format %.8g [expr {$t0 + 50e-9}]] {vdd} [format %.8g [expr {$t0 + 50.1e-9}]] 0"
+        }
+        dict append signals dlpre " [format %.8g [expr {$t0 + 1.4e-9}]] {vdd} [format %.8g [expr {$t0 + 1.5e-9}]] 0"
+        dict append signals dlpre " [format %.8g [expr {$t0 + 50e-9}]] 0 [format %.8g [expr {$t0 + 50.1e-9}]] {vdd}"
+        incr index
+    }
+    puts $deck "* controls from sources through kit buffers on their own supply"
+    puts $deck "$supply $supply 0 {vdd}"
+    dict for {net points} $signals {
+        puts $deck "v$net ${net}_src 0 pwl($points)"
+        puts $deck "xpin_$net ${net}_src $net $supply 0 gr_pin"
+    }
+}
