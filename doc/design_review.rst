@@ -40,8 +40,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R6
      - The model row could not run at every corner.
      - Serious
-     - The model bench is to run the energy deck and the block benches at its own corner.
-     - Not built (model).
+     - The model bench (tools/model_bench.tcl) runs a sequencer bench, a core bench with each block on its own supplies, the model in Icarus and the energy deck, all at its own corner. The sequencer, sense slices, timer and assist enter the model as effective capacitances (doc/model.md).
+     - Row model_energy at all five corners, row model_access at ss with the planted fault model_timer_cap. tests/model.test checks each access's energy against the equations on round capacitances, so a doubled capacitance fails.
    * - R7
      - Address and enables raced through the decoders, so the old row or column could open.
      - Serious

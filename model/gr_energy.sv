@@ -44,6 +44,10 @@ module gr_energy (
   // Leakage of the macro from VDD and VPC together (A)
   real i_leak = 0.0;
 
+  // The enables and the address registers move on the same clock edge, so
+  // the stored word and the data are read a picosecond after an enable rises
+  localparam realtime Settle = 0.001;
+
   real total_j = 0.0;
   realtime last_time = 0.0;
 
@@ -86,6 +90,7 @@ module gr_energy (
   // line above VPC from VDD.
   always @(posedge RDEN) begin
     int high;
+    #(Settle);
     leak();
     high = ones(STORED);
     total_j += vdd * vdd * (c_seq_read + c_wordline + c_select_read + c_timer + 4.0 * c_sense);
@@ -98,6 +103,7 @@ module gr_energy (
   // flips charges its nodes from VDD.
   always @(posedge WE) begin
     int high;
+    #(Settle);
     leak();
     high = ones(DW);
     total_j += vdd * vdd * (c_seq_write + c_wordline + c_select_write + c_assist + c_timer_write + 4.0 * c_sense_write);

@@ -64,9 +64,12 @@ module gurnard_ram_model #(
   // Read
   // The latch decides once, AccessNs after the edge, and only if the access
   // is still open then. Q holds until the next read.
+  // The enables and the address registers move on the same clock edge, so
+  // the address is taken a picosecond after an enable rises.
   always @(posedge RDEN) begin : read_access
     realtime wait_ns;
     logic [5:0] address;
+    #0.001;
     address = word;
     wait_ns = access_ns - ($realtime - last_rise);
     if (wait_ns > 0) #(wait_ns);
@@ -79,6 +82,7 @@ module gurnard_ram_model #(
   always @(posedge WE) begin : write_access
     logic [5:0] address;
     logic [3:0] data;
+    #0.001;
     address = word;
     data = DW;
     @(negedge WE);

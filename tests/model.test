@@ -204,5 +204,25 @@ test model-4.7 {the model bench fails without its sign-off files} -body {
     list $status [string match "*SIGNOFF_HEADER is not set*" $message]
 } -result {1 1}
 
+# The model's energy equations on the energy deck's sequence, with round
+# capacitances: a term counted twice or left out moves one of these figures
+test model-5.1 {energy of each access from the model's equations} -body {
+    set vvp [file join $scratch energy.vvp]
+    exec iverilog -g2012 -s gr_model_energy_tb -o $vvp \
+        [file join $root rtl gr_clkgate.sv] [file join $root rtl gr_seq.sv] [file join $root model gr_energy.sv] \
+        [file join $root model gurnard_ram_model.sv] [file join $root tb gr_model_energy_tb.sv]
+    set text [exec vvp -n $vvp +vdd=1.8 +vpc=0.8 +c_seq_read=100e-15 +c_seq_write=200e-15 +c_wordline=10e-15 \
+        +c_select_read=20e-15 +c_select_write=30e-15 +c_timer=5e-15 +c_timer_write=1e-15 +c_assist=50e-15 \
+        +c_sense=4e-15 +c_sense_write=2e-15 +c_out=3e-15 +c_cell=1e-15 +c_dataline=40e-15 \
+        +dip_read0=0.8 +rise_read0=0 +dip_read1=0.4 +rise_read1=0.3 +i_leak=0 +access_ns=9]
+    set figures [model::figures $text]
+    # read0: 3.24 V2 x 151 fF + 4 x 40 fF x 0.8 V x 0.8 V
+    # write: 3.24 V2 x 299 fF + 4 x 40 fF x 1.8 V x 1.0 V + 4 flips x 1 fF x 3.24 V2
+    # read1: 3.24 V2 x 151 fF + 4 x 40 fF x (0.8 x 0.4 + 1.8 x 0.3) V2 + 4 outputs x 3 fF x 3.24 V2
+    list [near 0.59164 [dict get $figures e_read0_after1_pj]] [near 1.26972 [dict get $figures e_write1_over0_pj]] \
+        [near 0.66572 [dict get $figures e_read1_after0_pj]] [near 1.26972 [dict get $figures e_max_pj]] \
+        [near 9 [dict get $figures access_ns]]
+} -result {1 1 1 1 1}
+
 file delete -force $scratch
 cleanupTests
