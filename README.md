@@ -109,7 +109,11 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 43c031f with an empty 
 | write_disturb | 200 mV | 101.9 mV at most | ff, 85 C | extracted array | CI run |
 | reset_in_write | 0 bits | 0 | fs | extracted array | CI run |
 | bitline_cap (signoff/gr_array.toml) | 21 fF | 19.22, 19.40 and 18.59 fF | tt, ss, ff | extracted | CI run |
-| model energy, logic, flow | see the specification | not built | | | |
+| model_energy | 15 % | 7.92, 8.37, 5.81, 5.67 and 8.68 % (model 4.89, 3.67, 7.77, 3.77 and 3.86 pJ against 5.31, 4.00, 8.25, 4.00 and 4.23 pJ) | tt, ss, ff, sf, fs | model against extracted array | design runs of commit 0ebe46f (sf of commit 8bebf20) |
+| model_access | 12 ns | 8.27 ns | ss | model from block benches | design run of commit 0ebe46f |
+| logic | 0 failures | 0 of 18,228 scoreboard checks and 11,286 reset checks | | Icarus, RTL | design run of commit 8bebf20 |
+| flow_violations | 0 | 0 | | routed gr_seq | design run of commit 8bebf20 |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.623 and 0.264 ns, 5 % derate | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | routed gr_seq with its extracted parasitics | design run of commit 8bebf20 |
 
 Every macro deck was rerun once with reltol 1e-4 and a tenth of its largest step by `make convergence`, and its figures held (doc/convergence.md). `make crossings` runs the write, split and access benches at the crossed resistor and capacitor corners (doc/crossings.md).
 
