@@ -170,8 +170,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R29
      - CI ran 88 minutes, with the pattern decks at 46 to 67 minutes each.
      - Minor
-     - The step guard is gone under gear, the split deck ends after its last sense, the offset bench searches in 13 senses, and the whole-macro benches come first in the configuration (doc/ci_time.md).
-     - The CPU table and the CI wall time in the README. The 60 minute aim stands in signoff/pending where it is missed.
+     - The step guard is gone under gear, the split deck ends after its last sense and sets only Q of each cell, the offset bench searches in 13 senses, and the whole-macro benches come first in the configuration. Device bypass and Q alone in the other decks were tried and dropped (doc/ci_time.md).
+     - The CPU table and the CI wall time in the README, and the CPU budget of the sign-off in doc/ci_time.md. The landing run of 0a84434 took 4915 s, so the hour stands in signoff/pending (pattern_time).
    * - R30
      - gr_ref and the timer replica keep a pull-down of L 1.0 where the cell has L 0.8, so the reference draws less than half the read current, and no row judged the ratio. The README left out one split_skewed run.
      - Minor

@@ -152,7 +152,7 @@ The cell rows below come from the same CI run of 43c031f, on schematic cells.
 
 The project needs `signoff`, the sign-off command installed on this machine kind, and only its verdict SIGNOFF PASS means signed off. Its last line is the verdict. SIGNOFF OPEN means every failing item stands in signoff/pending, which lists what is not met or not built yet with its reason. The tools are ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, Tcl 8.6 and the SKY130 kit under PDK_ROOT.
 
-`bash .ci/run` installs the Debian packages it uses and runs the test command, `make check`. That regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells, runs the Icarus reset test and the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/. `make convergence` and `make crossings` run outside CI.
+`bash .ci/run` installs the Debian packages it uses and runs the test command, `make check`. That regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells and the bank sequencer in kit cells, runs the Icarus benches (the sequencer's reset test, the scoreboard bench of the model and the bank sequencer's test), runs the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/. The sign-off's command benches run the model bench (doc/model.md), the scoreboard bench and the stock OpenROAD flow of the sequencer (doc/flow.md). `make flow` runs the flow alone, and `make convergence` and `make crossings` run outside CI.
 
 The CI run of commit 43c031f took 5850 s, against the 60 minute limit and the 30 minute aim, with up to four design runs of ours sharing the eight cores in its first hour. The sign-off of gurnard_ram took 95 minutes of it, and the six pattern decks set that time. It ended SIGNOFF FAIL on one row beside the pending list, pattern at ff (12 bits), which the 2 ns step of the next commit mends (doc/pattern_tt.md). Every figure marked "CI run" above comes from that run, and every log of it is free of warnings.
 
@@ -179,6 +179,9 @@ The decks run with gear at the default tolerances and no step guard (doc/ci_time
 - doc/pattern_tt.md: half-selected '0's lost at tt, and an address bit missed at ff, both by the solver
 - doc/convergence.md: the macro decks at tolerances ten times tighter
 - doc/energy.md: the access energy by block
+- doc/datasheet.md: the datasheet, with its plots drawn by `make plots` (gnuplot, Debian package gnuplot-nox)
+- doc/model.md: the real-number model, its equations and its block benches
+- doc/flow.md: the sequencer through the stock OpenROAD flow
 - doc/ci_time.md: where the run time of the macro decks goes, and the step guard they no longer need
 - doc/reset_in_write.md: reset during a write
 - doc/gr_array_layout.md: the drawn array
