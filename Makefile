@@ -13,22 +13,24 @@ SEQ_RTL := rtl/gr_clkgate.sv rtl/gr_seq.sv
 SEQ_PORTS := CLK RSTN CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 \
 	RA0 RA1 RA2 RA3 CA0 CA1 WLE CSE RDEN WE DW0 DW1 DW2 DW3 DLPRE VDD VSS
 
-.PHONY: all cosim synth test-rtl clean generated test-meas check signoff-run pending vpc-source-only
+.PHONY: all cosim synth bank-synth test-rtl clean generated test-meas check signoff-run pending vpc-source-only
 
-all: generated cosim synth
+all: generated cosim synth bank-synth
 
 # Generated netlists and decks, rebuilt and compared with the committed copies
 GENERATED := spice/gr_array.sp spice/gr_core.sp spice/gr_wires.sp \
 	bench/pattern.sp bench/pattern.expect bench/pattern_inverse.sp bench/pattern_inverse.expect \
 	bench/isolation.sp bench/isolation.expect bench/access.sp bench/access.expect \
 	bench/energy.sp bench/energy.expect bench/energy.cycles bench/standby.sp \
-	bench/split.sp bench/split.expect bench/retention.sp bench/reset.sp
+	bench/split.sp bench/split.expect bench/retention.sp bench/reset.sp \
+	spice/gr_bank.sp bench/bank.sp bench/bank.expect bench/bank.cycles bench/bank_standby.sp
 
 generated:
 	tclsh tools/gen_array.tcl
 	tclsh tools/gen_core.tcl
 	tclsh tools/gen_decks.tcl
 	tclsh tools/gen_reset.tcl
+	tclsh tools/gen_bank.tcl
 	@if git rev-parse --is-inside-work-tree >/dev/null 2>&1; then \
 	  git diff --exit-code --stat -- $(GENERATED) || \
 	  { echo "generated files differ from the committed copies" >&2; exit 1; }; fi
@@ -44,8 +46,11 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# The bank's runs take 7.8 GB each, so its configuration runs on two cores
 signoff-run: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *gr_bank.toml) jobs="-j 2";; *) jobs="";; esac; \
+	  signoff run $$jobs $$config || status=1; done; exit $$status
 
 check: all test-rtl test-meas pending signoff-run
 
@@ -101,14 +106,70 @@ $(BUILD)/gr_run_cells.sp: $(BUILD)/gr_seq_syn.sp tools/kit_cells.tcl
 	tclsh tools/kit_cells.tcl $(KIT_SPICE) $@.names $@
 	rm -f $@.names
 
-# Reset test in Icarus
+# Bank sequencer in kit cells: four gr_seq, the read select and the Q multiplexer
 
-test-rtl: $(BUILD)/gr_seq_reset_tb.vvp
-	vvp -n $< > $(BUILD)/gr_seq_reset_tb.log; status=$$?; cat $(BUILD)/gr_seq_reset_tb.log; \
+BANK_SEQ_RTL := $(SEQ_RTL) rtl/gr_bank_seq.sv
+BIT4 := 0 1 2 3
+BIT8 := $(BIT4) 4 5 6 7
+BIT16 := $(BIT8) 8 9 10 11 12 13 14 15
+BANK_SEQ_PORTS := CLK RSTN CEN WEN $(addprefix A,$(BIT8)) $(addprefix D,$(BIT4)) $(addprefix CQ,$(BIT16)) \
+	$(addprefix RA,$(BIT16)) $(addprefix CA,$(BIT8)) $(addprefix DW,$(BIT16)) $(addprefix WLE,$(BIT4)) \
+	$(addprefix CSE,$(BIT4)) $(addprefix RDEN,$(BIT4)) $(addprefix WE,$(BIT4)) $(addprefix DLPRE,$(BIT4)) \
+	$(addprefix Q,$(BIT4)) VDD VSS
+
+bank-synth: $(BUILD)/gr_bank_seq_syn.sp
+
+$(BUILD)/gr_bank_seq_syn.json: tools/synth_seq.tcl $(BANK_SEQ_RTL) | $(BUILD)
+	yosys -q -l $(BUILD)/gr_bank_seq_syn.log -p 'tcl tools/synth_seq.tcl gr_bank_seq'
+
+$(BUILD)/gr_bank_seq_syn.sp: $(BUILD)/gr_bank_seq_syn.json tools/json_to_spice.tcl tools/kit_cells.tcl Makefile
+	tclsh tools/json_to_spice.tcl $< $(KIT_SPICE) gr_bank_seq $@.body $(BANK_SEQ_PORTS)
+	tclsh tools/kit_cells.tcl $(KIT_SPICE) $@.body $@.cells $(RUN_CELLS)
+	{ echo '* gr_bank_seq in kit cells, with the kit cells it uses but $(RUN_CELLS)'; \
+	  cat $@.cells $@.body; } > $@
+	rm -f $@.body $@.cells
+
+# Reset test and scoreboard bench of the model in Icarus
+
+test-rtl: $(BUILD)/gr_seq_reset_tb.vvp $(BUILD)/gr_model_tb.vvp
+	vvp -n $(BUILD)/gr_seq_reset_tb.vvp > $(BUILD)/gr_seq_reset_tb.log; status=$$?; cat $(BUILD)/gr_seq_reset_tb.log; \
 	  test $$status -eq 0 && grep -Eq '^[0-9]+ passed, 0 failed$$' $(BUILD)/gr_seq_reset_tb.log
+	vvp -n $(BUILD)/gr_model_tb.vvp > $(BUILD)/gr_model_tb.log; status=$$?; cat $(BUILD)/gr_model_tb.log; \
+	  test $$status -eq 0 && grep -Eq '^checks = [1-9][0-9]*$$' $(BUILD)/gr_model_tb.log && \
+	  grep -Eq '^failures = 0$$' $(BUILD)/gr_model_tb.log
 
 $(BUILD)/gr_seq_reset_tb.vvp: tb/gr_seq_reset_tb.sv $(SEQ_RTL) | $(BUILD)
 	iverilog -g2012 -Wall -s gr_seq_reset_tb -o $@ $^
+
+$(BUILD)/gr_model_tb.vvp: $(SEQ_RTL) model/gr_energy.sv model/gurnard_ram_model.sv tb/gr_model_tb.sv | $(BUILD)
+	iverilog -g2012 -Wall -s gr_model_tb -o $@ $^
+
+# Bank sequencer test, on its RTL and on its kit-cell netlist
+
+BANK_BENCHES := gr_bank_seq_tb gr_bank_seq_gates_tb
+
+.PHONY: test-bank-seq
+test-rtl: test-bank-seq
+
+test-bank-seq: $(addprefix $(BUILD)/,$(addsuffix .vvp,$(BANK_BENCHES)))
+	@for bench in $(BANK_BENCHES); do \
+	  echo "== $$bench"; \
+	  vvp -n $(BUILD)/$$bench.vvp > $(BUILD)/$$bench.log; status=$$?; cat $(BUILD)/$$bench.log; \
+	  test $$status -eq 0 && grep -Eq '^[0-9]+ passed, 0 failed$$' $(BUILD)/$$bench.log || exit 1; \
+	done
+
+$(BUILD)/gr_bank_seq_tb.vvp: tb/gr_bank_seq_tb.sv $(BANK_SEQ_RTL) | $(BUILD)
+	iverilog -g2012 -Wall -s gr_bank_seq_tb -o $@ $^
+
+# The kit's functional models give each flop and latch one unit of delay and
+# the gates none, so a register behind a clock gate settles a unit after the
+# toggle flops, as in silicon, and an enable gated by it would pulse here.
+# The netlist takes its timescale from the kit's file.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+$(BUILD)/gr_bank_seq_gates_tb.vvp: tb/gr_bank_seq_tb.sv $(BUILD)/gr_bank_seq_syn.json | $(BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#1 -DSETTLE=2 -s gr_bank_seq_tb -o $@ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(BUILD)/gr_bank_seq_syn.v $<
 
 clean:
 	rm -rf $(BUILD)
@@ -166,3 +227,97 @@ CROSSINGS_JOBS ?= 4
 .PHONY: crossings
 crossings: synth array-layout
 	tclsh tools/crossings.tcl $(CROSSINGS_JOBS)
+
+# The sequencer through the stock OpenROAD flow, with its violations and the
+# worst slack at the slow and fast corners
+.PHONY: flow
+flow:
+	tclsh tools/flow.tcl $(BUILD)/flow
+
+# Datasheet sweeps and their tables, outside CI. Each recipe runs one deck at
+# a time, so `make -j2 -k plots` keeps to two cores with SPLIT_JOBS at 1.
+PLOTS ?= $(BUILD)/plots
+PLOT_TEMPS ?= -40,25,85
+PLOT_CORNERS ?= ss tt ff
+ENERGY_CORNERS ?= tt ss ff
+SPLIT_JOBS ?= 1
+PLOT_SIM := signoff sim signoff/gurnard_ram.toml
+PLOT_TABLE := tclsh tools/datasheet_table.tcl
+
+.PHONY: plots plot-access plot-energy plot-standby plot-split vpc-sink plot-draw
+.PHONY: plot-runs-access plot-runs-energy plot-runs-standby plot-runs-split
+.PHONY: plot-tables plot-table-access plot-table-energy plot-table-standby plot-table-split vpc-sink-table
+
+plots: plot-access plot-energy plot-standby plot-split vpc-sink
+
+# signoff sim exits 1 when a row is missed, as energy is at tt, so a run's
+# exit is ignored here and the tables below check that every run gave its figures
+plot-runs-access: synth array-layout
+	-for corner in $(PLOT_CORNERS); do \
+		$(PLOT_SIM) access --corner $$corner --at temp=$(PLOT_TEMPS) --samples 0 -j 1 --out $(PLOTS)/access-$$corner; \
+	done
+
+plot-runs-energy: synth array-layout
+	-for corner in $(ENERGY_CORNERS); do \
+		$(PLOT_SIM) energy --corner $$corner --samples 0 -j 1 --out $(PLOTS)/energy-$$corner; \
+	done
+
+plot-runs-standby: synth array-layout
+	-$(PLOT_SIM) standby --corner ff --at temp=$(PLOT_TEMPS) --samples 0 -j 1 --out $(PLOTS)/standby-ff
+
+plot-runs-split: synth array-layout
+	-$(PLOT_SIM) split --corner ss --at temp=-40 --samples 40 -j $(SPLIT_JOBS) --out $(PLOTS)/split-ss
+
+# Tables from the runs that stand in $(PLOTS), for example
+# `make plot-tables PLOTS=build/other` on an earlier sweep
+plot-tables: plot-table-access plot-table-energy plot-table-standby plot-table-split vpc-sink-table
+
+plot-table-access:
+	for corner in $(PLOT_CORNERS); do \
+		$(PLOT_TABLE) $(PLOTS)/access-$$corner access tacc_ns clk_to_wle_ns ag_to_sae_ns || exit 1; \
+	done > $(PLOTS)/access.dat
+
+plot-table-energy:
+	for corner in $(ENERGY_CORNERS); do \
+		$(PLOT_TABLE) $(PLOTS)/energy-$$corner energy e_read0_after1_pj e_write1_over0_pj e_read1_after0_pj e_max_pj || exit 1; \
+	done > $(PLOTS)/energy.dat
+
+plot-table-standby:
+	$(PLOT_TABLE) $(PLOTS)/standby-ff standby i_standby0_ua i_standby1_ua i_standby_ua > $(PLOTS)/standby.dat
+
+plot-table-split:
+	$(PLOT_TABLE) $(PLOTS)/split-ss split split_mv split0_mv split1_mv > $(PLOTS)/split.dat
+
+# Charge that VPC sources and sinks in each access of the energy deck
+vpc-sink-table:
+	for corner in $(ENERGY_CORNERS); do \
+		echo "# $$corner"; \
+		tclsh tools/vpc_sink.tcl $(PLOTS)/energy-$$corner/spec/energy/$$corner/energy.txt bench/energy.cycles || exit 1; \
+	done > $(PLOTS)/vpc_sink.txt
+	cat $(PLOTS)/vpc_sink.txt
+
+vpc-sink: plot-runs-energy
+	$(MAKE) vpc-sink-table
+
+# PNGs for the datasheet, drawn by gnuplot from the tables into doc/
+PLOT_DRAW := tclsh tools/draw_plots.tcl
+
+plot-access: plot-runs-access
+	$(MAKE) plot-table-access
+	$(PLOT_DRAW) access $(PLOTS) doc
+
+plot-energy: plot-runs-energy
+	$(MAKE) plot-table-energy
+	$(PLOT_DRAW) energy $(PLOTS) doc
+
+plot-standby: plot-runs-standby
+	$(MAKE) plot-table-standby
+	$(PLOT_DRAW) standby $(PLOTS) doc
+
+plot-split: plot-runs-split
+	$(MAKE) plot-table-split
+	$(PLOT_DRAW) split $(PLOTS) doc
+
+# The drawings alone, from tables already made
+plot-draw:
+	for plot in access energy standby split; do $(PLOT_DRAW) $$plot $(PLOTS) doc || exit 1; done

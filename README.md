@@ -108,6 +108,9 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 43c031f with an empty 
 | write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | extracted array | CI run |
 | write_disturb | 200 mV | 101.9 mV at most | ff, 85 C | extracted array | CI run |
 | reset_in_write | 0 bits | 0 | fs | extracted array | CI run |
+| bank_errors (signoff/gr_bank.toml) | 0 bits | 0 | tt, ss -40 C | extracted arrays | design runs (doc/bank.md) |
+| bank_energy | 4.4 pJ | 5.73 pJ (not met), write of 1111 over 0000 | tt | extracted arrays | design run (doc/bank.md) |
+| bank_standby | 8 uA | 2.63 uA, every cell 1 | ff, 1.98 V, 85 C | extracted arrays | design run (doc/bank.md) |
 | bitline_cap (signoff/gr_array.toml) | 21 fF | 19.22, 19.40 and 18.59 fF | tt, ss, ff | extracted | CI run |
 | model_energy | 15 % | 7.92, 8.37, 5.81, 5.67 and 8.68 % (model 4.89, 3.67, 7.77, 3.77 and 3.86 pJ against 5.31, 4.00, 8.25, 4.00 and 4.23 pJ) | tt, ss, ff, sf, fs | model against extracted array | design runs of commit 0ebe46f (sf of commit 8bebf20) |
 | model_access | 12 ns | 8.27 ns | ss | model from block benches | design run of commit 0ebe46f |
@@ -181,6 +184,7 @@ The decks run with gear at the default tolerances and no step guard (doc/ci_time
 - doc/energy.md: the access energy by block
 - doc/datasheet.md: the datasheet, with its plots drawn by `make plots` (gnuplot, Debian package gnuplot-nox)
 - doc/model.md: the real-number model, its equations and its block benches
+- doc/bank.md: the 1 kbit bank of four cores
 - doc/flow.md: the sequencer through the stock OpenROAD flow
 - doc/ci_time.md: where the run time of the macro decks goes, and the step guard they no longer need
 - doc/reset_in_write.md: reset during a write
