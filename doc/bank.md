@@ -32,11 +32,11 @@ The sequencer is synthesised to sky130_fd_sc_hd by tools/synth_seq.tcl with gr_b
 | Q[3:0] | output | Read data of the last read, held until the next read |
 | VDD, VPC, VSS | supply | As gurnard_ram, shared by the four cores and the sequencer |
 
-gr_bank_seq's buses carry array k in bits 4k to 4k+3 of RA, DW and CQ (the cores' Q), in bits 2k and 2k+1 of CA, and in bit k of WLE, CSE, RDEN, WE and DLPRE. spice/gr_bank.sp, written by tools/gen_bank.tcl, names the nets of array k C*k*_RA0 and so on.
+gr_bank_seq's buses carry array k in bits 4k to 4k+3 of RA, DW and CQ (the cores' Q), in bits 2k and 2k+1 of CA, and in bit k of WLE, CSE, RDEN, WE and DLPRE. spice/gr_bank.sp, written by tools/gen_bank.tcl, names the nets of each array after it, for example C2_RA0 to C2_RA3, C2_WLE and C2_Q0 for array 2.
 
 ## Verification
 
-tb/gr_bank_seq_tb.sv drives random reads, writes and idle cycles over all 256 addresses after an unknown start, lands a reset inside an open access and checks, after every clock edge, each array's enables, its address and data registers, and Q against the core output that the read select should pick. Each core's Q takes a new random value after every edge, so a read select that loaded on a write would show at once. The bench also counts every edge of every enable: the accessed array's enables must rise and fall exactly once a cycle, and an idle array's must not move at all. `make test-rtl` runs it on the RTL and on the synthesised netlist with the kit's functional models. The RTL has no delays, so a race between two registers cannot show there. The kit's models give every flop and latch a unit of delay, so in the netlist run a register behind a clock gate settles after the toggle flops, as in silicon. The AND of shared enables with a registered A[7:6] described above passes the RTL run but fails the netlist run with its idle arrays' enables pulsing (185 times in 400 cycles, on a scratch copy outside the project).
+tb/gr_bank_seq_tb.sv drives random reads, writes and idle cycles over all 256 addresses after an unknown start, lands a reset inside an open access and checks, after every clock edge, each array's enables, its address and data registers, and Q against the core output that the read select should pick. Each core's Q takes a new random value after every edge, so a read select that loaded on a write would show at once. The bench also counts every edge of every enable: the accessed array's enables must rise and fall exactly once a cycle, and an idle array's must not move at all. `make test-rtl` runs it on the RTL and on the synthesised netlist with the kit's functional models. The RTL has no delays, so a race between two registers cannot show there. The kit's models give every flop and latch a unit of delay, so in the netlist run a register behind a clock gate settles after the toggle flops, as in silicon. We tried the bench on a scratch sequencer outside the project that ANDs one gr_seq's enables with a registered A[7:6]. In its RTL run no idle array's enable moved, and in its netlist run they pulsed 185 times in the 400 cycles.
 
 bench/bank.sp runs the bank with the extracted array in six cycles:
 
