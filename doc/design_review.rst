@@ -85,8 +85,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S3
      - The 1 kbit bank had no array select and no rule for merging Q, so a write reached all four arrays and Q changed on a write.
      - Serious
-     - WLE, CSE, RDEN and WE are to be gated per array from A[7:6], and Q selected by a copy of those bits loaded on reads only.
-     - Not built (bank and its bench).
+     - Each array has its own gr_seq in gr_bank_seq, whose chip enable is CEN gated by A[7:6], so WLE, CSE, RDEN and WE of an idle array never move. An AND of one sequencer's enables with a registered A[7:6] pulsed the previous array's enables at the rising edge in a gate-level run. Q is selected by a copy of A[7:6] loaded on reads only (doc/bank.md).
+     - tb/gr_bank_seq_tb.sv on the RTL and on the kit-cell netlist in make test-rtl. Rows bank_errors and bank_idle_enable at tt and ss, bank_energy at tt, bank_standby at ff (signoff/gr_bank.toml).
    * - R13
      - A '1' is not written when cold at the slow-PMOS corners. QB can fall only through I2's hvt pull-up, which stalls near Q plus a body-raised threshold, so the cell falls back. The cell bench forces QB with a source and so did not show it.
      - Serious

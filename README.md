@@ -77,13 +77,12 @@ bash .ci/run
 
 ## Results
 
-The "CI run" is `bash .ci/run` on a clean clone of commit 43c031f with an empty HOME and shared/ beside it, the last whole run of this revision. Its macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances. The pattern decks of that run took a 10 ns largest step, and with it the sequencer missed an address bit at ff (doc/pattern_tt.md). They now take 2 ns, as the other macro decks do, and the "2 ns run" below is `signoff sim signoff/gurnard_ram.toml pattern --corner C --samples 0` on the commit that made that change. A "design run" is `signoff sim` on the working tree named beside it. Rows that are not met stand in signoff/pending.
+The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty HOME and shared/ beside it, the last whole run of this revision. Its macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances and a 2 ns largest step. A "design run" is `signoff sim` on the working tree named beside it. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| pattern | 0 bit errors | 0 with the 10 ns step, and again 0 at tt, ss and fs with the 2 ns step (sf with the 2 ns step had not finished when this was written) | tt, ss, sf, fs | extracted array | CI run, and 2 ns runs of commit 20bf182 |
-| pattern | 0 bit errors | 0 with the 2 ns step (12 with the 10 ns step of the CI run, doc/pattern_tt.md) | ff | extracted array | 2 ns run of commit 20bf182 |
-| pattern_inverse | 0 bit errors | 0 with the 10 ns and with the 2 ns step | tt | extracted array | CI run, and 2 ns run of commit 20bf182 |
+| pattern | 0 bit errors | 0 | tt, ss, ff, sf, fs | extracted array | CI run |
+| pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run |
 | isolation | 50 mV | 7.83, 28.64, 11.24, 27.91 and 36.91 mV | tt, ss, ff, sf, fs | extracted array | CI run |
 | isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run |
 | isolation_gate | 100 mV | 1.36 mV at most | ff | extracted array | CI run |
@@ -93,9 +92,8 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 43c031f with an empty 
 | energy | 4 pJ | 5.31 pJ (not met), write of 1111 over 0000; reads 4.98 pJ (0000 after 1111) and 4.85 pJ (1111 after 0000) | tt | extracted array | CI run |
 | energy_errors | 0 bits | 0 | tt | extracted array | CI run |
 | standby | 2 uA | 0.658 uA, all 1 (0.229 uA all 0) | ff | extracted array | CI run |
-| split | 60 mV | 168.2 mV, worst of 40 samples | ss, -40 C | extracted array | CI run |
-| split | 60 mV | 161.9 mV, worst of 40 samples | ss, 85 C | extracted array | CI run |
-| split_skewed | 60 mV | 250.9 and 225.2 mV at sf, 184.4 and 178.0 mV at fs, each at -40 and 85 C | sf and fs | extracted array | CI run |
+| split | 60 mV | 162.9 mV, worst of 80 samples (40 at each temperature) | ss, 85 C | extracted array | CI run |
+| split_skewed | 60 mV | 174.2 mV at worst, of four runs from 174.2 to 251.2 mV | fs, 85 C (sf and fs, -40 and 85 C) | extracted array | CI run |
 | offset | 12 mV sigma | 8.15 mV over 40 samples, data-lines at the level of a read | tt | schematic | CI run |
 | offset_ss | 12 mV sigma | 8.64 and 8.65 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run |
 | standby (stretch) | 0.5 uA | 0.658 uA (missed) | ff | extracted array | CI run |
@@ -108,15 +106,16 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 43c031f with an empty 
 | write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | extracted array | CI run |
 | write_disturb | 200 mV | 101.9 mV at most | ff, 85 C | extracted array | CI run |
 | reset_in_write | 0 bits | 0 | fs | extracted array | CI run |
-| bank_errors (signoff/gr_bank.toml) | 0 bits | 0 | tt, ss -40 C | extracted arrays | design runs (doc/bank.md) |
-| bank_energy | 4.4 pJ | 5.73 pJ (not met), write of 1111 over 0000 | tt | extracted arrays | design run (doc/bank.md) |
-| bank_standby | 8 uA | 2.63 uA, every cell 1 | ff, 1.98 V, 85 C | extracted arrays | design run (doc/bank.md) |
+| bank_errors (signoff/gr_bank.toml) | 0 bits | 0 | tt, ss -40 C | extracted arrays | CI run |
+| bank_idle_enable | 100 mV | 1.73 mV at most | tt | extracted arrays | CI run |
+| bank_energy | 4.4 pJ | 5.73 pJ (not met), write of 1111 over 0000 | tt | extracted arrays | CI run |
+| bank_standby | 8 uA | 2.63 uA, every cell 1 | ff, 1.98 V, 85 C | extracted arrays | CI run |
 | bitline_cap (signoff/gr_array.toml) | 21 fF | 19.22, 19.40 and 18.59 fF | tt, ss, ff | extracted | CI run |
-| model_energy | 15 % | 7.92, 8.37, 5.81, 5.67 and 8.68 % (model 4.89, 3.67, 7.77, 3.77 and 3.86 pJ against 5.31, 4.00, 8.25, 4.00 and 4.23 pJ) | tt, ss, ff, sf, fs | model against extracted array | design runs of commit 0ebe46f (sf of commit 8bebf20) |
-| model_access | 12 ns | 8.27 ns | ss | model from block benches | design run of commit 0ebe46f |
-| logic | 0 failures | 0 of 18,228 scoreboard checks and 11,286 reset checks | | Icarus, RTL | design run of commit 8bebf20 |
-| flow_violations | 0 | 0 | | routed gr_seq | design run of commit 8bebf20 |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.623 and 0.264 ns, 5 % derate | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | routed gr_seq with its extracted parasitics | design run of commit 8bebf20 |
+| model_energy | 15 % | 8.68 % at worst, 5.81 to 8.68 % at the five corners (model 4.89 pJ against 5.31 pJ at tt) | fs (every corner) | model against extracted array | CI run |
+| model_access | 12 ns | 8.27 ns | ss | model from block benches | CI run |
+| logic | 0 failures | 0 (scoreboard bench of the model and reset test) | | Icarus, RTL | CI run |
+| flow_violations | 0 | 0 | | routed gr_seq | CI run |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.623 and 0.264 ns, 5 % derate | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | routed gr_seq with its extracted parasitics | CI run |
 
 Every macro deck was rerun once with reltol 1e-4 and a tenth of its largest step by `make convergence`, and its figures held (doc/convergence.md). `make crossings` runs the write, split and access benches at the crossed resistor and capacitor corners (doc/crossings.md).
 
@@ -140,7 +139,7 @@ The VPC column does not add up to the bench figure, because the bench nets the c
 
 The write bench writes column 0 of the four slices through gr_core on the extracted array, every cell free and each written cell's 15 column neighbours holding the opposite value (doc/write_assist.md). The cell bench takes I2's thresholds with its input forced, and the read levels, the read current and the leakage from free cells in transient. It sizes the devices, and the write bench and the macro decks prove them. cell_write, cell_write_sigma, cell_write0 and cell_assist_hold are retired, because they judged states that the macro never presents. write_mismatch, write_high_vpc and write_mismatch_low_vpc take the place of the cell write rows, and write_hold_mismatch, write_hold_mismatch_low_vpc and write_hold_low_vpc that of cell_assist_hold.
 
-The cell rows below come from the same CI run of 43c031f, on schematic cells.
+The cell rows below come from the same CI run of 5557edb, on schematic cells.
 
 | Cell row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -157,19 +156,20 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 
 `bash .ci/run` installs the Debian packages it uses and runs the test command, `make check`. That regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells and the bank sequencer in kit cells, runs the Icarus benches (the sequencer's reset test, the scoreboard bench of the model and the bank sequencer's test), runs the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/. The sign-off's command benches run the model bench (doc/model.md), the scoreboard bench and the stock OpenROAD flow of the sequencer (doc/flow.md). `make flow` runs the flow alone, and `make convergence` and `make crossings` run outside CI.
 
-The CI run of commit 43c031f took 5850 s, against the 60 minute limit and the 30 minute aim, with up to four design runs of ours sharing the eight cores in its first hour. The sign-off of gurnard_ram took 95 minutes of it, and the six pattern decks set that time. It ended SIGNOFF FAIL on one row beside the pending list, pattern at ff (12 bits), which the 2 ns step of the next commit mends (doc/pattern_tt.md). Every figure marked "CI run" above comes from that run, and every log of it is free of warnings.
+The CI run of commit 5557edb took 6349 s, against the 60 minute limit and the 30 minute aim, with two strict convergence runs of ours sharing the eight cores in its first hour. The bank's configuration took 10 minutes of it on two cores, and the sign-off of gurnard_ram 91 minutes, of which its planted faults took 5. It ended SIGNOFF OPEN on both configurations, with every failing row in signoff/pending (energy and bank_energy), and SIGNOFF PASS on gr_array. Every figure marked "CI run" above comes from that run, and every ngspice log of it is free of warnings. doc/ci_time.md gives the CPU budget behind that time and the attempts to cut it.
 
-The decks run with gear at the default tolerances and no step guard (doc/ci_time.md). The table gives wall times from the CI run of 43c031f, with eight to ten runs sharing the cores, and from `make convergence` (doc/convergence.md).
+The decks run with gear at the default tolerances and no step guard (doc/ci_time.md). The table gives wall times from the CI run of 5557edb, with eight to ten runs sharing the cores, and from the strict runs of `make convergence` (doc/convergence.md).
 
 | Bench | Corner | Wall time, CI settings | Wall time, reltol 1e-4 and a tenth of the step |
 |---|---|---|---|
-| pattern (10 ns step) | tt, ss, ff, fs | 44, 52, 44 and 50 min | 101 min at tt |
-| pattern (10 ns step) | sf | 64 min | |
-| pattern_inverse (10 ns step) | tt | 45 min | 103 min |
-| isolation | tt, ss, ff, sf, fs | 10, 10, 12, 17 and 15 min | |
-| access | ss, -40 and 85 C | 7 and 2.5 min | |
-| split, one sample | ss | 70 s of CPU | |
-| write, one sample | ss, fs | about 66 s of CPU | |
+| pattern | tt, ss, ff, fs | 39, 44, 37 and 42 min | 113 min at tt |
+| pattern | sf | 54 min | |
+| pattern_inverse | tt | 38 min | 111 min |
+| isolation | tt, ss, ff, sf, fs | 11, 11, 7, 10 and 8 min | |
+| bank | tt, ss | 7 and 8 min, 7.8 GB each | |
+| model | each corner | 4 to 6 min | |
+| split, one sample | ss | 66 s of CPU (design run) | |
+| write, one sample | ss, fs | about 44 to 66 s of CPU | |
 | offset, one sample | tt, ss | 13 s of CPU | |
 
 ## Design notes

@@ -28,4 +28,11 @@ Two figures come close to the line. The split at default tolerances reads 11 mV 
 
 The ngspice log of every run above is free of warnings. The strict pattern decks took 101 and 103 minutes of wall time, against 38 minutes at the CI settings, with eight to ten runs sharing the eight cores, which is why they run here and not in CI.
 
-The pattern rows above are of the decks as they were then, with a 10 ns largest step, beside a strict run at 1 ns. The CI run then read 12 bits wrong at ff, where the sequencer's kit flops kept an address bit in its old state through a 10 ns step (doc/pattern_tt.md), so the pattern decks now take 2 ns as the other macro decks do. Their strict run at 0.2 ns has not been made, and stands in signoff/pending.
+The pattern rows above are of the decks as they were then, with a 10 ns largest step, beside a strict run at 1 ns. The CI run then read 12 bits wrong at ff, where the sequencer's kit flops kept an address bit in its old state through a 10 ns step (doc/pattern_tt.md), so the pattern decks now take 2 ns as the other macro decks do. Their strict run at 0.2 ns with reltol 1e-4 was made on commit 0a84434 (the decks are unchanged since), from the run list of `make convergence`, two runs sharing the machine with the design runs and the CI run of this round.
+
+| Deck | Corner | Figure | CI step control (2 ns) | reltol 1e-4, 0.2 ns | Limit | Converged |
+|---|---|---|---|---|---|---|
+| pattern | tt | errors | 0 | 0 | 0 | yes |
+| pattern_inverse | tt | errors | 0 | 0 | 0 | yes |
+
+The 2 ns figures are those of the landing CI run of commit 0a84434, which read every word right at every corner. The strict runs took 113 and 111 minutes of wall time, and their logs are free of warnings.

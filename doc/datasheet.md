@@ -245,7 +245,6 @@ These rows stood in the project's pending list when this datasheet was written.
 | write_sigma | every sample writes, but the write bench gives no sigma figure for the written '1' |
 | crossings | the pattern, isolation, energy and standby decks were not run at the crossings of the ranges, and the split has no mismatch run there |
 | pattern_time | the whole CI run takes longer than its hour (4915 s for the landing run of commit 0a84434) |
-| pattern_convergence | the strict run of the pattern decks at their 2 ns step is not run yet |
 
 ## Layout
 
