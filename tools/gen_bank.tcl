@@ -13,20 +13,6 @@ proc range {prefix count} {
     return $names
 }
 
-proc wrap {text} {
-    set lines {}
-    set line ""
-    foreach word $text {
-        if {[string length "$line $word"] > 100} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " " $word
-    }
-    lappend lines $line
-    return [string trimleft [join $lines \n]]
-}
-
 proc header {path title} {
     global here
     set channel [open [file join $here $path] w]
@@ -92,20 +78,6 @@ proc bank_pins {deck cycles clock} {
     }
 }
 
-proc supplies {deck {suffix ""}} {
-    puts $deck "* supplies through 10 ohm"
-    puts $deck "vdd$suffix vdd_src$suffix 0 {vdd}"
-    puts $deck "rvdd$suffix vdd_src$suffix vdd$suffix 10"
-    puts $deck "vpc$suffix vpc_src$suffix 0 {vpc}"
-    puts $deck "rvpc$suffix vpc_src$suffix vpc$suffix 10"
-}
-
-proc loads {deck {suffix ""}} {
-    puts $deck "* each output loads a flop input and 20 fF"
-    for {set i 0} {$i < 4} {incr i} {
-        puts $deck "xload$i$suffix q$i$suffix vpin 0 gr_qload"
-    }
-}
 
 # Bit of a cell from a dictionary of bank word values, others from a default.
 # Word a of array k sits in row (a >> 2), and its bit b in column 4b + (a & 3).
@@ -133,20 +105,6 @@ proc initial {deck bank words default} {
     }
 }
 
-# Gear and the 2 ns largest step of the macro decks (tools/gen_decks.tcl)
-proc control {deck stop saves wavefile step largest {start ""}} {
-    puts $deck ""
-    puts $deck ".options method=gear"
-    puts $deck ".control"
-    puts $deck "set num_threads=1"
-    puts $deck "set wr_singlescale"
-    puts $deck "set wr_vecnames"
-    puts $deck [wrap "save [regsub -all {i\(([^)]+)\)} $saves {\1#branch}]"]
-    puts $deck [string trimright "tran $step [seconds $stop] 0 $largest $start"]
-    puts $deck [wrap "wrdata $wavefile $saves"]
-    puts $deck ".endc"
-    puts $deck ".end"
-}
 
 # Access deck. The run starts from the cell values with uic, and the first
 # access comes 200 ns later. After reset every array's address register
@@ -182,7 +140,7 @@ for {set i 0} {$i < 4} {incr i} { lappend saves v(q$i) }
 for {set k 0} {$k < 4} {incr k} {
     foreach enable {wle rden we} { lappend saves v(xbank.c${k}_$enable) }
 }
-control $deck [expr {[llength $cycles] * $period + $period}] $saves bank.txt 50p 2n uic
+control $deck [expr {[llength $cycles] * $period + $period}] $saves bank.txt 50p 2n uic 100
 close $deck
 
 # Read samples 45 ns after the edge, and Q held through the write and the
@@ -234,5 +192,5 @@ bank_pins $deck $cycles stop
 puts $deck [wrap "xbank clk rstn cen wen [range a 8] [range d 4] [range q 4] vdd vpc 0 gr_bank"]
 loads $deck
 initial $deck xbank {} 15
-control $deck [expr {([llength $cycles] + 1) * $period}] {i(vdd) i(vpc)} bank_standby.txt 1n 20n uic
+control $deck [expr {([llength $cycles] + 1) * $period}] {i(vdd) i(vpc)} bank_standby.txt 1n 20n uic 100
 close $deck

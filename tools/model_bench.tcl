@@ -39,17 +39,7 @@ proc deck_start {name title} {
 }
 
 proc deck_end {deck stop saves wavefile} {
-    puts $deck ""
-    puts $deck ".options method=gear"
-    puts $deck ".control"
-    puts $deck "set num_threads=1"
-    puts $deck "set wr_singlescale"
-    puts $deck "set wr_vecnames"
-    puts $deck "save [regsub -all {i\(([^)]+)\)} $saves {\1#branch}]"
-    puts $deck "tran 50p [format %.8g $stop] 0 2n"
-    puts $deck "wrdata $wavefile $saves"
-    puts $deck ".endc"
-    puts $deck ".end"
+    control $deck $stop $saves $wavefile
     close $deck
 }
 

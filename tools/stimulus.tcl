@@ -106,3 +106,58 @@ proc core_controls {deck accesses {supply vpin}} {
         puts $deck "xpin_$net ${net}_src $net $supply 0 gr_pin"
     }
 }
+
+proc supplies {deck {suffix ""}} {
+    puts $deck "* supplies through 10 ohm"
+    puts $deck "vdd$suffix vdd_src$suffix 0 {vdd}"
+    puts $deck "rvdd$suffix vdd_src$suffix vdd$suffix 10"
+    puts $deck "vpc$suffix vpc_src$suffix 0 {vpc}"
+    puts $deck "rvpc$suffix vpc_src$suffix vpc$suffix 10"
+}
+
+proc loads {deck {suffix ""}} {
+    puts $deck "* each output loads a flop input and 20 fF"
+    for {set i 0} {$i < 4} {incr i} {
+        puts $deck "xload$i$suffix q$i$suffix vpin 0 gr_qload"
+    }
+}
+
+# Gear integration in every deck. With the trapezoidal rule and a 10 ns
+# largest step, ngspice flipped three half-selected '0's in one 3 ns step of
+# the pattern deck while nothing drove them, and turned a StrongARM over in a
+# 0.4 ns step through its regeneration. Both sit below the charge tolerance,
+# so their error never limits the step. Gear at the default tolerances keeps
+# both right with no step guard (doc/pattern_tt.md, doc/convergence.md).
+#
+# With a width, the save and wrdata lines are folded there with "+".
+proc control {deck stop saves wavefile {step 50p} {largest 2n} {start ""} {width 0}} {
+    puts $deck ""
+    puts $deck ".options method=gear"
+    puts $deck ".control"
+    puts $deck "set num_threads=1"
+    puts $deck "set wr_singlescale"
+    puts $deck "set wr_vecnames"
+    puts $deck [wrap "save [regsub -all {i\(([^)]+)\)} $saves {\1#branch}]" $width]
+    puts $deck [string trimright "tran $step [format %.8g $stop] 0 $largest $start"]
+    puts $deck [wrap "wrdata $wavefile $saves" $width]
+    puts $deck ".endc"
+    puts $deck ".end"
+}
+
+# A long line folded at the width with "+" continuations, or left whole at 0
+proc wrap {text {width 100}} {
+    if {$width <= 0} {
+        return $text
+    }
+    set lines {}
+    set line ""
+    foreach word $text {
+        if {[string length "$line $word"] > $width} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " " $word
+    }
+    lappend lines $line
+    return [string trimleft [join $lines \n]]
+}

@@ -36,3 +36,6 @@ The pattern rows above are of the decks as they were then, with a 10 ns largest 
 | pattern_inverse | tt | errors | 0 | 0 | 0 | yes |
 
 The 2 ns figures are those of the landing CI run of commit 0a84434, which read every word right at every corner. The strict runs took 113 and 111 minutes of wall time, and their logs are free of warnings.
+
+The split deck now sets only Q of each cell by .ic (doc/ci_time.md). Its convergence runs were made again on commit 56d0ba3 and give the same figures as before: 185.5 mV with the CI step control and 174.5 mV with reltol 1e-4 and a 0.2 ns step, at ss, 85 C, both logs free of warnings.
+

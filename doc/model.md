@@ -34,3 +34,9 @@ The bench then runs the model in Icarus on the energy deck's sequence (tb/gr_mod
 ## Tests
 
 tests/model.test checks the measurements of meas/model.tcl on synthetic waveforms: the charge of each block in its window with the windows in either order, capacitances that double with the currents, the delay from an enable to the output and its failure when the output moves first, the data-line dip and rise, and failures on a missing block, a missing file and a window past the run. It also runs the model on round capacitances and checks each access's energy against the equations above, so a term counted twice or left out fails. tb/gr_model_tb.sv is the scoreboard bench of the model and its sequencer, counted by the row logic.
+
+## Failures met
+
+The first energy bench of the model counted the read of 1111 after 0000 as a read of 0000. In the RTL the enables and the clock-gated address registers change on the same clock edge, and the energy block read the stored word at the rising edge of RDEN, before the address register had taken the new address, so it saw the previous access's word. The model now takes the address and the stored word 1 ps after an enable rises, and tests/model.test checks each access's energy against the equations with round capacitances, where the miscounted read gave 0.6305 pJ against 0.6657 pJ.
+
+The planted timer fault was first drawn with the capacitor 10 um square. At ss the reads of a '0' then failed outright, because the reference side had discharged as well by the time SAE fired, so the core bench gave no access time and the row had no figure. At 9 um square the access moves to 13.08 ns with every read right, and that is the planted fault.
