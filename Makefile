@@ -187,7 +187,7 @@ $(BUILD)/layout/gr_array.gds: layout/gr_array.tcl
 	rm -rf $(BUILD)/layout
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/gr_array.tcl > $(BUILD)/layout/magic.log 2>&1
-	grep -q '^gr_array: 67 ports' $(BUILD)/layout/magic.log
+	grep -q '^gr_array: 71 ports' $(BUILD)/layout/magic.log
 
 array-picture: doc/gr_array_layout.png
 
@@ -227,6 +227,12 @@ CROSSINGS_JOBS ?= 4
 .PHONY: crossings
 crossings: synth array-layout
 	tclsh tools/crossings.tcl $(CROSSINGS_JOBS)
+
+# Each block's share of the energy bench's accesses at tt, from VDD and VPC,
+# in a copy of the deck with a supply source for each block, outside CI
+.PHONY: energy-shares
+energy-shares: synth array-layout
+	tclsh tools/energy_shares.tcl $(BUILD)/energy_shares
 
 # The sequencer through the stock OpenROAD flow, with its violations and the
 # worst slack at the slow and fast corners

@@ -18,7 +18,7 @@ vbl5 bl5 0 dc {vpc} ac 1
 xdut wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + dba0 dba1 dba2 dba3 dbb0 dbb1 dbb2 dbb3
-+ csb csb csb csb cs cs cs cs vdd vdd vdd vdd
++ csb csb csb csb cs cs cs cs vdd vdd vdd vdd vdd vdd vdd vdd
 + ref ref refb refb
 + vpc vpc vpc vpc vpc vpc vpc vpc
 + vdd vpc 0 gr_array

@@ -309,7 +309,7 @@ xload3 q3 vpin 0 gr_qload
 
 .control
 set num_threads=1
-save v(vdd) v(vpc) v(xcore.vcs0) v(xcore.csb0) v(xcore.wl5) v(we)
+save v(vdd) v(vpc) v(xcore.vcsl0) v(xcore.csb0) v(xcore.wl5) v(we)
 foreach c 0 4 8 12
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xcore.xarray.xc$r[0]_$c[0]_q) v(xcore.xarray.xc$r[0]_$c[0]_qb)
@@ -369,9 +369,9 @@ end
 * assist pulse and select against each clock edge
 let half = (v(vdd)[0] + v(vpc)[0]) / 2
 let mid = v(vdd)[0] / 2
-meas tran vcs_down when v(xcore.vcs0)=$&half fall=1
-meas tran vcs_up when v(xcore.vcs0)=$&half rise=1
-meas tran vcs_up2 when v(xcore.vcs0)=$&half rise=2
+meas tran vcs_down when v(xcore.vcsl0)=$&half fall=1
+meas tran vcs_up when v(xcore.vcsl0)=$&half rise=1
+meas tran vcs_up2 when v(xcore.vcsl0)=$&half rise=2
 meas tran csb_down when v(xcore.csb0)=$&mid fall=1
 let assist_start_ns = 1e9 * vcs_down - 100
 let assist_end_ns = 1e9 * vcs_up - 100

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The model row could not run at every corner.
      - Serious
      - The model bench (tools/model_bench.tcl) runs a sequencer bench, a core bench with each block on its own supplies, the model in Icarus and the energy deck, all at its own corner. The sequencer, sense slices, timer and assist enter the model as effective capacitances (doc/model.md).
-     - Row model_energy at all five corners, row model_access at ss with the planted fault model_timer_cap. tests/model.test checks each access's energy against the equations on round capacitances, so a doubled capacitance fails.
+     - Row model_energy at all five corners, row model_access at ss with the planted fault model_enable_delay. tests/model.test checks each access's energy against the equations on round capacitances, so a doubled capacitance fails.
    * - R7
      - Address and enables raced through the decoders, so the old row or column could open.
      - Serious
@@ -160,8 +160,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R27
      - The costliest access takes 5.3 to 5.6 pJ against 4 pJ, and no lever was built.
      - Serious
-     - Not fixed here. The levers (a narrower cell, a lighter assist, lighter selects, the sequencer's drive) are measured in doc/energy.md.
-     - Energy row, listed in signoff/pending with its figure.
+     - Eight recorded attempts in doc/energy.md. Kept: the control bus spread and the select moved over its gate contact, the cell narrowed to 4.10 um with its channels along the column, the column supply split into eight-row halves by RA3, the sequencer's register outputs unbuffered and its data registers clocked on writes only, the pulse timer's long pair off WE, and the read timer on half the capacitor. The costliest access is now the read of 0000 at 3.98 pJ (design run).
+     - Energy row, with the block shares of each attempt from `make energy-shares`.
    * - R28
      - The passives were never crossed with the transistors, so the shortest assist pulse at slow transistors was never run.
      - Serious

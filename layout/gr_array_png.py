@@ -14,4 +14,7 @@ view.load_layout(gds, True)
 view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 560)
+
+# Image in the layout's own proportions, 600 pixels wide
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(png, 600, round(600 * box.height() / box.width()))

@@ -1,6 +1,7 @@
 // Access sequencer of gurnard-ram. A rising CLK edge with CEN low registers the
-// address and data and opens one access: WLE, CSE and RDEN or WE rise and DLPRE
-// falls. The falling edge closes it, so every line precharges in the low phase.
+// address, and on a write the data, and opens one access: WLE, CSE and RDEN or
+// WE rise and DLPRE falls. The falling edge closes it, so every line precharges
+// in the low phase.
 // Each enable is the XOR of a rising-edge toggle flop and a falling-edge copy of
 // it, so only one of its inputs moves at a time and it cannot glitch.
 `timescale 1ns / 1ps
@@ -25,7 +26,7 @@ module gr_seq (
   logic read_toggle, read_follow;
   logic write_toggle, write_follow;
   logic read_open, write_open, access_open;
-  logic register_clock;
+  logic register_clock, data_clock;
   logic [5:0] address;
   logic [3:0] data;
 
@@ -72,7 +73,8 @@ module gr_seq (
   // They have no reset and load on every clock while RSTN is low. If reset
   // cleared the address while a word-line was still open, the replica-delayed
   // enable would open row 0 with the column still selected and write a word
-  // that was never accessed.
+  // that was never accessed. The data registers load on writes only, because
+  // DW matters only under WE and their clocking is charge a read does not need.
 
   gr_clkgate register_gate (
       .CLK (CLK),
@@ -80,10 +82,15 @@ module gr_seq (
       .GCLK(register_clock)
   );
 
-  always_ff @(posedge register_clock) begin
-    address <= A;
-    data    <= D;
-  end
+  gr_clkgate data_gate (
+      .CLK (CLK),
+      .GATE((!CEN && !WEN) || !RSTN),
+      .GCLK(data_clock)
+  );
+
+  always_ff @(posedge register_clock) address <= A;
+
+  always_ff @(posedge data_clock) data <= D;
 
   assign RA = address[5:2];
   assign CA = address[1:0];

@@ -15,9 +15,9 @@ xs4p start CSB3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0
 
 * replica stack hard-wired to a stored 0, on a line precharged to VDD
 xna rl start rn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the cell access
-xpd rn RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1.0 against the cell's 0.8, so SAE comes a little later than a read cell sets it; gated by RDEN, so a write leaves the line up and standby leaks through two off devices
+xpd rn RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 2.0 against the cell's 0.8, half the current into half the capacitor, so SAE still comes a little later than a read cell sets it; gated by RDEN, so a write leaves the line up and standby leaks through two off devices
 xpre rl RDEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge while no read is open
-xcap rl VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF: sets the delay from the select to SAE
+xcap rl VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF: sets the delay from the select to SAE, swung rail to rail every read
 
 * RDEN-gated detector
 xd1n rlb rl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips near half VDD

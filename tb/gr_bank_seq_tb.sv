@@ -83,10 +83,8 @@ module gr_bank_seq_tb;
       if (WEN === 1'b1) expect_select = A[7:6];
     end
     for (int k = 0; k < 4; k++) begin
-      if (RSTN === 1'b0 || (CEN === 1'b0 && A[7:6] === k)) begin
-        expect_address[k] = A[5:0];
-        expect_data[k] = D;
-      end
+      if (RSTN === 1'b0 || (CEN === 1'b0 && A[7:6] === k)) expect_address[k] = A[5:0];
+      if (RSTN === 1'b0 || (CEN === 1'b0 && WEN === 1'b0 && A[7:6] === k)) expect_data[k] = D;
     end
   end
 

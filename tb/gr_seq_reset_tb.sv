@@ -69,10 +69,8 @@ module gr_seq_reset_tb;
     end else begin
       expect_open = 0;
     end
-    if (RSTN === 1'b0 || CEN === 1'b0) begin
-      expect_address = A;
-      expect_data    = D;
-    end
+    if (RSTN === 1'b0 || CEN === 1'b0) expect_address = A;
+    if (RSTN === 1'b0 || (CEN === 1'b0 && WEN === 1'b0)) expect_data = D;
   end
 
   always @(negedge CLK) expect_open = 0;

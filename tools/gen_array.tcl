@@ -30,7 +30,7 @@ for {set c 0} {$c < $columns} {incr c} { lappend ports BL$c }
 foreach half {A B} {
     for {set s 0} {$s < $slices} {incr s} { lappend ports DB$half$s }
 }
-foreach prefix {CSB CS VCS} {
+foreach prefix {CSB CS VCSL VCSU} {
     for {set k 0} {$k < 4} {incr k} { lappend ports $prefix$k }
 }
 lappend ports REFA REFB REFAB REFBB
@@ -47,7 +47,8 @@ for {set c 0} {$c < $columns} {incr c} {
     puts $out ""
     puts $out "* column $c"
     for {set r 0} {$r < $rows} {incr r} {
-        puts $out "xc${r}_$c BL$c WL$r CSB$k VCS$k VDD VSS gr_cell"
+        set supply [expr {$r < 8 ? "VCSL$k" : "VCSU$k"}]
+        puts $out "xc${r}_$c BL$c WL$r CSB$k $supply VDD VSS gr_cell"
     }
     puts $out [mos xh$c BL$c CSB$k VPC VSS nfet_01v8 0.84 0.15 "holds and restores the bit-line to VPC"]
     puts $out [mos xsn$c BL$c CS$k $dataline VSS nfet_01v8 0.64 0.15 "column switch, passes 0"]

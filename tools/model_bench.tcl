@@ -84,7 +84,7 @@ puts $deck "+ dw0 dw1 dw2 dw3 dlpre vdd_seq 0 gr_seq"
 puts $deck "* receivers"
 puts $deck "xrowdec ra0 ra1 ra2 ra3 wle $wl vload 0 gr_rowdec"
 puts $deck "xcoldec ca0 ca1 cse rden we csb0 csb1 csb2 csb3 cs0 cs1 cs2 cs3 ws0 ws1 ws2 ws3 refa refb refab refbb vload 0 gr_coldec"
-puts $deck "xassist ws0 ws1 ws2 ws3 we vcs0 vcs1 vcs2 vcs3 vload vpc 0 gr_wassist"
+puts $deck "xassist ws0 ws1 ws2 ws3 ra3 we vcsl0 vcsl1 vcsl2 vcsl3 vcsu0 vcsu1 vcsu2 vcsu3 vload vpc 0 gr_wassist"
 puts $deck "xtimer csb0 csb1 csb2 csb3 rden sae vload 0 gr_timer"
 for {set s 0} {$s < 4} {incr s} {
     puts $deck "xsense$s dla$s dlb$s dlpre sae ca1 q$s vload vpc 0 gr_sense"
@@ -113,16 +113,16 @@ foreach block {array assist sense0 sense1 sense2 sense3} {
 set accesses {{read 63 0} {read 21 0} {write 42 15} {read 0 0}}
 core_controls $deck $accesses
 puts $deck "xarray $wl $bl dba0 dba1 dba2 dba3 dbb0 dbb1 dbb2 dbb3 csb0 csb1 csb2 csb3 cs0 cs1 cs2 cs3"
-puts $deck "+ vcs0 vcs1 vcs2 vcs3 refa refb refab refbb dla0 dla1 dla2 dla3 dlb0 dlb1 dlb2 dlb3 vdd_array vpc_array 0 gr_array"
+puts $deck "+ vcsl0 vcsl1 vcsl2 vcsl3 vcsu0 vcsu1 vcsu2 vcsu3 refa refb refab refbb dla0 dla1 dla2 dla3 dlb0 dlb1 dlb2 dlb3 vdd_array vpc_array 0 gr_array"
 puts $deck "xrowdec ra0 ra1 ra2 ra3 wle $wl vdd_rowdec 0 gr_rowdec"
 puts $deck "xcoldec ca0 ca1 cse rden we csb0 csb1 csb2 csb3 cs0 cs1 cs2 cs3 ws0 ws1 ws2 ws3 refa refb refab refbb vdd_coldec 0 gr_coldec"
-puts $deck "xassist ws0 ws1 ws2 ws3 we vcs0 vcs1 vcs2 vcs3 vdd_assist vpc_assist 0 gr_wassist"
+puts $deck "xassist ws0 ws1 ws2 ws3 ra3 we vcsl0 vcsl1 vcsl2 vcsl3 vcsu0 vcsu1 vcsu2 vcsu3 vdd_assist vpc_assist 0 gr_wassist"
 puts $deck "xtimer csb0 csb1 csb2 csb3 rden sae vdd_timer 0 gr_timer"
 for {set s 0} {$s < 4} {incr s} {
     puts $deck "xsense$s dla$s dlb$s dlpre sae ca1 q$s vdd_sense$s vpc_sense$s 0 gr_sense"
     puts $deck "xwdrv$s dla$s dlb$s we ca1 dw$s vdd_wdrv$s 0 gr_wdrv"
 }
-puts $deck "xwires dla0 dla1 dla2 dla3 dlb0 dlb1 dlb2 dlb3 sae 0 gr_wires"
+puts $deck "xwires dla0 dla1 dla2 dla3 dlb0 dlb1 dlb2 dlb3 sae vcsu0 vcsu1 vcsu2 vcsu3 0 gr_wires"
 for {set s 0} {$s < 4} {incr s} {
     puts $deck "xload$s q$s vpin 0 gr_qload"
 }

@@ -1,6 +1,6 @@
 # gurnard-ram
 
-gurnard-ram is a 256-bit (64 words of 4 bits) always-on SRAM macro on SKY130 for a sensor-node microcontroller. It keeps calibration and event state at a few picojoules per access and about a microamp in standby. The cell is a column-gated single-ended 7T cell. A word-line reaches the access gate of one cell per slice only, so an access moves one bit-line for each output bit, and every other bit-line stays parked at VPC, a 0.8 V pin from the chip's regulator. A '0' is read against a reference cell of half the read current on the idle half's data-line, with a StrongARM latch per slice. A SystemVerilog sequencer times each cycle.
+gurnard-ram is a 256-bit (64 words of 4 bits) always-on SRAM macro on SKY130 for a sensor-node microcontroller. It keeps calibration and event state at under 4 pJ an access and about a microamp in standby. The cell is a column-gated single-ended 7T cell. A word-line reaches the access gate of one cell per slice only, so an access moves one bit-line for each output bit, and every other bit-line stays parked at VPC, a 0.8 V pin from the chip's regulator. A '0' is read against a reference cell of half the read current on the idle half's data-line, with a StrongARM latch per slice. A SystemVerilog sequencer times each cycle.
 
 The macro is built as transistors at this stage. gr_array is drawn in Magic, signed off on its own, and extracted, and the macro benches run on its extracted netlist. The periphery is still schematic.
 
@@ -22,7 +22,7 @@ The macro is built as transistors at this stage. gr_array is drawn in Magic, sig
      |       REFA REFB   +-----------+    |
      |          |        |gr_wassist |  +---------------+
      |          |        +-----------+  | gr_wdrv x4    |
-     |          |          VCS[3:0]     +---------------+
+     |          |     VCSL/VCSU[3:0]     +---------------+
  +----------------------------------------+   |
  | gr_array: 16 x 16 gr_cell, column      |---+
  | switches, BL hold to VPC, dummy        |
@@ -37,7 +37,7 @@ The macro is built as transistors at this stage. gr_array is drawn in Magic, sig
 | gr_array | spice/gr_array.sp | 16 x 16 cells, bit-line holds, column switches, dummy bit-lines and reference cells (written by tools/gen_array.tcl) |
 | gr_rowdec | spice/gr_rowdec.sp | Predecoders, WLE replica, row NANDs and word-line drivers |
 | gr_coldec | spice/gr_coldec.sp | Column selects and their complements, reference enables, CSE replica, and in a write the wait that opens the selects only once the column supply is down, with early write selects for gr_wassist |
-| gr_wassist | spice/gr_wassist.sp | Column supplies, pulsed to VPC on the written column (write assist) |
+| gr_wassist | spice/gr_wassist.sp | Column supplies, one for each select group and half of the rows, pulsed to VPC on the written column's half (write assist) |
 | gr_timer | spice/gr_timer.sp | Replica read path that fires SAE, started when any select falls |
 | gr_sense | spice/gr_sense.sp | Data-line precharge, StrongARM latch, SR latch and output driver |
 | gr_wdrv | spice/gr_wdrv.sp | Tristate data-line write driver |
@@ -77,7 +77,7 @@ bash .ci/run
 
 ## Results
 
-The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty HOME and shared/ beside it, the last whole run of this revision. Its macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances and a 2 ns largest step. A "design run" is `signoff sim` on the working tree named beside it. Rows that are not met stand in signoff/pending.
+The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty HOME and shared/ beside it. That run was on the first layout of gr_array (a 7.65 um cell, one column supply for each select group) and the first timer and sequencer, so the rows marked "CI run" are figures of that design, which the landing run of this revision reruns. The rows marked "design run" are from `signoff sim` on this revision, without mismatch unless a sample count is given (doc/energy.md). Its macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances and a 2 ns largest step. A "design run" is `signoff sim` on the working tree named beside it. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -87,16 +87,16 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty 
 | isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run |
 | isolation_gate | 100 mV | 1.36 mV at most | ff | extracted array | CI run |
 | assist_gate_lift | 200 mV | 8.65 mV at most | tt | extracted array | CI run |
-| access | 12 ns | 8.37 ns (CLK to WLE 1.08 ns, access gate to SAE 3.32 ns) | ss, -40 C | extracted array | CI run |
-| access | 12 ns | 8.65 ns | ss, 85 C | extracted array | CI run |
-| energy | 4 pJ | 5.31 pJ (not met), write of 1111 over 0000; reads 4.98 pJ (0000 after 1111) and 4.85 pJ (1111 after 0000) | tt | extracted array | CI run |
-| energy_errors | 0 bits | 0 | tt | extracted array | CI run |
-| standby | 2 uA | 0.658 uA, all 1 (0.229 uA all 0) | ff | extracted array | CI run |
-| split | 60 mV | 162.9 mV, worst of 80 samples (40 at each temperature) | ss, 85 C | extracted array | CI run |
-| split_skewed | 60 mV | 174.2 mV at worst, of four runs from 174.2 to 251.2 mV | fs, 85 C (sf and fs, -40 and 85 C) | extracted array | CI run |
+| access | 12 ns | 7.20 ns (CLK to WLE 1.09 ns, access gate to SAE 2.80 ns) | ss, -40 C | extracted array | design run |
+| access | 12 ns | 7.59 ns | ss, 85 C | extracted array | design run |
+| energy | 4 pJ | 3.98 pJ, read of 0000 after 1111; write of 1111 over 0000 3.91 pJ, read of 1111 after 0000 3.86 pJ | tt | extracted array | design run |
+| energy_errors | 0 bits | 0 | tt | extracted array | design run |
+| standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | design run |
+| split | 60 mV | 131.8 mV, worst of 10 samples (5 at each temperature); 162.9 mV over 80 samples in the CI run of the first layout | ss, -40 C | extracted array | design run |
+| split_skewed | 60 mV | 154.7 mV at worst, of four runs from 154.7 to 192.5 mV | fs, -40 C (sf and fs, -40 and 85 C) | extracted array | design run |
 | offset | 12 mV sigma | 8.15 mV over 40 samples, data-lines at the level of a read | tt | schematic | CI run |
 | offset_ss | 12 mV sigma | 8.64 and 8.65 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run |
-| standby (stretch) | 0.5 uA | 0.658 uA (missed) | ff | extracted array | CI run |
+| standby (stretch) | 0.5 uA | 0.724 uA (missed) | ff | extracted array | design run |
 | retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | extracted array | CI run |
 | write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept (1619.6 mV worst) | every corner, -40 and 85 C | extracted array (write bench) | CI run |
 | write_tt, write_hold_tt | Q - QB above 0 | the same | tt, 25 C | extracted array | CI run |
@@ -104,7 +104,7 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty 
 | write_mismatch, write_hold_mismatch | Q - QB above 0 | none of 40 fails | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run |
 | write_mismatch_low_vpc, write_hold_mismatch_low_vpc | Q - QB above 0 | none of 40 fails | fs, -40 C, VPC 0.76 V | extracted array | CI run |
 | write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | extracted array | CI run |
-| write_disturb | 200 mV | 101.9 mV at most | ff, 85 C | extracted array | CI run |
+| write_disturb | 200 mV | 80.5 mV at most | ff, 85 C | extracted array | design run |
 | reset_in_write | 0 bits | 0 | fs | extracted array | CI run |
 | bank_errors (signoff/gr_bank.toml) | 0 bits | 0 | tt, ss -40 C | extracted arrays | CI run |
 | bank_idle_enable | 100 mV | 1.73 mV at most | tt | extracted arrays | CI run |
@@ -115,27 +115,30 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty 
 | model_access | 12 ns | 8.27 ns | ss | model from block benches | CI run |
 | logic | 0 failures | 0 (scoreboard bench of the model and reset test) | | Icarus, RTL | CI run |
 | flow_violations | 0 | 0 | | routed gr_seq | CI run |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.623 and 0.264 ns, 5 % derate | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | routed gr_seq with its extracted parasitics | CI run |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.687 and 0.288 ns, 5 % derate | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | routed gr_seq with its extracted parasitics | design run (make flow) |
 
 Every macro deck was rerun once with reltol 1e-4 and a tenth of its largest step by `make convergence`, and its figures held (doc/convergence.md). `make crossings` runs the write, split and access benches at the crossed resistor and capacitor corners (doc/crossings.md).
 
 ### Energy by block
 
-Each block's share of the costliest accesses at tt, from copies of the energy deck in which every block and the sequencer take VDD, and VPC where they use it, through a zero-volt source of their own (design runs outside CI, doc/energy.md). The first two columns are on commit d5cf3a6 with the estimated wire loads, whose bench figure was 4.31 pJ for the write. The last two are on the schematic array with the wire loads extracted from the drawn array in gr_wires, where the copy with VPC split as well did not finish, so they hold VDD only.
+Each block's share of the three accesses of the energy bench at tt, from VDD and from VPC, before the energy work (commit a9e2e0e) and after it (this revision). Both are design runs of `make energy-shares` on the extracted array, and the bench figures beside them are those of the same runs. doc/energy.md gives every attempt between the two.
 
-| Block | Write, VDD (pJ), estimated loads | Write, VPC (pJ), estimated loads | Write, VDD (pJ), extracted loads | Read of 0000 after 1111, VDD (pJ), extracted loads |
-|---|---|---|---|---|
-| gr_seq | 1.24 | | 1.29 | 0.94 |
-| gr_rowdec | 0.24 | | 0.34 | 0.35 |
-| gr_coldec | 0.68 | | 1.20 | 1.73 |
-| gr_wassist | 1.55 | 0.11 | 1.63 | 0.00 |
-| gr_array | 0.11 | 0.03 | 0.11 | 0.00 |
-| gr_timer | 0.00 | | 0.02 | 0.35 |
-| gr_sense, four slices | 0.03 | 0.48 | 0.03 | 0.94 |
-| gr_wdrv, four slices | 0.45 | | 0.59 | 0.04 |
-| Bench figure | 4.30 | 0.01 | 5.22 | 4.35 |
+| Block | Read of 0000, VDD, before (pJ) | after | Write, VDD, before (pJ) | after | Read of 1111, VDD, before (pJ) | after |
+|---|---|---|---|---|---|---|
+| gr_seq | 0.954 | 0.793 | 1.284 | 1.057 | 0.804 | 0.623 |
+| gr_array | 0.001 | 0.003 | 0.135 | 0.094 | 0.235 | 0.191 |
+| gr_rowdec | 0.361 | 0.285 | 0.347 | 0.273 | 0.374 | 0.300 |
+| gr_coldec | 1.699 | 1.091 | 1.180 | 0.881 | 1.676 | 1.116 |
+| gr_wassist | 0.003 | 0.023 | 1.701 | 1.040 | 0.017 | 0.034 |
+| gr_timer | 0.340 | 0.256 | 0.022 | 0.021 | 0.339 | 0.253 |
+| gr_sense, four slices | 1.020 | 1.000 | 0.028 | 0.032 | 1.120 | 1.116 |
+| gr_wdrv, four slices | 0.036 | 0.036 | 0.588 | 0.499 | 0.036 | 0.036 |
+| Bench, VDD | 4.413 | 3.486 | 5.285 | 3.895 | 4.600 | 3.664 |
+| Bench, VPC (net) | 0.570 | 0.497 | 0.022 | 0.012 | 0.250 | 0.200 |
+| VPC drawn by the sense slices | 0.524 | 0.456 | 0.004 | 0.004 | 0.212 | 0.176 |
+| Bench, VDD and VPC | 4.983 | 3.982 | 5.307 | 3.907 | 4.850 | 3.864 |
 
-The VPC column does not add up to the bench figure, because the bench nets the charge that the column supplies and bit-lines return into VPC against what the sense slices draw. With a regulator that only sources and 100 pF on its pin, `make vpc-source-only` sees VPC rise to 0.955 V after the 64 writes of the pattern deck at tt (schematic array, design run), so VPC must be fed from a supply that sinks.
+The VPC shares do not add up to the bench figure, because the bench nets the charge that the column supplies and bit-lines return into VPC against what the sense slices draw. With a regulator that only sources and 100 pF on its pin, `make vpc-source-only` sees VPC rise to 0.955 V after the 64 writes of the pattern deck at tt (schematic array, design run), so VPC must be fed from a supply that sinks.
 
 The write bench writes column 0 of the four slices through gr_core on the extracted array, every cell free and each written cell's 15 column neighbours holding the opposite value (doc/write_assist.md). The cell bench takes I2's thresholds with its input forced, and the read levels, the read current and the leakage from free cells in transient. It sizes the devices, and the write bench and the macro decks prove them. cell_write, cell_write_sigma, cell_write0 and cell_assist_hold are retired, because they judged states that the macro never presents. write_mismatch, write_high_vpc and write_mismatch_low_vpc take the place of the cell write rows, and write_hold_mismatch, write_hold_mismatch_low_vpc and write_hold_low_vpc that of cell_assist_hold.
 

@@ -27,7 +27,7 @@ A cycle with CEN high at the rising edge does nothing below the sequencer. With 
 
 In a read the selected bit-line joins its half's data-line, and the data-line of the idle half takes the dummy bit-line and its reference cell. A stored '0' pulls its data-line below the reference and a '1' lifts it above. The timer gr_timer, a replica read path started when a select falls, raises SAE, and each latch decides and sets Q, which holds until the next read.
 
-In a write the write driver takes the selected data-line to VDD or VSS. gr_wassist first pulls the column supply of the written select group down towards VPC, and gr_coldec holds the selects shut until the supply is on its way down. The select then opens, the cell flips, and the column supply returns to VDD at the end of the pulse. A '1' must flip while the supply is low, and a '0' completes when the supply returns.
+In a write the write driver takes the selected data-line to VDD or VSS. gr_wassist first pulls the column supply of the written select group and row half down towards VPC, and gr_coldec holds the selects shut until the supply is on its way down. The select then opens, the cell flips, and the column supply returns to VDD at the end of the pulse. A '1' must flip while the supply is low, and a '0' completes when the supply returns.
 
 ### Timing
 
@@ -90,7 +90,7 @@ We computed the charge per access from the energy bench, integrating the VPC sou
 | Write of 1111 over 0000 | ff | 0.021 | 1.396 | 1.375 |
 | Read of 1111 after 0000 | ff | 0.304 | 0.081 | -0.223 |
 
-A write of 1111 over 0000 returns 1.13 pC to VPC at tt and 1.40 pC at ff, so back-to-back writes at 10 MHz push 11.3 uA and 14.0 uA into it on average. Of the corners run, ff needs the most, 1.40 pC a write cycle, and sf and fs were not run. Most of that charge is the column supply, which carries about 0.7 pF and falls from VDD towards VPC in every write (doc/energy.md), so the charge grows with VDD - VPC. A read draws up to 0.76 pC, so a mix of reads and writes nets out in part, but the regulator must still take the charge of a run of writes. With a regulator that only sources and 100 pF on its pin, `make vpc-source-only` saw VPC rise to 0.955 V after the 64 writes of the pattern deck at tt, 0.115 V above the top of its range (schematic array, design run, as the README gives it).
+A write of 1111 over 0000 returns 1.13 pC to VPC at tt and 1.40 pC at ff, so back-to-back writes at 10 MHz push 11.3 uA and 14.0 uA into it on average. Of the corners run, ff needs the most, 1.40 pC a write cycle, and sf and fs were not run. Most of that charge is the column supply, which carried about 0.7 pF on the first layout and falls from VDD towards VPC in every write (doc/energy.md), so the charge grows with VDD - VPC. These sink figures are of the first layout. The split column supply of this revision swings about half of it, and the sink charge has not been rerun. A read draws up to 0.76 pC, so a mix of reads and writes nets out in part, but the regulator must still take the charge of a run of writes. With a regulator that only sources and 100 pF on its pin, `make vpc-source-only` saw VPC rise to 0.955 V after the 64 writes of the pattern deck at tt, 0.115 V above the top of its range (schematic array, design run, as the README gives it).
 
 ## Reset during a write
 
@@ -110,6 +110,8 @@ The corners are those of the specification.
 | sf | sf (NMOS fast, PMOS slow) | 1.62 V | -40 C | 0.84 V | typical |
 | fs | fs (NMOS slow, PMOS fast) | 1.62 V | -40 C | 0.76 V | typical |
 
+Note that the figures of this section and of the plots come from the first layout of gr_array (a 7.65 um cell, one column supply for each select group), the first read timer and the first sequencer netlist, unless a row says "this revision". The energy work since then (doc/energy.md) narrowed the cell, split the column supplies by row half and changed the timer and the sequencer, and the CI run of this revision reruns every row, as the README gives it.
+
 The "CI run" is `bash .ci/run` on a clean clone of commit 43c031f, as the README names it. Its macro benches run the extracted gr_array (capacitance with coupling) with schematic periphery. Rows that are not met stand in the project's pending list, and they are printed as not met here.
 
 The "datasheet runs" are design runs made for this datasheet outside CI, each `signoff sim signoff/gurnard_ram.toml BENCH --corner C --samples 0 -j 1` with the temperatures given beside its table, on the extracted array with schematic periphery. The access runs at ss and tt and the energy run at tt started on commit 0a84434, and the others on commit 8bebf20, which changed neither the circuits nor the access, energy and standby decks. The split ran on the split deck of 8bebf20, in which `.ic` sets Q alone. Every ngspice log of these runs was read, and none holds a warning, a timestep message or a failed measure.
@@ -125,7 +127,7 @@ The "datasheet runs" are design runs made for this datasheet outside CI, each `s
 | assist_gate_lift | 200 mV | 8.65 mV at most | tt | extracted array | CI run | met |
 | access | 12 ns | 8.37 ns | ss, -40 C | extracted array | CI run | met |
 | access | 12 ns | 8.65 ns | ss, 85 C | extracted array | CI run | met |
-| energy | 4 pJ | 5.31 pJ, write of 1111 over 0000 (reads 4.98 and 4.85 pJ) | tt | extracted array | CI run | not met |
+| energy | 4 pJ | 3.98 pJ, read of 0000 after 1111 (write 3.91 pJ, read of 1111 3.86 pJ) | tt | extracted array | design run of this revision | met |
 | energy_errors | 0 bits | 0 | tt | extracted array | CI run | met |
 | standby | 2 uA | 0.658 uA, all cells 1 (0.229 uA all 0) | ff | extracted array | CI run | met |
 | standby_stretch | 0.5 uA | 0.658 uA | ff | extracted array | CI run | missed (stretch) |
@@ -184,9 +186,12 @@ Energy of the three accesses of the energy bench, with every address bit and WEN
 
 | Access | Corner | VDD (pJ) | VPC (pJ) | Total (pJ) | Limit |
 |---|---|---|---|---|---|
-| Read of 0000 after 1111 | tt, 1.8 V, 25 C | 4.413 | 0.570 | 4.983 | 4 pJ, not met |
-| Write of 1111 over 0000 | tt | 5.285 | 0.022 | 5.307 | 4 pJ, not met |
-| Read of 1111 after 0000 | tt | 4.600 | 0.250 | 4.850 | 4 pJ, not met |
+| Read of 0000 after 1111 | tt, 1.8 V, 25 C, this revision | 3.486 | 0.497 | 3.982 | 4 pJ, met |
+| Write of 1111 over 0000 | tt, this revision | 3.895 | 0.012 | 3.907 | 4 pJ, met |
+| Read of 1111 after 0000 | tt, this revision | 3.664 | 0.200 | 3.864 | 4 pJ, met |
+| Read of 0000 after 1111 | tt, first layout | 4.413 | 0.570 | 4.983 | 4 pJ, not met |
+| Write of 1111 over 0000 | tt, first layout | 5.285 | 0.022 | 5.307 | 4 pJ, not met |
+| Read of 1111 after 0000 | tt, first layout | 4.600 | 0.250 | 4.850 | 4 pJ, not met |
 | Read of 0000 after 1111 | ss, 1.62 V, -40 C | 3.351 | 0.576 | 3.927 | none |
 | Write of 1111 over 0000 | ss | 3.995 | 0.009 | 4.003 | none |
 | Read of 1111 after 0000 | ss | 3.474 | 0.303 | 3.777 | none |
@@ -194,7 +199,7 @@ Energy of the three accesses of the energy bench, with every address bit and WEN
 | Write of 1111 over 0000 | ff | 8.237 | 0.017 | 8.254 | none |
 | Read of 1111 after 0000 | ff | 6.518 | 0.254 | 6.773 | none |
 
-The energy row judges the costliest access at tt, 5.31 pJ. The write's largest shares are the column supply return in gr_wassist, the sequencer and the selects in gr_coldec (doc/energy.md). The drawn cell pitch is 7.65 um against the 3 um of the plan, so the selects, the reference selects and the word-lines carry about three times the planned wire. Every read in these runs returned the right word (energy_errors 0).
+The energy row judges the costliest access at tt. On this revision that is the read of 0000 after 1111, at 3.98 pJ, and its largest shares are gr_coldec, the sense slices and the sequencer (doc/energy.md). The ss and ff rows above are from the first layout.
 
 ### Standby against temperature
 
@@ -239,18 +244,17 @@ These rows stood in the project's pending list when this datasheet was written.
 
 | Item | State |
 |---|---|
-| energy | 5.31 pJ at tt against 4 pJ, not met |
 | bank | the bank's row stands open (see Bank) |
-| standby_stretch | 0.658 uA against the 0.5 uA stretch, missed |
+| standby_stretch | 0.724 uA against the 0.5 uA stretch, missed (this revision) |
 | write_sigma | every sample writes, but the write bench gives no sigma figure for the written '1' |
 | crossings | the pattern, isolation, energy and standby decks were not run at the crossings of the ranges, and the split has no mismatch run there |
-| pattern_time | the whole CI run takes longer than its hour (4915 s for the landing run of commit 0a84434) |
+| pattern_time | the whole CI run takes longer than its hour (6496 s for the landing run of commit a9e2e0e) |
 
 ## Layout
 
 ![gr_array](gr_array_layout.png)
 
-gr_array is drawn in Magic (`make array-layout`, picture by `make array-picture`). It has 24 columns (16 data and 8 dummy) by 16 rows, at a cell pitch of 7.65 um by 4.70 um, and its outline is 187.2 um by 93.2 um (17,447 um2). It has no DRC violation in Magic or in the kit's KLayout deck, and LVS matches its 2016 devices and 67 ports (doc/gr_array_layout.md). The periphery and the sequencer are not drawn, so the macro has no outline yet.
+gr_array is drawn in Magic (`make array-layout`, picture by `make array-picture`). It has 24 columns (16 data and 8 dummy) by 16 rows, at a cell pitch of 4.10 um by 4.98 um, and its outline is 102.0 um by 115.4 um (11,769 um2), with the bus of the upper column supplies above the rows. It has no DRC violation in Magic or in the kit's KLayout deck, and LVS matches its 2016 devices and 71 ports (doc/gr_array_layout.md). The periphery and the sequencer are not drawn, so the macro has no outline yet.
 
 ## Bank
 

@@ -1,59 +1,119 @@
 # Access energy by block
 
-The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs three accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000 and a read of 1111 after 0000. The write is the costliest.
+The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs three accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000 and a read of 1111 after 0000. On the present design the read of 0000 is the costliest, at 3.98 pJ.
+
+Most of an access is the charge of a few long nets that swing rail to rail: the select of the accessed group (CSB, 64 cells' access gate pairs beside 90 to 99 fF of wire) and its complement, the reference selects of the idle half on a read, the column supply of the written column on a write, and the sequencer's clock and outputs. The sense slices and the timer are the rest of a read, and the write drivers the rest of a write.
 
 ## How the shares are measured
 
-The shares come from a copy of the deck that `signoff sim signoff/gurnard_ram.toml energy --corner tt --samples 0 -j 1` builds, in which the sequencer and every block of gr_core take VDD, and VPC where they use it, through a zero-volt source of their own. The decoupling capacitors stay on the common nodes. A block's share from VDD is the integral of VDD times its source current over the 100 ns after the clock edge of the access, and its share from VPC counts only the charge it draws. Note that the VPC shares do not add up to the bench figure, because the column supply and the bit-lines return charge into VPC while the sense slices draw it, and the bench nets the two at each time step. The copy's totals are within 0.01 pJ of the bench's own figures. These runs are outside CI.
+`make energy-shares` (tools/energy_shares.tcl) runs the energy bench at tt through `signoff sim`, then two copies of the deck it built. In one, the sequencer and every block of gr_core take VDD through a zero-volt source of their own, and in the other they take VPC that way, where they use it. The decoupling capacitors stay on the common nodes. A block's VDD share is the integral of VDD times its source current over the 100 ns after the clock edge of the access, and its VPC share counts only the charge it draws, times VPC. The VPC shares therefore do not add up to the bench figure, which nets the charge that the column supplies and bit-lines return into VPC against what the sense slices draw. The tool fails on any ngspice warning, on a wrong bit, or where the sum of the VDD shares or the netted VPC shares is more than 0.03 pJ from the bench. These runs are outside CI, on the extracted array.
 
-## Estimated wire loads
+A single copy with both supplies split stopped at 1.29 ns with "Timestep too small", on the whole deck and on a 20 ns cut of it, while each supply split alone runs through. We did not find why, so the tool runs the two copies.
 
-Schematic, commit d5cf3a6 with its estimated gr_wires. The bench gives 4.31 pJ for the write and 3.56 and 3.41 pJ for the reads, as in CI.
+## Attempts
 
-| Block | Read 0000 after 1111, VDD (pJ) | VPC (pJ) | Write 1111 over 0000, VDD (pJ) | VPC (pJ) | Read 1111 after 0000, VDD (pJ) | VPC (pJ) |
+Each attempt is one change on top of the ones kept before it, with its energy bench (`signoff sim signoff/gurnard_ram.toml energy --corner tt --samples 0 -j 1`) and the write, hold and standby rows rerun (`signoff sim signoff/gurnard_ram.toml write standby --samples 0`, every corner of those rows without mismatch). Every run is a design run outside CI on the extracted array, each in a checkout of its own. "Before" is commit a9e2e0e, whose figures match the CI run of 5557edb.
+
+| Attempt | Change | Reason | Write (pJ) | Read of 0000 (pJ) | Read of 1111 (pJ) | Kept |
 |---|---|---|---|---|---|---|
-| gr_seq | 0.91 | | 1.24 | | 0.77 | |
-| gr_rowdec | 0.25 | | 0.24 | | 0.27 | |
-| gr_coldec | 0.64 | | 0.68 | | 0.65 | |
-| gr_wassist | 0.00 | 0.01 | 1.55 | 0.11 | 0.00 | 0.01 |
-| gr_array | 0.00 | 0.10 | 0.11 | 0.03 | 0.13 | 0.06 |
-| gr_timer | 0.36 | | 0.00 | | 0.36 | |
-| gr_sense, four slices | 0.92 | 0.63 | 0.03 | 0.48 | 1.05 | 0.35 |
-| gr_wdrv, four slices | 0.03 | | 0.45 | | 0.03 | |
-| Bench figure (VDD, VPC) | 3.11 | 0.45 | 4.30 | 0.01 | 3.26 | 0.16 |
+| Before | | | 5.307 | 4.983 | 4.850 | |
+| 1 | I1's pull-up 0.42/1 in place of 0.42/2 | its gate follows QB of the 60 half-selected 0s | 5.198 | 4.972 | 4.826 | no |
+| 2 | Control bus at 1.1 um gaps, tracks cut at their last via, the select over its gate contact with no metal1 run under the bit-line | the bus and the run made most of the select and reference select wire | 4.916 | 4.347 | 4.253 | yes |
+| 3 | Column supply split by RA3 into eight-row halves, each with its own driver | a write drops only the 28 half-selected cells of its half | 4.201 | 4.368 | 4.274 | yes, with the fix of 5 |
+| 4 | Cell 4.10 um wide with every channel along the column (on 2, without 3) | the long devices set the width of 7.65 um | 4.819 | 4.208 | 4.109 | yes |
+| 5 | 3 on the narrow cell, with the supply head halved to 0.75 um | the return of a half is as fast as a whole column's was | 4.117 | 4.229 | 4.126 | yes |
+| 6 | Sequencer: register outputs straight from their flops, buf_1 on WLE, CSE and RDEN | a buf_2 on every output bit | 3.948 | 4.120 | 4.030 | yes |
+| 7 | Data registers clocked on writes only, and the pulse timer's long pair with its gates at VDD under a short WE switch | DW matters only under WE, and WE carried 49 fF of long gates | 3.911 | 4.074 | 3.945 | yes |
+| 8 | Drop devices of each half 2 um (standby), and the timer capacitor halved with an L 2.0 replica pull-down | the replica line swings rail to rail every read | 3.907 | 3.982 | 3.864 | yes |
 
-## Extracted wire loads of the drawn array
+The shares below come from `make energy-shares` in the checkout of each attempt. Attempts 6 and 7 have no share run of their own. The sequencer's share after attempt 6 was measured on the first layout in a copy with each of its cells on its own source: 0.845, 1.132 and 0.697 pJ for the three accesses, against 0.954, 1.284 and 0.804 pJ before.
 
-Schematic, working tree of commit d5cf3a6 holding the extracted gr_wires (select 98 fF for CSB0, column supply 44 fF, data-lines 14.1 and 11.6 fF, bus coupling between control tracks), the timer started from the selects, the select-sized reference select drivers in gr_coldec and the decks at the default tolerances. The bench (`signoff sim signoff/gurnard_ram.toml energy --corner tt --samples 0 -j 1`) gives 5.27 pJ for the write and 4.97 and 4.80 pJ for the reads. The shares below come from a copy in which only VDD is split, because the copy with VPC split as well stalled near 10 ns at the default tolerances. Its VDD totals are within 0.03 pJ of the bench.
+| Read of 0000 after 1111, VDD (pJ) | Before | 1 | 2 | 3 | 4 | 5 | 8 |
+|---|---|---|---|---|---|---|---|
+| gr_seq | 0.954 | 0.954 | 0.954 | 0.954 | 0.954 | 0.954 | 0.793 |
+| gr_array | 0.001 | 0.002 | 0.003 | 0.003 | 0.006 | 0.004 | 0.003 |
+| gr_rowdec | 0.361 | 0.360 | 0.350 | 0.350 | 0.283 | 0.283 | 0.285 |
+| gr_coldec | 1.699 | 1.697 | 1.135 | 1.137 | 1.088 | 1.091 | 1.091 |
+| gr_wassist | 0.003 | 0.003 | 0.003 | 0.022 | 0.003 | 0.022 | 0.023 |
+| gr_timer | 0.340 | 0.339 | 0.336 | 0.336 | 0.338 | 0.338 | 0.256 |
+| gr_sense, four slices | 1.020 | 1.012 | 1.020 | 1.020 | 1.008 | 1.008 | 1.000 |
+| gr_wdrv, four slices | 0.036 | 0.036 | 0.036 | 0.036 | 0.036 | 0.036 | 0.036 |
+| Bench, VDD | 4.413 | 4.402 | 3.836 | 3.857 | 3.711 | 3.732 | 3.486 |
+| Bench, VPC | 0.570 | 0.570 | 0.511 | 0.511 | 0.497 | 0.497 | 0.497 |
 
-| Block | Read 0000 after 1111, VDD (pJ) | Write 1111 over 0000, VDD (pJ) | Read 1111 after 0000, VDD (pJ) |
+| Write of 1111 over 0000, VDD (pJ) | Before | 1 | 2 | 3 | 4 | 5 | 8 |
+|---|---|---|---|---|---|---|---|
+| gr_seq | 1.284 | 1.284 | 1.284 | 1.311 | 1.284 | 1.311 | 1.057 |
+| gr_array | 0.135 | 0.161 | 0.129 | 0.108 | 0.138 | 0.096 | 0.094 |
+| gr_rowdec | 0.347 | 0.343 | 0.337 | 0.341 | 0.278 | 0.276 | 0.273 |
+| gr_coldec | 1.180 | 1.175 | 0.879 | 0.889 | 0.876 | 0.883 | 0.881 |
+| gr_wassist | 1.701 | 1.581 | 1.691 | 0.950 | 1.682 | 0.960 | 1.040 |
+| gr_timer | 0.022 | 0.021 | 0.020 | 0.021 | 0.020 | 0.019 | 0.021 |
+| gr_sense, four slices | 0.028 | 0.028 | 0.028 | 0.028 | 0.028 | 0.028 | 0.032 |
+| gr_wdrv, four slices | 0.588 | 0.584 | 0.536 | 0.540 | 0.515 | 0.523 | 0.499 |
+| Bench, VDD | 5.285 | 5.173 | 4.903 | 4.187 | 4.805 | 4.102 | 3.895 |
+| Bench, VPC | 0.022 | 0.025 | 0.013 | 0.015 | 0.013 | 0.015 | 0.012 |
+
+| Read of 1111 after 0000, VDD (pJ) | Before | 1 | 2 | 3 | 4 | 5 | 8 |
+|---|---|---|---|---|---|---|---|
+| gr_seq | 0.804 | 0.804 | 0.804 | 0.804 | 0.804 | 0.804 | 0.623 |
+| gr_array | 0.235 | 0.241 | 0.201 | 0.198 | 0.194 | 0.193 | 0.191 |
+| gr_rowdec | 0.374 | 0.374 | 0.365 | 0.365 | 0.299 | 0.298 | 0.300 |
+| gr_coldec | 1.676 | 1.675 | 1.174 | 1.177 | 1.109 | 1.111 | 1.116 |
+| gr_wassist | 0.017 | 0.004 | 0.012 | 0.032 | 0.014 | 0.034 | 0.034 |
+| gr_timer | 0.339 | 0.329 | 0.334 | 0.338 | 0.337 | 0.338 | 0.253 |
+| gr_sense, four slices | 1.120 | 1.112 | 1.123 | 1.120 | 1.120 | 1.120 | 1.116 |
+| gr_wdrv, four slices | 0.036 | 0.036 | 0.036 | 0.036 | 0.036 | 0.036 | 0.036 |
+| Bench, VDD | 4.600 | 4.576 | 4.047 | 4.068 | 3.910 | 3.927 | 3.664 |
+| Bench, VPC | 0.250 | 0.250 | 0.206 | 0.206 | 0.199 | 0.199 | 0.200 |
+
+| VPC drawn (pJ) | Before | 1 | 2 | 3 | 4 | 5 | 8 |
+|---|---|---|---|---|---|---|---|
+| Read of 0000 after 1111, gr_sense, four slices | 0.524 | 0.524 | 0.464 | 0.464 | 0.456 | 0.456 | 0.456 |
+| Read of 0000 after 1111, gr_array | 0.097 | 0.097 | 0.064 | 0.065 | 0.056 | 0.057 | 0.057 |
+| Read of 0000 after 1111, gr_wassist | 0.000 | 0.000 | 0.000 | 0.001 | 0.000 | 0.001 | 0.000 |
+| Write of 1111 over 0000, gr_sense, four slices | 0.004 | 0.004 | 0.004 | 0.004 | 0.004 | 0.004 | 0.004 |
+| Write of 1111 over 0000, gr_array | 0.035 | 0.034 | 0.022 | 0.022 | 0.029 | 0.024 | 0.023 |
+| Write of 1111 over 0000, gr_wassist | 0.004 | 0.006 | 0.002 | 0.002 | 0.002 | 0.002 | 0.001 |
+| Read of 1111 after 0000, gr_sense, four slices | 0.212 | 0.212 | 0.177 | 0.177 | 0.176 | 0.176 | 0.176 |
+| Read of 1111 after 0000, gr_array | 0.063 | 0.063 | 0.033 | 0.033 | 0.029 | 0.029 | 0.028 |
+| Read of 1111 after 0000, gr_wassist | 0.000 | 0.000 | 0.000 | 0.001 | 0.000 | 0.001 | 0.000 |
+
+### The rows of each attempt
+
+| Attempt | Write and hold rows | write_disturb (200 mV) | Disturb at ff, 85 C, VPC 0.76 V | Standby at ff (2 uA) |
+|---|---|---|---|---|
+| Before | met | 101.9 mV (CI run) | 142.2 mV | 0.658 uA (CI run) |
+| 1 | met | 112.5 mV | 217.8 mV | 0.658 uA |
+| 2 | met | 104.6 mV | 119.6 mV | not measured: the run was stopped by the machine's memory limit |
+| 3 | met | 140.3 mV | 223.2 mV | 0.869 uA |
+| 4 | met | 107.5 mV | 173.0 mV | 0.658 uA |
+| 5 | met | 112.6 mV | 162.9 mV | 0.866 uA |
+| 8 | met | 80.5 mV | 111.8 mV | 0.724 uA |
+
+Attempt 1 saved only 0.11 pJ, a tenth of the gap. Most of a QB node is not I1's pull-up gate, which sits near depletion while QB follows the supply from VDD to VPC, but I1's pull-down gate in inversion, the drains of I2 and the local wire. The shorter pull-up let a held 0 rise to 218 mV at ff, 85 C with VPC at 0.76 V, and cut the slack of a written 0 at ss, -40 C from 33.2 to 23.7 ns, so it was not kept.
+
+Attempt 3 raised the swing of the held 0s of the written half at the pulse end. In the waveforms of the write bench at ff, 85 C, VPC 0.76 V, the lower supply rose from 0.76 to 1.45 V in 0.37 ns at 216.8 ns, and Q of the 0s in rows 1 to 7 of column 0 rose with it from 0.04 to 0.24 V, through the channel of I2's pull-up, whose gate is Q and whose source is the supply. The head device had been sized for the whole column and now restored half the load. At 0.75 um the return takes as long as before, and the swing fell to 163 mV there (attempt 5) and 112 mV once the drop devices were narrowed (attempt 8).
+
+The split of attempts 3 and 5 first raised the standby current at ff from 0.658 to 0.87 uA, all of it in the state where every cell holds 0 (0.229 to 0.448 uA on the narrow cell). The eight halves each had the 4 um lvt drop device of a whole column, and it leaks from the supply at VDD into VPC. At 2 um the drop still reaches VPC, since the half has half the load, and standby fell to 0.724 uA (attempt 8).
+
+Attempt 7 cut the sequencer's write share by about 0.25 pJ with attempt 6, but raised gr_wassist's by 0.08 pJ. With their gates at VDD the long pair stays in inversion, and its channel charge now swings with the timer node. The pulse end moved by under 0.3 ns at every corner of the write bench.
+
+The timer of attempt 8 fires SAE earlier at ss than before (7.59 ns access at 85 C against 8.65 ns in the CI run of 5557edb), because the L 2.0 pull-down gives more than half the current of L 1.0. The split at ss over five mismatch samples a temperature was 131.8 mV at worst at -40 C and 145.1 mV at 85 C, and split_skewed 154.7 mV at fs, -40 C at worst of its four runs (design runs, against 60 mV).
+
+## Where it goes now
+
+The read of 0000 after 1111 is now the costliest access. Its largest shares are gr_coldec (1.09 pJ, the select, its complement, the reference select and reference enable of the idle half), the four sense slices (1.00 pJ from VDD and 0.46 pJ from VPC), the sequencer (0.79 pJ) and gr_rowdec and gr_timer (0.29 and 0.26 pJ). The write's largest shares are the sequencer (1.06 pJ), the assist (1.04 pJ) and gr_coldec (0.88 pJ).
+
+## Floor
+
+The nets that an access must swing set a floor under the array's part of it. We estimated it from the gate areas of spice/gr_cell.sp and spice/gr_array.sp at 8.3 fF/um2 and from the extracted wiring of the present layout, at tt, 1.8 V.
+
+| Net | Devices | Wire, present layout | Energy an access |
 |---|---|---|---|
-| gr_seq | 0.94 | 1.29 | 0.78 |
-| gr_rowdec | 0.35 | 0.34 | 0.37 |
-| gr_coldec | 1.73 | 1.20 | 1.69 |
-| gr_wassist | 0.00 | 1.63 | 0.02 |
-| gr_array | 0.00 | 0.11 | 0.23 |
-| gr_timer | 0.35 | 0.02 | 0.35 |
-| gr_sense, four slices | 0.94 | 0.03 | 1.06 |
-| gr_wdrv, four slices | 0.04 | 0.59 | 0.04 |
-| Bench figure, VDD | 4.35 | 5.22 | 4.52 |
-| Bench figure, VPC | 0.60 | 0.08 | 0.25 |
+| Select CSB and its complement CS | 64 access gate pairs and 16 switch and hold gates, about 140 fF | 90 to 99 fF and 21 to 25 fF | about 0.85 pJ |
+| Reference select and enable of the idle half (reads) | 4 switch and hold gates, about 10 fF | 68 to 69 fF and 29 fF | about 0.35 pJ |
+| Word-line | 16 pass drains and 4 access gates, about 15 fF | 15 fF | about 0.10 pJ |
+| Column supply of the written half (writes) | 28 QB nodes of held 0s at about 10 fF each and 32 pull-up sources | 37 to 51 fF | about 0.6 pJ for the 1 V drop |
 
-## Where the write goes
-
-Most of gr_wassist's share is the column supply coming back to VDD at the end of the assist pulse. With the estimated loads that step alone took 1.26 pJ, between 18 and 30 ns after the clock edge, and the re-arm of the pulse timer and the supply switch drivers took another 0.23 pJ when WE fell. The charge behind the first figure is about 0.7 pC for a 1.0 V step, so the supply carries about 0.7 pF. Only 45 fF of that is wire. The rest is the QB nodes of the 60 half-selected cells that hold '0': each QB follows the column supply down through I2's lvt pull-up, which is on while Q is low, and each carries the gates of I1, whose 0.42/2 pull-up is most of it. The energy therefore follows the depth of the drop, not the length of the pulse, and gr_array's own share is only 0.11 pJ.
-
-gr_coldec's share is the select net of the accessed group, its complement and, on reads, the reference select and reference enable of the idle half. With the extracted loads each of these swings about 0.1 to 0.25 pF rail to rail once per access, and the select alone carries 64 cells' access gate devices besides its wire. gr_wdrv's share is the four data-lines and bit-lines driven from VPC to VDD and the gates of the drivers.
-
-## What would bring the write under 4 pJ
-
-Nothing in gr_coldec, gr_wassist, gr_rowdec or gr_wdrv was changed for energy, because no change there that keeps the write rows comes near the gap. With the estimated loads the write needs 0.31 pJ less, and with the extracted loads 1.27 pJ less, while these four blocks draw 3.76 pJ of the 5.30 pJ write. The candidates, with the saving estimated from the tables above and none of them built:
-
-| Change | Saving at tt (pJ) | Cost |
-|---|---|---|
-| Pulse timer of gr_wassist on a short WE switch below a long starve device whose gate is at VDD, with a smaller capacitor | about 0.1 (0.16 of WE gate load in gr_seq's share, less the starve device's channel) | the pulse must be retuned at every corner, and the write rows rerun with 40 samples |
-| Shallower column supply drop at tt and ff only | up to 0.5 for a 0.6 V drop in place of 1.0 V | no circuit here sets the depth by corner; the write at fs and ss, -40 C needs the full drop |
-| Shorter I1 pull-up in gr_cell | in proportion to its gate area, most of the 0.7 pF | the hold of a '0' on the written column, which set its 2 um length |
-| Column supply split by rows | in proportion to the cells left out | a change of gr_array and its layout |
-
-The reads with the extracted loads (4.97 and 4.80 pJ) are over the limit as well, and gr_coldec's part of them is the charge of those select and reference nets.
+A select's devices outweigh its wire, and the wire left would shrink only with a shorter column. The select's share of the wire is 32 fF at the least for 16 rows of 4.98 um in four slices and one bus across them, at 0.1 fF/um. The floor of these nets is therefore about 1.2 pJ for a read and 1.5 pJ for a write, against the 4 pJ limit. The rest of an access is the sequencer, the sense slices, the timer and the write drivers, which do not follow the pitch.

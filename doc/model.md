@@ -39,4 +39,4 @@ tests/model.test checks the measurements of meas/model.tcl on synthetic waveform
 
 The first energy bench of the model counted the read of 1111 after 0000 as a read of 0000. In the RTL the enables and the clock-gated address registers change on the same clock edge, and the energy block read the stored word at the rising edge of RDEN, before the address register had taken the new address, so it saw the previous access's word. The model now takes the address and the stored word 1 ps after an enable rises, and tests/model.test checks each access's energy against the equations with round capacitances, where the miscounted read gave 0.6305 pJ against 0.6657 pJ.
 
-The planted timer fault was first drawn with the capacitor 10 um square. At ss the reads of a '0' then failed outright, because the reference side had discharged as well by the time SAE fired, so the core bench gave no access time and the row had no figure. At 9 um square the access moves to 13.08 ns with every read right, and that is the planted fault.
+The planted timer fault was first drawn with the capacitor 10 um square. At ss the reads of a '0' then failed outright, because the reference side had discharged as well by the time SAE fired, so the core bench gave no access time and the row had no figure. At 9 um square the access moves to 13.08 ns with every read right, and that is the planted fault. Once the timer was halved to a 3.5 um capacitor with an L 2.0 pull-down, the same ratio of area (6.3 um square) broke the reads of a '0' at ss again, in the transistor energy deck of the model bench. The planted fault is now the enable delay of gr_coldec, whose starved NMOS is drawn 19 um long in place of 2.25 um. It delays the selects, the timer and SAE together, so every read stays right, and at ss the model's access moves to 12.98 ns (design run).

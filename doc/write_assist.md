@@ -8,7 +8,7 @@ We swept a half cell (QB forced, DC levels against I2's threshold) over 48 sizin
 
 ## The fix
 
-I2's pull-up now sits on a column supply VCS. There is one per select group (the four columns that share a CSB net, 64 cells). gr_wassist holds VCS at VDD, and pulls it to VPC while WE and that group's CS are both high, so only the written column sees it. For the cell being written, QB then starts at VPC, which leaves I1's pull-down with only VPC on its gate, and I2's threshold falls to 0.2 to 0.6 V. The write of a '1' clears the assisted threshold by 0.5 V or more.
+I2's pull-up now sits on a column supply VCS. There is one per select group and half of the rows (the four columns that share a CSB net, rows 0 to 7 on VCSL and rows 8 to 15 on VCSU, 32 cells each), and RA3 picks the half. gr_wassist holds VCS at VDD, and pulls it to VPC while WE and that group's CS are both high, so only the written column sees it. For the cell being written, QB then starts at VPC, which leaves I1's pull-down with only VPC on its gate, and I2's threshold falls to 0.2 to 0.6 V. The write of a '1' clears the assisted threshold by 0.5 V or more.
 
 The read path is untouched, because VCS stays at VDD on reads. We could therefore make I1's pull-down long (L 1 um), which keeps the read current at 15 to 40 uA. At that current the data-line split stays usable for about a nanosecond or more, so the timer's replica tracking is not stretched.
 
