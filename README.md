@@ -108,7 +108,7 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty 
 | reset_in_write | 0 bits | 0 | fs | extracted array | CI run |
 | bank_errors (signoff/gr_bank.toml) | 0 bits | 0 | tt, ss -40 C | extracted arrays | CI run |
 | bank_idle_enable | 100 mV | 1.73 mV at most | tt | extracted arrays | CI run |
-| bank_energy | 4.4 pJ | 5.73 pJ (not met), write of 1111 over 0000 | tt | extracted arrays | CI run |
+| bank_energy | 4.4 pJ | 4.64 pJ (not met), first read of 1111; write of 1111 over 0000 4.39 pJ | tt | extracted arrays | design run |
 | bank_standby | 8 uA | 2.63 uA, every cell 1 | ff, 1.98 V, 85 C | extracted arrays | CI run |
 | bitline_cap (signoff/gr_array.toml) | 21 fF | 19.22, 19.40 and 18.59 fF | tt, ss, ff | extracted | CI run |
 | model_energy | 15 % | 8.68 % at worst, 5.81 to 8.68 % at the five corners (model 4.89 pJ against 5.31 pJ at tt) | fs (every corner) | model against extracted array | CI run |

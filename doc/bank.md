@@ -88,7 +88,7 @@ The bank has a configuration of its own, signoff/gr_bank.toml, which `make check
 |---|---|---|---|
 | bank_errors | 0 bits | tt, ss -40 C | the bank adds logic around unchanged cores |
 | bank_idle_enable | 100 mV | tt, ss -40 C | an idle array's enables must keep its gates off, the bound of isolation_gate |
-| bank_energy | 4.4 pJ | tt | the specification's 4 pJ with 10 % for the three more sequencers and the multiplexer; missed at 5.73 pJ with the macro's own energy, and listed in signoff/pending |
+| bank_energy | 4.4 pJ | tt | the specification's 4 pJ with 10 % for the three more sequencers and the multiplexer; missed at 5.73 pJ on the first layout and at 4.64 pJ on the present one (design run), and listed in signoff/pending |
 | bank_standby | 8 uA | ff, 1.98 V, 85 C | four macros' worth of leaking devices |
 
 ## Not modelled
