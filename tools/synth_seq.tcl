@@ -36,9 +36,9 @@ yosys abc -liberty $liberty {*}$avoid
 
 # Kit buffers on the outputs that gates drive, so the core sees kit edges.
 # A register output leaves straight from its flop, whose output stage drives
-# even CA1 (about 26 fF) about as fast as the flop and a buf_2 did. WE (about
-# 54 fF of assist timer gates), DLPRE (15 fF) and the Q of a bank, which
-# leaves the macro, keep a buf_2. The other enables see under 10 fF, where a
+# even CA1 (about 26 fF) about as fast as the flop and a buf_2 did. WE (the
+# assist, the decoder's write wait and four write drivers), DLPRE (15 fF) and
+# the Q of a bank, which leaves the macro, keep a buf_2. The other enables see under 10 fF, where a
 # buf_1 draws less and opens WLE about 20 ps later at ss, 85 C.
 yosys iopadmap -outpad sky130_fd_sc_hd__buf_1 A:X -bits -ignore sky130_fd_sc_hd__dfxtp_1 Q
 yosys chtype -set sky130_fd_sc_hd__buf_2 w:WE* w:DLPRE* w:Q* %u %u %ci1 t:sky130_fd_sc_hd__buf_1 %i

@@ -81,6 +81,8 @@ The shares below come from `make energy-shares` in the checkout of each attempt.
 
 ### The rows of each attempt
 
+The figures are design runs unless marked.
+
 | Attempt | Write and hold rows | write_disturb (200 mV) | Disturb at ff, 85 C, VPC 0.76 V | Standby at ff (2 uA) |
 |---|---|---|---|---|
 | Before | met | 101.9 mV (CI run) | 142.2 mV | 0.658 uA (CI run) |
@@ -91,15 +93,15 @@ The shares below come from `make energy-shares` in the checkout of each attempt.
 | 5 | met | 112.6 mV | 162.9 mV | 0.866 uA |
 | 8 | met | 80.5 mV | 111.8 mV | 0.724 uA |
 
-Attempt 1 saved only 0.11 pJ, a tenth of the gap. Most of a QB node is not I1's pull-up gate, which sits near depletion while QB follows the supply from VDD to VPC, but I1's pull-down gate in inversion, the drains of I2 and the local wire. The shorter pull-up let a held 0 rise to 218 mV at ff, 85 C with VPC at 0.76 V, and cut the slack of a written 0 at ss, -40 C from 33.2 to 23.7 ns, so it was not kept.
+Attempt 1 saved only 0.11 pJ, a tenth of the gap, so I1's pull-up gate is a small part of a QB node. It sits near depletion while QB follows the supply from VDD to VPC. By our estimate the rest is I1's pull-down gate in inversion, the drains of I2 and the local wire. The shorter pull-up let a held 0 rise to 218 mV at ff, 85 C with VPC at 0.76 V, and cut the slack of a written 0 at ss, -40 C from 33.2 to 23.7 ns, so it was not kept.
 
-Attempt 3 raised the swing of the held 0s of the written half at the pulse end. In the waveforms of the write bench at ff, 85 C, VPC 0.76 V, the lower supply rose from 0.76 to 1.45 V in 0.37 ns at 216.8 ns, and Q of the 0s in rows 1 to 7 of column 0 rose with it from 0.04 to 0.24 V, through the channel of I2's pull-up, whose gate is Q and whose source is the supply. The head device had been sized for the whole column and now restored half the load. At 0.75 um the return takes as long as before, and the swing fell to 163 mV there (attempt 5) and 112 mV once the drop devices were narrowed (attempt 8).
+Attempt 3 raised the swing of the held 0s of the written half at the pulse end. In the waveforms of the write bench at ff, 85 C, VPC 0.76 V, the lower supply rose from 0.76 to 1.45 V in 0.37 ns at 216.8 ns, and Q of the 0s in rows 1 to 7 of column 0 rose with it from 0.04 to 0.24 V, through the channel of I2's pull-up, whose gate is Q and whose source is the supply. The head device had been sized for the whole column and now restored half the load. At 0.75 um the half returns about as slowly as the whole column did through 1.5 um, and the swing fell to 163 mV there (attempt 5) and 112 mV once the drop devices were narrowed (attempt 8).
 
 The split of attempts 3 and 5 first raised the standby current at ff from 0.658 to 0.87 uA, all of it in the state where every cell holds 0 (0.229 to 0.448 uA on the narrow cell). The eight halves each had the 4 um lvt drop device of a whole column, and it leaks from the supply at VDD into VPC. At 2 um the drop still reaches VPC, since the half has half the load, and standby fell to 0.724 uA (attempt 8).
 
-Attempt 7 cut the sequencer's write share by about 0.25 pJ with attempt 6, but raised gr_wassist's by 0.08 pJ. With their gates at VDD the long pair stays in inversion, and its channel charge now swings with the timer node. The pulse end moved by under 0.3 ns at every corner of the write bench.
+Attempt 7 cut the sequencer's write share by about 0.25 pJ with attempt 6, but raised gr_wassist's by 0.08 pJ. We take this to be the long pair's channel, which stays in inversion with its gates at VDD and now swings with the timer node. We did not measure it apart. The pulse end moved by under 0.3 ns at every corner of the write bench.
 
-The timer of attempt 8 fires SAE earlier at ss than before (7.59 ns access at 85 C against 8.65 ns in the CI run of 5557edb), because the L 2.0 pull-down gives more than half the current of L 1.0. The split at ss over five mismatch samples a temperature was 131.8 mV at worst at -40 C and 145.1 mV at 85 C, and split_skewed 154.7 mV at fs, -40 C at worst of its four runs (design runs, against 60 mV).
+The timer of attempt 8 fires SAE earlier at ss than before (7.59 ns access at 85 C against 8.65 ns in the CI run of 5557edb), so the L 2.0 pull-down gives more than half the current of the L 1.0 one. The split at ss over five mismatch samples a temperature was 131.8 mV at worst at -40 C and 145.1 mV at 85 C, and split_skewed 154.7 mV at fs, -40 C at worst of its four runs (design runs, against 60 mV).
 
 ## Where it goes now
 
@@ -116,4 +118,4 @@ The nets that an access must swing set a floor under the array's part of it. We 
 | Word-line | 16 pass drains and 4 access gates, about 15 fF | 15 fF | about 0.10 pJ |
 | Column supply of the written half (writes) | 28 QB nodes of held 0s at about 10 fF each and 32 pull-up sources | 37 to 51 fF | about 0.6 pJ for the 1 V drop |
 
-A select's devices outweigh its wire, and the wire left would shrink only with a shorter column. The select's share of the wire is 32 fF at the least for 16 rows of 4.98 um in four slices and one bus across them, at 0.1 fF/um. The floor of these nets is therefore about 1.2 pJ for a read and 1.5 pJ for a write, against the 4 pJ limit. The rest of an access is the sequencer, the sense slices, the timer and the write drivers, which do not follow the pitch.
+A select's devices outweigh its wire, and the wire left would shrink only with a shorter column. At about 0.1 fF/um a select needs some 40 fF of wire at the least, for 16 rows of 4.98 um in each of four slices and one bus track across them, against the 90 to 99 fF drawn. With that wire the floor of these nets is about 1.1 pJ for a read and 1.4 pJ for a write, and with the present wire about 1.3 and 1.55 pJ, against the 4 pJ limit. The rest of an access is the sequencer, the sense slices, the timer and the write drivers, which do not follow the pitch.
