@@ -81,8 +81,8 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty 
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| pattern | 0 bit errors | 0 | tt, ss, ff, sf, fs | extracted array | CI run |
-| pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run |
+| pattern | 0 bit errors | 0 at tt, ss, ff and sf; 4 at fs (not met: word 13 read 1111 in place of 0000, doc/pattern_fs.md) | tt, ss, ff, sf, fs | extracted array | CI run of f722399 |
+| pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run of f722399 |
 | isolation | 50 mV | 7.83, 28.64, 11.24, 27.91 and 36.91 mV | tt, ss, ff, sf, fs | extracted array | CI run |
 | isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run |
 | isolation_gate | 100 mV | 1.36 mV at most | ff | extracted array | CI run |
@@ -185,6 +185,7 @@ The decks run with gear at the default tolerances and no step guard (doc/ci_time
 - doc/pattern_tt.md: half-selected '0's lost at tt, and an address bit missed at ff, both by the solver
 - doc/convergence.md: the macro decks at tolerances ten times tighter
 - doc/energy.md: the access energy by block
+- doc/pattern_fs.md: the word read wrong at fs on the narrow cell
 - doc/datasheet.md: the datasheet, with its plots drawn by `make plots` (gnuplot, Debian package gnuplot-nox)
 - doc/model.md: the real-number model, its equations and its block benches
 - doc/bank.md: the 1 kbit bank of four cores

@@ -36,7 +36,7 @@ The earlier attempts, the d_cosim sequencer at the default trtol and the copies 
 
 ## The whole CI against its hour
 
-The landing CI run of commit 0a84434 took 4915 s on a clean machine. The sign-off is bound by CPU, not by its longest deck. Counted from one run of each deck alone (design runs of commit 0a84434, one core each) and the number of runs that the rows ask for, the gurnard_ram configuration needs about 600 minutes of CPU, which is 75 minutes on eight cores before any deck waits for another.
+The landing CI run of commit 0a84434 took 4915 s on a clean machine. The landing run of a9e2e0e, which added the bank, model, logic and flow benches, took 6496 s. The sign-off is bound by CPU, not by its longest deck. Counted from one run of each deck alone (design runs of commit 0a84434, one core each) and the number of runs that the rows ask for, the gurnard_ram configuration needs about 600 minutes of CPU, which is 75 minutes on eight cores before any deck waits for another.
 
 | Bench | Runs | CPU a run, alone | CPU in all |
 |---|---|---|---|
