@@ -89,12 +89,12 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty 
 | assist_gate_lift | 200 mV | 8.65 mV at most | tt | extracted array | CI run |
 | access | 12 ns | 7.20 ns (CLK to WLE 1.09 ns, access gate to SAE 2.80 ns) | ss, -40 C | extracted array | design run |
 | access | 12 ns | 7.59 ns | ss, 85 C | extracted array | design run |
-| energy | 4 pJ | 3.98 pJ, read of 0000 after 1111; write of 1111 over 0000 3.91 pJ, read of 1111 after 0000 3.86 pJ | tt | extracted array | design run |
+| energy | 4 pJ | 3.98 pJ, read of 0000 after 1111; write of 1111 over 0000 3.91 pJ, read of 1111 after 0000 3.86 pJ | tt | extracted array | design run and CI run of f722399 |
 | energy_errors | 0 bits | 0 | tt | extracted array | design run |
 | standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | design run |
-| split | 60 mV | 131.8 mV, worst of 10 samples (5 at each temperature); 162.9 mV over 80 samples in the CI run of the first layout | ss, -40 C | extracted array | design run |
+| split | 60 mV | 121.1 mV, worst of 80 samples (40 at each temperature; 138.6 mV at 85 C) | ss, -40 C | extracted array | CI run of f722399 |
 | split_skewed | 60 mV | 154.7 mV at worst, of four runs from 154.7 to 192.5 mV | fs, -40 C (sf and fs, -40 and 85 C) | extracted array | design run |
-| offset | 12 mV sigma | 8.15 mV over 40 samples, data-lines at the level of a read | tt | schematic | CI run |
+| offset | 12 mV sigma | 8.05 mV over 40 samples (population sigma of the runs), data-lines at the level of a read | tt | schematic | runs of the CI run of f722399 |
 | offset_ss | 12 mV sigma | 8.64 and 8.65 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run |
 | standby (stretch) | 0.5 uA | 0.724 uA (missed) | ff | extracted array | design run |
 | retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | extracted array | CI run |
