@@ -462,24 +462,13 @@ proc track_rect {name x1 x2} {
     rect m3 $x1 [expr {$y - $track_w / 2}] $x2 [expr {$y + $track_w / 2}]
 }
 
-# Drop a metal2 line of width w from y_top to a track and connect it with via2
-proc drop {x_line y_top name {w 0.26}} {
+# Run a metal2 line of width w from y_end to a track, above or below it, and connect it with via2
+proc drop {x_line y_end name {w 0.26}} {
     global track_y track_end
     set y $track_y($name)
-    rect m2 [expr {$x_line - $w / 2}] [expr {$y - 0.185}] [expr {$x_line + $w / 2}] $y_top
-    rect m2 [expr {$x_line - 0.14}] [expr {$y - 0.185}] [expr {$x_line + 0.14}] [expr {$y + 0.185}]
-    rect via2 [expr {$x_line - 0.14}] [expr {$y - 0.14}] [expr {$x_line + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x_line - 0.20}] [expr {$y - 0.20}] [expr {$x_line + 0.20}] [expr {$y + 0.20}]
-    if {$x_line + 0.20 > $track_end($name)} {
-        set track_end($name) [expr {$x_line + 0.20}]
-    }
-}
-
-# Raise a metal2 line from y_bottom to a track above the array
-proc rise {x_line y_bottom name} {
-    global track_y track_end line_w
-    set y $track_y($name)
-    rect m2 [expr {$x_line - $line_w / 2}] $y_bottom [expr {$x_line + $line_w / 2}] [expr {$y + 0.185}]
+    set low [expr {min($y_end, $y - 0.185)}]
+    set high [expr {max($y_end, $y + 0.185)}]
+    rect m2 [expr {$x_line - $w / 2}] $low [expr {$x_line + $w / 2}] $high
     rect m2 [expr {$x_line - 0.14}] [expr {$y - 0.185}] [expr {$x_line + 0.14}] [expr {$y + 0.185}]
     rect via2 [expr {$x_line - 0.14}] [expr {$y - 0.14}] [expr {$x_line + 0.14}] [expr {$y + 0.14}]
     rect m3 [expr {$x_line - 0.20}] [expr {$y - 0.20}] [expr {$x_line + 0.20}] [expr {$y + 0.20}]
@@ -498,7 +487,7 @@ for {set s 0} {$s < $slices} {incr s} {
             # The column supply steps left at the top of the switch, away from its enable line
             rect m2 [expr {$x + $vcs_drop_x - $line_w / 2}] -0.16 [expr {$x + $vcs_x + $line_w / 2}] 0
             drop [expr {$x + $vcs_drop_x}] -0.02 VCSL$j $line_w
-            rise [expr {$x + $vcs_x}] $top VCSU$j
+            drop [expr {$x + $vcs_x}] $top VCSU$j $line_w
         } else {
             set half [expr {$j == 4 ? "A" : "B"}]
             set select REF${half}B
