@@ -16,7 +16,7 @@ set P 3.80
 set rows 16
 
 # The column supplies are split between rows 7 and 8, with the upper half's bus above the array
-set lower_rows 8
+set lower_rows [expr {$rows / 2}]
 set slices 4
 
 # Metal2 lines of a column: select, bit-line, column supply

@@ -47,7 +47,7 @@ for {set c 0} {$c < $columns} {incr c} {
     puts $out ""
     puts $out "* column $c"
     for {set r 0} {$r < $rows} {incr r} {
-        set supply [expr {$r < 8 ? "VCSL$k" : "VCSU$k"}]
+        set supply [expr {$r < $rows / 2 ? "VCSL$k" : "VCSU$k"}]
         puts $out "xc${r}_$c BL$c WL$r CSB$k $supply VDD VSS gr_cell"
     }
     puts $out [mos xh$c BL$c CSB$k VPC VSS nfet_01v8 0.84 0.15 "holds and restores the bit-line to VPC"]
