@@ -47,262 +47,264 @@ xload3 q3 vpin 0 gr_qload
 * Slices 0 and 2 start with every cell at 0 and write a 1 into row 5, slices 1 and 3 the reverse,
 * so the other 15 cells of each written column hold the opposite of the value written. The second
 * write reverses row 5. Columns 0, 4, 8 and 12 share select 0 and column supply 0.
-.ic v(xcore.xarray.xc0_0_q)=0 v(xcore.xarray.xc0_0_qb)={vdd}
-.ic v(xcore.xarray.xc1_0_q)=0 v(xcore.xarray.xc1_0_qb)={vdd}
-.ic v(xcore.xarray.xc2_0_q)=0 v(xcore.xarray.xc2_0_qb)={vdd}
-.ic v(xcore.xarray.xc3_0_q)=0 v(xcore.xarray.xc3_0_qb)={vdd}
-.ic v(xcore.xarray.xc4_0_q)=0 v(xcore.xarray.xc4_0_qb)={vdd}
-.ic v(xcore.xarray.xc5_0_q)=0 v(xcore.xarray.xc5_0_qb)={vdd}
-.ic v(xcore.xarray.xc6_0_q)=0 v(xcore.xarray.xc6_0_qb)={vdd}
-.ic v(xcore.xarray.xc7_0_q)=0 v(xcore.xarray.xc7_0_qb)={vdd}
-.ic v(xcore.xarray.xc8_0_q)=0 v(xcore.xarray.xc8_0_qb)={vdd}
-.ic v(xcore.xarray.xc9_0_q)=0 v(xcore.xarray.xc9_0_qb)={vdd}
-.ic v(xcore.xarray.xc10_0_q)=0 v(xcore.xarray.xc10_0_qb)={vdd}
-.ic v(xcore.xarray.xc11_0_q)=0 v(xcore.xarray.xc11_0_qb)={vdd}
-.ic v(xcore.xarray.xc12_0_q)=0 v(xcore.xarray.xc12_0_qb)={vdd}
-.ic v(xcore.xarray.xc13_0_q)=0 v(xcore.xarray.xc13_0_qb)={vdd}
-.ic v(xcore.xarray.xc14_0_q)=0 v(xcore.xarray.xc14_0_qb)={vdd}
-.ic v(xcore.xarray.xc15_0_q)=0 v(xcore.xarray.xc15_0_qb)={vdd}
-.ic v(xcore.xarray.xc0_1_q)=0 v(xcore.xarray.xc0_1_qb)={vdd}
-.ic v(xcore.xarray.xc1_1_q)=0 v(xcore.xarray.xc1_1_qb)={vdd}
-.ic v(xcore.xarray.xc2_1_q)=0 v(xcore.xarray.xc2_1_qb)={vdd}
-.ic v(xcore.xarray.xc3_1_q)=0 v(xcore.xarray.xc3_1_qb)={vdd}
-.ic v(xcore.xarray.xc4_1_q)=0 v(xcore.xarray.xc4_1_qb)={vdd}
-.ic v(xcore.xarray.xc5_1_q)=0 v(xcore.xarray.xc5_1_qb)={vdd}
-.ic v(xcore.xarray.xc6_1_q)=0 v(xcore.xarray.xc6_1_qb)={vdd}
-.ic v(xcore.xarray.xc7_1_q)=0 v(xcore.xarray.xc7_1_qb)={vdd}
-.ic v(xcore.xarray.xc8_1_q)=0 v(xcore.xarray.xc8_1_qb)={vdd}
-.ic v(xcore.xarray.xc9_1_q)=0 v(xcore.xarray.xc9_1_qb)={vdd}
-.ic v(xcore.xarray.xc10_1_q)=0 v(xcore.xarray.xc10_1_qb)={vdd}
-.ic v(xcore.xarray.xc11_1_q)=0 v(xcore.xarray.xc11_1_qb)={vdd}
-.ic v(xcore.xarray.xc12_1_q)=0 v(xcore.xarray.xc12_1_qb)={vdd}
-.ic v(xcore.xarray.xc13_1_q)=0 v(xcore.xarray.xc13_1_qb)={vdd}
-.ic v(xcore.xarray.xc14_1_q)=0 v(xcore.xarray.xc14_1_qb)={vdd}
-.ic v(xcore.xarray.xc15_1_q)=0 v(xcore.xarray.xc15_1_qb)={vdd}
-.ic v(xcore.xarray.xc0_2_q)=0 v(xcore.xarray.xc0_2_qb)={vdd}
-.ic v(xcore.xarray.xc1_2_q)=0 v(xcore.xarray.xc1_2_qb)={vdd}
-.ic v(xcore.xarray.xc2_2_q)=0 v(xcore.xarray.xc2_2_qb)={vdd}
-.ic v(xcore.xarray.xc3_2_q)=0 v(xcore.xarray.xc3_2_qb)={vdd}
-.ic v(xcore.xarray.xc4_2_q)=0 v(xcore.xarray.xc4_2_qb)={vdd}
-.ic v(xcore.xarray.xc5_2_q)=0 v(xcore.xarray.xc5_2_qb)={vdd}
-.ic v(xcore.xarray.xc6_2_q)=0 v(xcore.xarray.xc6_2_qb)={vdd}
-.ic v(xcore.xarray.xc7_2_q)=0 v(xcore.xarray.xc7_2_qb)={vdd}
-.ic v(xcore.xarray.xc8_2_q)=0 v(xcore.xarray.xc8_2_qb)={vdd}
-.ic v(xcore.xarray.xc9_2_q)=0 v(xcore.xarray.xc9_2_qb)={vdd}
-.ic v(xcore.xarray.xc10_2_q)=0 v(xcore.xarray.xc10_2_qb)={vdd}
-.ic v(xcore.xarray.xc11_2_q)=0 v(xcore.xarray.xc11_2_qb)={vdd}
-.ic v(xcore.xarray.xc12_2_q)=0 v(xcore.xarray.xc12_2_qb)={vdd}
-.ic v(xcore.xarray.xc13_2_q)=0 v(xcore.xarray.xc13_2_qb)={vdd}
-.ic v(xcore.xarray.xc14_2_q)=0 v(xcore.xarray.xc14_2_qb)={vdd}
-.ic v(xcore.xarray.xc15_2_q)=0 v(xcore.xarray.xc15_2_qb)={vdd}
-.ic v(xcore.xarray.xc0_3_q)=0 v(xcore.xarray.xc0_3_qb)={vdd}
-.ic v(xcore.xarray.xc1_3_q)=0 v(xcore.xarray.xc1_3_qb)={vdd}
-.ic v(xcore.xarray.xc2_3_q)=0 v(xcore.xarray.xc2_3_qb)={vdd}
-.ic v(xcore.xarray.xc3_3_q)=0 v(xcore.xarray.xc3_3_qb)={vdd}
-.ic v(xcore.xarray.xc4_3_q)=0 v(xcore.xarray.xc4_3_qb)={vdd}
-.ic v(xcore.xarray.xc5_3_q)=0 v(xcore.xarray.xc5_3_qb)={vdd}
-.ic v(xcore.xarray.xc6_3_q)=0 v(xcore.xarray.xc6_3_qb)={vdd}
-.ic v(xcore.xarray.xc7_3_q)=0 v(xcore.xarray.xc7_3_qb)={vdd}
-.ic v(xcore.xarray.xc8_3_q)=0 v(xcore.xarray.xc8_3_qb)={vdd}
-.ic v(xcore.xarray.xc9_3_q)=0 v(xcore.xarray.xc9_3_qb)={vdd}
-.ic v(xcore.xarray.xc10_3_q)=0 v(xcore.xarray.xc10_3_qb)={vdd}
-.ic v(xcore.xarray.xc11_3_q)=0 v(xcore.xarray.xc11_3_qb)={vdd}
-.ic v(xcore.xarray.xc12_3_q)=0 v(xcore.xarray.xc12_3_qb)={vdd}
-.ic v(xcore.xarray.xc13_3_q)=0 v(xcore.xarray.xc13_3_qb)={vdd}
-.ic v(xcore.xarray.xc14_3_q)=0 v(xcore.xarray.xc14_3_qb)={vdd}
-.ic v(xcore.xarray.xc15_3_q)=0 v(xcore.xarray.xc15_3_qb)={vdd}
-.ic v(xcore.xarray.xc0_4_q)={vdd} v(xcore.xarray.xc0_4_qb)=0
-.ic v(xcore.xarray.xc1_4_q)={vdd} v(xcore.xarray.xc1_4_qb)=0
-.ic v(xcore.xarray.xc2_4_q)={vdd} v(xcore.xarray.xc2_4_qb)=0
-.ic v(xcore.xarray.xc3_4_q)={vdd} v(xcore.xarray.xc3_4_qb)=0
-.ic v(xcore.xarray.xc4_4_q)={vdd} v(xcore.xarray.xc4_4_qb)=0
-.ic v(xcore.xarray.xc5_4_q)={vdd} v(xcore.xarray.xc5_4_qb)=0
-.ic v(xcore.xarray.xc6_4_q)={vdd} v(xcore.xarray.xc6_4_qb)=0
-.ic v(xcore.xarray.xc7_4_q)={vdd} v(xcore.xarray.xc7_4_qb)=0
-.ic v(xcore.xarray.xc8_4_q)={vdd} v(xcore.xarray.xc8_4_qb)=0
-.ic v(xcore.xarray.xc9_4_q)={vdd} v(xcore.xarray.xc9_4_qb)=0
-.ic v(xcore.xarray.xc10_4_q)={vdd} v(xcore.xarray.xc10_4_qb)=0
-.ic v(xcore.xarray.xc11_4_q)={vdd} v(xcore.xarray.xc11_4_qb)=0
-.ic v(xcore.xarray.xc12_4_q)={vdd} v(xcore.xarray.xc12_4_qb)=0
-.ic v(xcore.xarray.xc13_4_q)={vdd} v(xcore.xarray.xc13_4_qb)=0
-.ic v(xcore.xarray.xc14_4_q)={vdd} v(xcore.xarray.xc14_4_qb)=0
-.ic v(xcore.xarray.xc15_4_q)={vdd} v(xcore.xarray.xc15_4_qb)=0
-.ic v(xcore.xarray.xc0_5_q)={vdd} v(xcore.xarray.xc0_5_qb)=0
-.ic v(xcore.xarray.xc1_5_q)={vdd} v(xcore.xarray.xc1_5_qb)=0
-.ic v(xcore.xarray.xc2_5_q)={vdd} v(xcore.xarray.xc2_5_qb)=0
-.ic v(xcore.xarray.xc3_5_q)={vdd} v(xcore.xarray.xc3_5_qb)=0
-.ic v(xcore.xarray.xc4_5_q)={vdd} v(xcore.xarray.xc4_5_qb)=0
-.ic v(xcore.xarray.xc5_5_q)={vdd} v(xcore.xarray.xc5_5_qb)=0
-.ic v(xcore.xarray.xc6_5_q)={vdd} v(xcore.xarray.xc6_5_qb)=0
-.ic v(xcore.xarray.xc7_5_q)={vdd} v(xcore.xarray.xc7_5_qb)=0
-.ic v(xcore.xarray.xc8_5_q)={vdd} v(xcore.xarray.xc8_5_qb)=0
-.ic v(xcore.xarray.xc9_5_q)={vdd} v(xcore.xarray.xc9_5_qb)=0
-.ic v(xcore.xarray.xc10_5_q)={vdd} v(xcore.xarray.xc10_5_qb)=0
-.ic v(xcore.xarray.xc11_5_q)={vdd} v(xcore.xarray.xc11_5_qb)=0
-.ic v(xcore.xarray.xc12_5_q)={vdd} v(xcore.xarray.xc12_5_qb)=0
-.ic v(xcore.xarray.xc13_5_q)={vdd} v(xcore.xarray.xc13_5_qb)=0
-.ic v(xcore.xarray.xc14_5_q)={vdd} v(xcore.xarray.xc14_5_qb)=0
-.ic v(xcore.xarray.xc15_5_q)={vdd} v(xcore.xarray.xc15_5_qb)=0
-.ic v(xcore.xarray.xc0_6_q)={vdd} v(xcore.xarray.xc0_6_qb)=0
-.ic v(xcore.xarray.xc1_6_q)={vdd} v(xcore.xarray.xc1_6_qb)=0
-.ic v(xcore.xarray.xc2_6_q)={vdd} v(xcore.xarray.xc2_6_qb)=0
-.ic v(xcore.xarray.xc3_6_q)={vdd} v(xcore.xarray.xc3_6_qb)=0
-.ic v(xcore.xarray.xc4_6_q)={vdd} v(xcore.xarray.xc4_6_qb)=0
-.ic v(xcore.xarray.xc5_6_q)={vdd} v(xcore.xarray.xc5_6_qb)=0
-.ic v(xcore.xarray.xc6_6_q)={vdd} v(xcore.xarray.xc6_6_qb)=0
-.ic v(xcore.xarray.xc7_6_q)={vdd} v(xcore.xarray.xc7_6_qb)=0
-.ic v(xcore.xarray.xc8_6_q)={vdd} v(xcore.xarray.xc8_6_qb)=0
-.ic v(xcore.xarray.xc9_6_q)={vdd} v(xcore.xarray.xc9_6_qb)=0
-.ic v(xcore.xarray.xc10_6_q)={vdd} v(xcore.xarray.xc10_6_qb)=0
-.ic v(xcore.xarray.xc11_6_q)={vdd} v(xcore.xarray.xc11_6_qb)=0
-.ic v(xcore.xarray.xc12_6_q)={vdd} v(xcore.xarray.xc12_6_qb)=0
-.ic v(xcore.xarray.xc13_6_q)={vdd} v(xcore.xarray.xc13_6_qb)=0
-.ic v(xcore.xarray.xc14_6_q)={vdd} v(xcore.xarray.xc14_6_qb)=0
-.ic v(xcore.xarray.xc15_6_q)={vdd} v(xcore.xarray.xc15_6_qb)=0
-.ic v(xcore.xarray.xc0_7_q)={vdd} v(xcore.xarray.xc0_7_qb)=0
-.ic v(xcore.xarray.xc1_7_q)={vdd} v(xcore.xarray.xc1_7_qb)=0
-.ic v(xcore.xarray.xc2_7_q)={vdd} v(xcore.xarray.xc2_7_qb)=0
-.ic v(xcore.xarray.xc3_7_q)={vdd} v(xcore.xarray.xc3_7_qb)=0
-.ic v(xcore.xarray.xc4_7_q)={vdd} v(xcore.xarray.xc4_7_qb)=0
-.ic v(xcore.xarray.xc5_7_q)={vdd} v(xcore.xarray.xc5_7_qb)=0
-.ic v(xcore.xarray.xc6_7_q)={vdd} v(xcore.xarray.xc6_7_qb)=0
-.ic v(xcore.xarray.xc7_7_q)={vdd} v(xcore.xarray.xc7_7_qb)=0
-.ic v(xcore.xarray.xc8_7_q)={vdd} v(xcore.xarray.xc8_7_qb)=0
-.ic v(xcore.xarray.xc9_7_q)={vdd} v(xcore.xarray.xc9_7_qb)=0
-.ic v(xcore.xarray.xc10_7_q)={vdd} v(xcore.xarray.xc10_7_qb)=0
-.ic v(xcore.xarray.xc11_7_q)={vdd} v(xcore.xarray.xc11_7_qb)=0
-.ic v(xcore.xarray.xc12_7_q)={vdd} v(xcore.xarray.xc12_7_qb)=0
-.ic v(xcore.xarray.xc13_7_q)={vdd} v(xcore.xarray.xc13_7_qb)=0
-.ic v(xcore.xarray.xc14_7_q)={vdd} v(xcore.xarray.xc14_7_qb)=0
-.ic v(xcore.xarray.xc15_7_q)={vdd} v(xcore.xarray.xc15_7_qb)=0
-.ic v(xcore.xarray.xc0_8_q)=0 v(xcore.xarray.xc0_8_qb)={vdd}
-.ic v(xcore.xarray.xc1_8_q)=0 v(xcore.xarray.xc1_8_qb)={vdd}
-.ic v(xcore.xarray.xc2_8_q)=0 v(xcore.xarray.xc2_8_qb)={vdd}
-.ic v(xcore.xarray.xc3_8_q)=0 v(xcore.xarray.xc3_8_qb)={vdd}
-.ic v(xcore.xarray.xc4_8_q)=0 v(xcore.xarray.xc4_8_qb)={vdd}
-.ic v(xcore.xarray.xc5_8_q)=0 v(xcore.xarray.xc5_8_qb)={vdd}
-.ic v(xcore.xarray.xc6_8_q)=0 v(xcore.xarray.xc6_8_qb)={vdd}
-.ic v(xcore.xarray.xc7_8_q)=0 v(xcore.xarray.xc7_8_qb)={vdd}
-.ic v(xcore.xarray.xc8_8_q)=0 v(xcore.xarray.xc8_8_qb)={vdd}
-.ic v(xcore.xarray.xc9_8_q)=0 v(xcore.xarray.xc9_8_qb)={vdd}
-.ic v(xcore.xarray.xc10_8_q)=0 v(xcore.xarray.xc10_8_qb)={vdd}
-.ic v(xcore.xarray.xc11_8_q)=0 v(xcore.xarray.xc11_8_qb)={vdd}
-.ic v(xcore.xarray.xc12_8_q)=0 v(xcore.xarray.xc12_8_qb)={vdd}
-.ic v(xcore.xarray.xc13_8_q)=0 v(xcore.xarray.xc13_8_qb)={vdd}
-.ic v(xcore.xarray.xc14_8_q)=0 v(xcore.xarray.xc14_8_qb)={vdd}
-.ic v(xcore.xarray.xc15_8_q)=0 v(xcore.xarray.xc15_8_qb)={vdd}
-.ic v(xcore.xarray.xc0_9_q)=0 v(xcore.xarray.xc0_9_qb)={vdd}
-.ic v(xcore.xarray.xc1_9_q)=0 v(xcore.xarray.xc1_9_qb)={vdd}
-.ic v(xcore.xarray.xc2_9_q)=0 v(xcore.xarray.xc2_9_qb)={vdd}
-.ic v(xcore.xarray.xc3_9_q)=0 v(xcore.xarray.xc3_9_qb)={vdd}
-.ic v(xcore.xarray.xc4_9_q)=0 v(xcore.xarray.xc4_9_qb)={vdd}
-.ic v(xcore.xarray.xc5_9_q)=0 v(xcore.xarray.xc5_9_qb)={vdd}
-.ic v(xcore.xarray.xc6_9_q)=0 v(xcore.xarray.xc6_9_qb)={vdd}
-.ic v(xcore.xarray.xc7_9_q)=0 v(xcore.xarray.xc7_9_qb)={vdd}
-.ic v(xcore.xarray.xc8_9_q)=0 v(xcore.xarray.xc8_9_qb)={vdd}
-.ic v(xcore.xarray.xc9_9_q)=0 v(xcore.xarray.xc9_9_qb)={vdd}
-.ic v(xcore.xarray.xc10_9_q)=0 v(xcore.xarray.xc10_9_qb)={vdd}
-.ic v(xcore.xarray.xc11_9_q)=0 v(xcore.xarray.xc11_9_qb)={vdd}
-.ic v(xcore.xarray.xc12_9_q)=0 v(xcore.xarray.xc12_9_qb)={vdd}
-.ic v(xcore.xarray.xc13_9_q)=0 v(xcore.xarray.xc13_9_qb)={vdd}
-.ic v(xcore.xarray.xc14_9_q)=0 v(xcore.xarray.xc14_9_qb)={vdd}
-.ic v(xcore.xarray.xc15_9_q)=0 v(xcore.xarray.xc15_9_qb)={vdd}
-.ic v(xcore.xarray.xc0_10_q)=0 v(xcore.xarray.xc0_10_qb)={vdd}
-.ic v(xcore.xarray.xc1_10_q)=0 v(xcore.xarray.xc1_10_qb)={vdd}
-.ic v(xcore.xarray.xc2_10_q)=0 v(xcore.xarray.xc2_10_qb)={vdd}
-.ic v(xcore.xarray.xc3_10_q)=0 v(xcore.xarray.xc3_10_qb)={vdd}
-.ic v(xcore.xarray.xc4_10_q)=0 v(xcore.xarray.xc4_10_qb)={vdd}
-.ic v(xcore.xarray.xc5_10_q)=0 v(xcore.xarray.xc5_10_qb)={vdd}
-.ic v(xcore.xarray.xc6_10_q)=0 v(xcore.xarray.xc6_10_qb)={vdd}
-.ic v(xcore.xarray.xc7_10_q)=0 v(xcore.xarray.xc7_10_qb)={vdd}
-.ic v(xcore.xarray.xc8_10_q)=0 v(xcore.xarray.xc8_10_qb)={vdd}
-.ic v(xcore.xarray.xc9_10_q)=0 v(xcore.xarray.xc9_10_qb)={vdd}
-.ic v(xcore.xarray.xc10_10_q)=0 v(xcore.xarray.xc10_10_qb)={vdd}
-.ic v(xcore.xarray.xc11_10_q)=0 v(xcore.xarray.xc11_10_qb)={vdd}
-.ic v(xcore.xarray.xc12_10_q)=0 v(xcore.xarray.xc12_10_qb)={vdd}
-.ic v(xcore.xarray.xc13_10_q)=0 v(xcore.xarray.xc13_10_qb)={vdd}
-.ic v(xcore.xarray.xc14_10_q)=0 v(xcore.xarray.xc14_10_qb)={vdd}
-.ic v(xcore.xarray.xc15_10_q)=0 v(xcore.xarray.xc15_10_qb)={vdd}
-.ic v(xcore.xarray.xc0_11_q)=0 v(xcore.xarray.xc0_11_qb)={vdd}
-.ic v(xcore.xarray.xc1_11_q)=0 v(xcore.xarray.xc1_11_qb)={vdd}
-.ic v(xcore.xarray.xc2_11_q)=0 v(xcore.xarray.xc2_11_qb)={vdd}
-.ic v(xcore.xarray.xc3_11_q)=0 v(xcore.xarray.xc3_11_qb)={vdd}
-.ic v(xcore.xarray.xc4_11_q)=0 v(xcore.xarray.xc4_11_qb)={vdd}
-.ic v(xcore.xarray.xc5_11_q)=0 v(xcore.xarray.xc5_11_qb)={vdd}
-.ic v(xcore.xarray.xc6_11_q)=0 v(xcore.xarray.xc6_11_qb)={vdd}
-.ic v(xcore.xarray.xc7_11_q)=0 v(xcore.xarray.xc7_11_qb)={vdd}
-.ic v(xcore.xarray.xc8_11_q)=0 v(xcore.xarray.xc8_11_qb)={vdd}
-.ic v(xcore.xarray.xc9_11_q)=0 v(xcore.xarray.xc9_11_qb)={vdd}
-.ic v(xcore.xarray.xc10_11_q)=0 v(xcore.xarray.xc10_11_qb)={vdd}
-.ic v(xcore.xarray.xc11_11_q)=0 v(xcore.xarray.xc11_11_qb)={vdd}
-.ic v(xcore.xarray.xc12_11_q)=0 v(xcore.xarray.xc12_11_qb)={vdd}
-.ic v(xcore.xarray.xc13_11_q)=0 v(xcore.xarray.xc13_11_qb)={vdd}
-.ic v(xcore.xarray.xc14_11_q)=0 v(xcore.xarray.xc14_11_qb)={vdd}
-.ic v(xcore.xarray.xc15_11_q)=0 v(xcore.xarray.xc15_11_qb)={vdd}
-.ic v(xcore.xarray.xc0_12_q)={vdd} v(xcore.xarray.xc0_12_qb)=0
-.ic v(xcore.xarray.xc1_12_q)={vdd} v(xcore.xarray.xc1_12_qb)=0
-.ic v(xcore.xarray.xc2_12_q)={vdd} v(xcore.xarray.xc2_12_qb)=0
-.ic v(xcore.xarray.xc3_12_q)={vdd} v(xcore.xarray.xc3_12_qb)=0
-.ic v(xcore.xarray.xc4_12_q)={vdd} v(xcore.xarray.xc4_12_qb)=0
-.ic v(xcore.xarray.xc5_12_q)={vdd} v(xcore.xarray.xc5_12_qb)=0
-.ic v(xcore.xarray.xc6_12_q)={vdd} v(xcore.xarray.xc6_12_qb)=0
-.ic v(xcore.xarray.xc7_12_q)={vdd} v(xcore.xarray.xc7_12_qb)=0
-.ic v(xcore.xarray.xc8_12_q)={vdd} v(xcore.xarray.xc8_12_qb)=0
-.ic v(xcore.xarray.xc9_12_q)={vdd} v(xcore.xarray.xc9_12_qb)=0
-.ic v(xcore.xarray.xc10_12_q)={vdd} v(xcore.xarray.xc10_12_qb)=0
-.ic v(xcore.xarray.xc11_12_q)={vdd} v(xcore.xarray.xc11_12_qb)=0
-.ic v(xcore.xarray.xc12_12_q)={vdd} v(xcore.xarray.xc12_12_qb)=0
-.ic v(xcore.xarray.xc13_12_q)={vdd} v(xcore.xarray.xc13_12_qb)=0
-.ic v(xcore.xarray.xc14_12_q)={vdd} v(xcore.xarray.xc14_12_qb)=0
-.ic v(xcore.xarray.xc15_12_q)={vdd} v(xcore.xarray.xc15_12_qb)=0
-.ic v(xcore.xarray.xc0_13_q)={vdd} v(xcore.xarray.xc0_13_qb)=0
-.ic v(xcore.xarray.xc1_13_q)={vdd} v(xcore.xarray.xc1_13_qb)=0
-.ic v(xcore.xarray.xc2_13_q)={vdd} v(xcore.xarray.xc2_13_qb)=0
-.ic v(xcore.xarray.xc3_13_q)={vdd} v(xcore.xarray.xc3_13_qb)=0
-.ic v(xcore.xarray.xc4_13_q)={vdd} v(xcore.xarray.xc4_13_qb)=0
-.ic v(xcore.xarray.xc5_13_q)={vdd} v(xcore.xarray.xc5_13_qb)=0
-.ic v(xcore.xarray.xc6_13_q)={vdd} v(xcore.xarray.xc6_13_qb)=0
-.ic v(xcore.xarray.xc7_13_q)={vdd} v(xcore.xarray.xc7_13_qb)=0
-.ic v(xcore.xarray.xc8_13_q)={vdd} v(xcore.xarray.xc8_13_qb)=0
-.ic v(xcore.xarray.xc9_13_q)={vdd} v(xcore.xarray.xc9_13_qb)=0
-.ic v(xcore.xarray.xc10_13_q)={vdd} v(xcore.xarray.xc10_13_qb)=0
-.ic v(xcore.xarray.xc11_13_q)={vdd} v(xcore.xarray.xc11_13_qb)=0
-.ic v(xcore.xarray.xc12_13_q)={vdd} v(xcore.xarray.xc12_13_qb)=0
-.ic v(xcore.xarray.xc13_13_q)={vdd} v(xcore.xarray.xc13_13_qb)=0
-.ic v(xcore.xarray.xc14_13_q)={vdd} v(xcore.xarray.xc14_13_qb)=0
-.ic v(xcore.xarray.xc15_13_q)={vdd} v(xcore.xarray.xc15_13_qb)=0
-.ic v(xcore.xarray.xc0_14_q)={vdd} v(xcore.xarray.xc0_14_qb)=0
-.ic v(xcore.xarray.xc1_14_q)={vdd} v(xcore.xarray.xc1_14_qb)=0
-.ic v(xcore.xarray.xc2_14_q)={vdd} v(xcore.xarray.xc2_14_qb)=0
-.ic v(xcore.xarray.xc3_14_q)={vdd} v(xcore.xarray.xc3_14_qb)=0
-.ic v(xcore.xarray.xc4_14_q)={vdd} v(xcore.xarray.xc4_14_qb)=0
-.ic v(xcore.xarray.xc5_14_q)={vdd} v(xcore.xarray.xc5_14_qb)=0
-.ic v(xcore.xarray.xc6_14_q)={vdd} v(xcore.xarray.xc6_14_qb)=0
-.ic v(xcore.xarray.xc7_14_q)={vdd} v(xcore.xarray.xc7_14_qb)=0
-.ic v(xcore.xarray.xc8_14_q)={vdd} v(xcore.xarray.xc8_14_qb)=0
-.ic v(xcore.xarray.xc9_14_q)={vdd} v(xcore.xarray.xc9_14_qb)=0
-.ic v(xcore.xarray.xc10_14_q)={vdd} v(xcore.xarray.xc10_14_qb)=0
-.ic v(xcore.xarray.xc11_14_q)={vdd} v(xcore.xarray.xc11_14_qb)=0
-.ic v(xcore.xarray.xc12_14_q)={vdd} v(xcore.xarray.xc12_14_qb)=0
-.ic v(xcore.xarray.xc13_14_q)={vdd} v(xcore.xarray.xc13_14_qb)=0
-.ic v(xcore.xarray.xc14_14_q)={vdd} v(xcore.xarray.xc14_14_qb)=0
-.ic v(xcore.xarray.xc15_14_q)={vdd} v(xcore.xarray.xc15_14_qb)=0
-.ic v(xcore.xarray.xc0_15_q)={vdd} v(xcore.xarray.xc0_15_qb)=0
-.ic v(xcore.xarray.xc1_15_q)={vdd} v(xcore.xarray.xc1_15_qb)=0
-.ic v(xcore.xarray.xc2_15_q)={vdd} v(xcore.xarray.xc2_15_qb)=0
-.ic v(xcore.xarray.xc3_15_q)={vdd} v(xcore.xarray.xc3_15_qb)=0
-.ic v(xcore.xarray.xc4_15_q)={vdd} v(xcore.xarray.xc4_15_qb)=0
-.ic v(xcore.xarray.xc5_15_q)={vdd} v(xcore.xarray.xc5_15_qb)=0
-.ic v(xcore.xarray.xc6_15_q)={vdd} v(xcore.xarray.xc6_15_qb)=0
-.ic v(xcore.xarray.xc7_15_q)={vdd} v(xcore.xarray.xc7_15_qb)=0
-.ic v(xcore.xarray.xc8_15_q)={vdd} v(xcore.xarray.xc8_15_qb)=0
-.ic v(xcore.xarray.xc9_15_q)={vdd} v(xcore.xarray.xc9_15_qb)=0
-.ic v(xcore.xarray.xc10_15_q)={vdd} v(xcore.xarray.xc10_15_qb)=0
-.ic v(xcore.xarray.xc11_15_q)={vdd} v(xcore.xarray.xc11_15_qb)=0
-.ic v(xcore.xarray.xc12_15_q)={vdd} v(xcore.xarray.xc12_15_qb)=0
-.ic v(xcore.xarray.xc13_15_q)={vdd} v(xcore.xarray.xc13_15_qb)=0
-.ic v(xcore.xarray.xc14_15_q)={vdd} v(xcore.xarray.xc14_15_qb)=0
-.ic v(xcore.xarray.xc15_15_q)={vdd} v(xcore.xarray.xc15_15_qb)=0
+* Q alone is set, because every .ic node costs each iteration of the operating point a pass
+* over the whole circuit. The cell's own inverter sets QB.
+.ic v(xcore.xarray.xc0_0_q)=0
+.ic v(xcore.xarray.xc1_0_q)=0
+.ic v(xcore.xarray.xc2_0_q)=0
+.ic v(xcore.xarray.xc3_0_q)=0
+.ic v(xcore.xarray.xc4_0_q)=0
+.ic v(xcore.xarray.xc5_0_q)=0
+.ic v(xcore.xarray.xc6_0_q)=0
+.ic v(xcore.xarray.xc7_0_q)=0
+.ic v(xcore.xarray.xc8_0_q)=0
+.ic v(xcore.xarray.xc9_0_q)=0
+.ic v(xcore.xarray.xc10_0_q)=0
+.ic v(xcore.xarray.xc11_0_q)=0
+.ic v(xcore.xarray.xc12_0_q)=0
+.ic v(xcore.xarray.xc13_0_q)=0
+.ic v(xcore.xarray.xc14_0_q)=0
+.ic v(xcore.xarray.xc15_0_q)=0
+.ic v(xcore.xarray.xc0_1_q)=0
+.ic v(xcore.xarray.xc1_1_q)=0
+.ic v(xcore.xarray.xc2_1_q)=0
+.ic v(xcore.xarray.xc3_1_q)=0
+.ic v(xcore.xarray.xc4_1_q)=0
+.ic v(xcore.xarray.xc5_1_q)=0
+.ic v(xcore.xarray.xc6_1_q)=0
+.ic v(xcore.xarray.xc7_1_q)=0
+.ic v(xcore.xarray.xc8_1_q)=0
+.ic v(xcore.xarray.xc9_1_q)=0
+.ic v(xcore.xarray.xc10_1_q)=0
+.ic v(xcore.xarray.xc11_1_q)=0
+.ic v(xcore.xarray.xc12_1_q)=0
+.ic v(xcore.xarray.xc13_1_q)=0
+.ic v(xcore.xarray.xc14_1_q)=0
+.ic v(xcore.xarray.xc15_1_q)=0
+.ic v(xcore.xarray.xc0_2_q)=0
+.ic v(xcore.xarray.xc1_2_q)=0
+.ic v(xcore.xarray.xc2_2_q)=0
+.ic v(xcore.xarray.xc3_2_q)=0
+.ic v(xcore.xarray.xc4_2_q)=0
+.ic v(xcore.xarray.xc5_2_q)=0
+.ic v(xcore.xarray.xc6_2_q)=0
+.ic v(xcore.xarray.xc7_2_q)=0
+.ic v(xcore.xarray.xc8_2_q)=0
+.ic v(xcore.xarray.xc9_2_q)=0
+.ic v(xcore.xarray.xc10_2_q)=0
+.ic v(xcore.xarray.xc11_2_q)=0
+.ic v(xcore.xarray.xc12_2_q)=0
+.ic v(xcore.xarray.xc13_2_q)=0
+.ic v(xcore.xarray.xc14_2_q)=0
+.ic v(xcore.xarray.xc15_2_q)=0
+.ic v(xcore.xarray.xc0_3_q)=0
+.ic v(xcore.xarray.xc1_3_q)=0
+.ic v(xcore.xarray.xc2_3_q)=0
+.ic v(xcore.xarray.xc3_3_q)=0
+.ic v(xcore.xarray.xc4_3_q)=0
+.ic v(xcore.xarray.xc5_3_q)=0
+.ic v(xcore.xarray.xc6_3_q)=0
+.ic v(xcore.xarray.xc7_3_q)=0
+.ic v(xcore.xarray.xc8_3_q)=0
+.ic v(xcore.xarray.xc9_3_q)=0
+.ic v(xcore.xarray.xc10_3_q)=0
+.ic v(xcore.xarray.xc11_3_q)=0
+.ic v(xcore.xarray.xc12_3_q)=0
+.ic v(xcore.xarray.xc13_3_q)=0
+.ic v(xcore.xarray.xc14_3_q)=0
+.ic v(xcore.xarray.xc15_3_q)=0
+.ic v(xcore.xarray.xc0_4_q)={vdd}
+.ic v(xcore.xarray.xc1_4_q)={vdd}
+.ic v(xcore.xarray.xc2_4_q)={vdd}
+.ic v(xcore.xarray.xc3_4_q)={vdd}
+.ic v(xcore.xarray.xc4_4_q)={vdd}
+.ic v(xcore.xarray.xc5_4_q)={vdd}
+.ic v(xcore.xarray.xc6_4_q)={vdd}
+.ic v(xcore.xarray.xc7_4_q)={vdd}
+.ic v(xcore.xarray.xc8_4_q)={vdd}
+.ic v(xcore.xarray.xc9_4_q)={vdd}
+.ic v(xcore.xarray.xc10_4_q)={vdd}
+.ic v(xcore.xarray.xc11_4_q)={vdd}
+.ic v(xcore.xarray.xc12_4_q)={vdd}
+.ic v(xcore.xarray.xc13_4_q)={vdd}
+.ic v(xcore.xarray.xc14_4_q)={vdd}
+.ic v(xcore.xarray.xc15_4_q)={vdd}
+.ic v(xcore.xarray.xc0_5_q)={vdd}
+.ic v(xcore.xarray.xc1_5_q)={vdd}
+.ic v(xcore.xarray.xc2_5_q)={vdd}
+.ic v(xcore.xarray.xc3_5_q)={vdd}
+.ic v(xcore.xarray.xc4_5_q)={vdd}
+.ic v(xcore.xarray.xc5_5_q)={vdd}
+.ic v(xcore.xarray.xc6_5_q)={vdd}
+.ic v(xcore.xarray.xc7_5_q)={vdd}
+.ic v(xcore.xarray.xc8_5_q)={vdd}
+.ic v(xcore.xarray.xc9_5_q)={vdd}
+.ic v(xcore.xarray.xc10_5_q)={vdd}
+.ic v(xcore.xarray.xc11_5_q)={vdd}
+.ic v(xcore.xarray.xc12_5_q)={vdd}
+.ic v(xcore.xarray.xc13_5_q)={vdd}
+.ic v(xcore.xarray.xc14_5_q)={vdd}
+.ic v(xcore.xarray.xc15_5_q)={vdd}
+.ic v(xcore.xarray.xc0_6_q)={vdd}
+.ic v(xcore.xarray.xc1_6_q)={vdd}
+.ic v(xcore.xarray.xc2_6_q)={vdd}
+.ic v(xcore.xarray.xc3_6_q)={vdd}
+.ic v(xcore.xarray.xc4_6_q)={vdd}
+.ic v(xcore.xarray.xc5_6_q)={vdd}
+.ic v(xcore.xarray.xc6_6_q)={vdd}
+.ic v(xcore.xarray.xc7_6_q)={vdd}
+.ic v(xcore.xarray.xc8_6_q)={vdd}
+.ic v(xcore.xarray.xc9_6_q)={vdd}
+.ic v(xcore.xarray.xc10_6_q)={vdd}
+.ic v(xcore.xarray.xc11_6_q)={vdd}
+.ic v(xcore.xarray.xc12_6_q)={vdd}
+.ic v(xcore.xarray.xc13_6_q)={vdd}
+.ic v(xcore.xarray.xc14_6_q)={vdd}
+.ic v(xcore.xarray.xc15_6_q)={vdd}
+.ic v(xcore.xarray.xc0_7_q)={vdd}
+.ic v(xcore.xarray.xc1_7_q)={vdd}
+.ic v(xcore.xarray.xc2_7_q)={vdd}
+.ic v(xcore.xarray.xc3_7_q)={vdd}
+.ic v(xcore.xarray.xc4_7_q)={vdd}
+.ic v(xcore.xarray.xc5_7_q)={vdd}
+.ic v(xcore.xarray.xc6_7_q)={vdd}
+.ic v(xcore.xarray.xc7_7_q)={vdd}
+.ic v(xcore.xarray.xc8_7_q)={vdd}
+.ic v(xcore.xarray.xc9_7_q)={vdd}
+.ic v(xcore.xarray.xc10_7_q)={vdd}
+.ic v(xcore.xarray.xc11_7_q)={vdd}
+.ic v(xcore.xarray.xc12_7_q)={vdd}
+.ic v(xcore.xarray.xc13_7_q)={vdd}
+.ic v(xcore.xarray.xc14_7_q)={vdd}
+.ic v(xcore.xarray.xc15_7_q)={vdd}
+.ic v(xcore.xarray.xc0_8_q)=0
+.ic v(xcore.xarray.xc1_8_q)=0
+.ic v(xcore.xarray.xc2_8_q)=0
+.ic v(xcore.xarray.xc3_8_q)=0
+.ic v(xcore.xarray.xc4_8_q)=0
+.ic v(xcore.xarray.xc5_8_q)=0
+.ic v(xcore.xarray.xc6_8_q)=0
+.ic v(xcore.xarray.xc7_8_q)=0
+.ic v(xcore.xarray.xc8_8_q)=0
+.ic v(xcore.xarray.xc9_8_q)=0
+.ic v(xcore.xarray.xc10_8_q)=0
+.ic v(xcore.xarray.xc11_8_q)=0
+.ic v(xcore.xarray.xc12_8_q)=0
+.ic v(xcore.xarray.xc13_8_q)=0
+.ic v(xcore.xarray.xc14_8_q)=0
+.ic v(xcore.xarray.xc15_8_q)=0
+.ic v(xcore.xarray.xc0_9_q)=0
+.ic v(xcore.xarray.xc1_9_q)=0
+.ic v(xcore.xarray.xc2_9_q)=0
+.ic v(xcore.xarray.xc3_9_q)=0
+.ic v(xcore.xarray.xc4_9_q)=0
+.ic v(xcore.xarray.xc5_9_q)=0
+.ic v(xcore.xarray.xc6_9_q)=0
+.ic v(xcore.xarray.xc7_9_q)=0
+.ic v(xcore.xarray.xc8_9_q)=0
+.ic v(xcore.xarray.xc9_9_q)=0
+.ic v(xcore.xarray.xc10_9_q)=0
+.ic v(xcore.xarray.xc11_9_q)=0
+.ic v(xcore.xarray.xc12_9_q)=0
+.ic v(xcore.xarray.xc13_9_q)=0
+.ic v(xcore.xarray.xc14_9_q)=0
+.ic v(xcore.xarray.xc15_9_q)=0
+.ic v(xcore.xarray.xc0_10_q)=0
+.ic v(xcore.xarray.xc1_10_q)=0
+.ic v(xcore.xarray.xc2_10_q)=0
+.ic v(xcore.xarray.xc3_10_q)=0
+.ic v(xcore.xarray.xc4_10_q)=0
+.ic v(xcore.xarray.xc5_10_q)=0
+.ic v(xcore.xarray.xc6_10_q)=0
+.ic v(xcore.xarray.xc7_10_q)=0
+.ic v(xcore.xarray.xc8_10_q)=0
+.ic v(xcore.xarray.xc9_10_q)=0
+.ic v(xcore.xarray.xc10_10_q)=0
+.ic v(xcore.xarray.xc11_10_q)=0
+.ic v(xcore.xarray.xc12_10_q)=0
+.ic v(xcore.xarray.xc13_10_q)=0
+.ic v(xcore.xarray.xc14_10_q)=0
+.ic v(xcore.xarray.xc15_10_q)=0
+.ic v(xcore.xarray.xc0_11_q)=0
+.ic v(xcore.xarray.xc1_11_q)=0
+.ic v(xcore.xarray.xc2_11_q)=0
+.ic v(xcore.xarray.xc3_11_q)=0
+.ic v(xcore.xarray.xc4_11_q)=0
+.ic v(xcore.xarray.xc5_11_q)=0
+.ic v(xcore.xarray.xc6_11_q)=0
+.ic v(xcore.xarray.xc7_11_q)=0
+.ic v(xcore.xarray.xc8_11_q)=0
+.ic v(xcore.xarray.xc9_11_q)=0
+.ic v(xcore.xarray.xc10_11_q)=0
+.ic v(xcore.xarray.xc11_11_q)=0
+.ic v(xcore.xarray.xc12_11_q)=0
+.ic v(xcore.xarray.xc13_11_q)=0
+.ic v(xcore.xarray.xc14_11_q)=0
+.ic v(xcore.xarray.xc15_11_q)=0
+.ic v(xcore.xarray.xc0_12_q)={vdd}
+.ic v(xcore.xarray.xc1_12_q)={vdd}
+.ic v(xcore.xarray.xc2_12_q)={vdd}
+.ic v(xcore.xarray.xc3_12_q)={vdd}
+.ic v(xcore.xarray.xc4_12_q)={vdd}
+.ic v(xcore.xarray.xc5_12_q)={vdd}
+.ic v(xcore.xarray.xc6_12_q)={vdd}
+.ic v(xcore.xarray.xc7_12_q)={vdd}
+.ic v(xcore.xarray.xc8_12_q)={vdd}
+.ic v(xcore.xarray.xc9_12_q)={vdd}
+.ic v(xcore.xarray.xc10_12_q)={vdd}
+.ic v(xcore.xarray.xc11_12_q)={vdd}
+.ic v(xcore.xarray.xc12_12_q)={vdd}
+.ic v(xcore.xarray.xc13_12_q)={vdd}
+.ic v(xcore.xarray.xc14_12_q)={vdd}
+.ic v(xcore.xarray.xc15_12_q)={vdd}
+.ic v(xcore.xarray.xc0_13_q)={vdd}
+.ic v(xcore.xarray.xc1_13_q)={vdd}
+.ic v(xcore.xarray.xc2_13_q)={vdd}
+.ic v(xcore.xarray.xc3_13_q)={vdd}
+.ic v(xcore.xarray.xc4_13_q)={vdd}
+.ic v(xcore.xarray.xc5_13_q)={vdd}
+.ic v(xcore.xarray.xc6_13_q)={vdd}
+.ic v(xcore.xarray.xc7_13_q)={vdd}
+.ic v(xcore.xarray.xc8_13_q)={vdd}
+.ic v(xcore.xarray.xc9_13_q)={vdd}
+.ic v(xcore.xarray.xc10_13_q)={vdd}
+.ic v(xcore.xarray.xc11_13_q)={vdd}
+.ic v(xcore.xarray.xc12_13_q)={vdd}
+.ic v(xcore.xarray.xc13_13_q)={vdd}
+.ic v(xcore.xarray.xc14_13_q)={vdd}
+.ic v(xcore.xarray.xc15_13_q)={vdd}
+.ic v(xcore.xarray.xc0_14_q)={vdd}
+.ic v(xcore.xarray.xc1_14_q)={vdd}
+.ic v(xcore.xarray.xc2_14_q)={vdd}
+.ic v(xcore.xarray.xc3_14_q)={vdd}
+.ic v(xcore.xarray.xc4_14_q)={vdd}
+.ic v(xcore.xarray.xc5_14_q)={vdd}
+.ic v(xcore.xarray.xc6_14_q)={vdd}
+.ic v(xcore.xarray.xc7_14_q)={vdd}
+.ic v(xcore.xarray.xc8_14_q)={vdd}
+.ic v(xcore.xarray.xc9_14_q)={vdd}
+.ic v(xcore.xarray.xc10_14_q)={vdd}
+.ic v(xcore.xarray.xc11_14_q)={vdd}
+.ic v(xcore.xarray.xc12_14_q)={vdd}
+.ic v(xcore.xarray.xc13_14_q)={vdd}
+.ic v(xcore.xarray.xc14_14_q)={vdd}
+.ic v(xcore.xarray.xc15_14_q)={vdd}
+.ic v(xcore.xarray.xc0_15_q)={vdd}
+.ic v(xcore.xarray.xc1_15_q)={vdd}
+.ic v(xcore.xarray.xc2_15_q)={vdd}
+.ic v(xcore.xarray.xc3_15_q)={vdd}
+.ic v(xcore.xarray.xc4_15_q)={vdd}
+.ic v(xcore.xarray.xc5_15_q)={vdd}
+.ic v(xcore.xarray.xc6_15_q)={vdd}
+.ic v(xcore.xarray.xc7_15_q)={vdd}
+.ic v(xcore.xarray.xc8_15_q)={vdd}
+.ic v(xcore.xarray.xc9_15_q)={vdd}
+.ic v(xcore.xarray.xc10_15_q)={vdd}
+.ic v(xcore.xarray.xc11_15_q)={vdd}
+.ic v(xcore.xarray.xc12_15_q)={vdd}
+.ic v(xcore.xarray.xc13_15_q)={vdd}
+.ic v(xcore.xarray.xc14_15_q)={vdd}
+.ic v(xcore.xarray.xc15_15_q)={vdd}
 
 * Gear, because the trapezoidal rule with large steps flipped weakly held half-selected cells
 .options method=gear

@@ -19,11 +19,10 @@ proc checker {address inverse} {
 
 # Cell starting values: a command giving each cell's value from (row, column).
 # ngspice holds every .ic node in each iteration of the operating point at a
-# cost of the node count times the circuit's nodes, about 15 s of a 75 s split
-# run with both nodes, so decks that converge with Q alone set only Q. The
-# macro decks keep both, because with Q alone their operating point fell back
-# on gmin stepping and took longer.
-proc initial {deck instance value_of {both 1}} {
+# cost of the node count times the circuit's nodes, so the decks that solve an
+# operating point set Q alone and let the cell's own inverter set QB. Decks
+# that start from uic skip the operating point and need both nodes.
+proc initial {deck instance value_of {both 0}} {
     for {set r 0} {$r < 16} {incr r} {
         for {set c 0} {$c < 16} {incr c} {
             set bit [{*}$value_of $r $c]
@@ -112,6 +111,7 @@ proc macro {name title cycles words saves {clock run} {default 0} {largest 2n}} 
     puts $deck "xram clk rstn cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vpc 0 gurnard_ram"
     loads $deck
     initial $deck xram.xcore [list from_words $words $default]
+    gmin_first $deck
     control $deck [expr {([llength $cycles] + 1) * $period}] $saves $name.txt 50p $largest
     close $deck
 }
@@ -200,7 +200,7 @@ foreach {suffix value} {0 0 1 15} {
     supplies $deck $suffix
     puts $deck "xram$suffix clk rstn cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0$suffix q1$suffix q2$suffix q3$suffix vdd$suffix vpc$suffix 0 gurnard_ram"
     loads $deck $suffix
-    initial $deck xram$suffix.xcore [list from_words {} $value]
+    initial $deck xram$suffix.xcore [list from_words {} $value] 1
 }
 # Two macros make the operating point crawl through gmin stepping, so the run
 # starts from the cell values and settles for 1.6 us before the current is read.
@@ -219,7 +219,8 @@ supplies $deck
 core_controls $deck [lmap address $reads {list read $address 0}]
 puts $deck "xcore ra0 ra1 ra2 ra3 ca0 ca1 wle cse rden we dw0 dw1 dw2 dw3 dlpre q0 q1 q2 q3 vdd vpc 0 gr_core"
 loads $deck
-initial $deck xcore [list from_words $words 0] 0
+initial $deck xcore [list from_words $words 0]
+gmin_first $deck
 set saves {v(xcore.sae)}
 for {set s 0} {$s < 4} {incr s} { lappend saves v(xcore.dla$s) v(xcore.dlb$s) v(xcore.xsense$s.tail) }
 # The run ends 30 ns after the last read edge, once every slice has sensed

@@ -90,7 +90,7 @@ set saves {}
 for {set r 0} {$r < 16} {incr r} {
     for {set c 0} {$c < 16} {incr c} {
         set bit [preset $r $c]
-        puts $deck ".ic v([cell $r $c]_q)=[level $bit] v([cell $r $c]_qb)=[level [expr {1 - $bit}]]"
+        puts $deck ".ic v([cell $r $c]_q)=[level $bit]"
         lappend saves v([cell $r $c]_q) v([cell $r $c]_qb)
     }
 }
@@ -98,6 +98,7 @@ for {set r 0} {$r < 16} {incr r} {
 # Gear, because the trapezoidal rule flipped weakly held cells in one long
 # step of the pattern deck (doc/pattern_tt.md)
 puts $deck ""
+gmin_first $deck
 puts $deck ".options method=gear"
 puts $deck ".control"
 puts $deck "set num_threads=1"

@@ -122,6 +122,13 @@ proc loads {deck {suffix ""}} {
     }
 }
 
+# The kit cells' latches and the sense latch keep the operating point from
+# converging directly, and each failed iteration pays for every .ic node, so
+# decks that solve one go straight to gmin stepping.
+proc gmin_first {deck} {
+    puts $deck ".options noopiter"
+}
+
 # Gear integration in every deck. With the trapezoidal rule and a 10 ns
 # largest step, ngspice flipped three half-selected '0's in one 3 ns step of
 # the pattern deck while nothing drove them, and turned a StrongARM over in a
