@@ -46,7 +46,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The bank's runs take 7.8 GB each, so its configuration runs on two cores
+# The bank's runs take 7.8 GB each, so its configuration runs on two cores.
+# Each kit transistor carries its own copies of the model cards, about 0.75 MB,
+# so ngspice runs on transparent huge pages where the kernel offers them.
+signoff-run: export GLIBC_TUNABLES = glibc.malloc.hugetlb=1
 signoff-run: all
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *gr_bank.toml) jobs="-j 2";; *) jobs="";; esac; \

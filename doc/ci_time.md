@@ -50,6 +50,45 @@ The landing CI run of commit 0a84434 took 4915 s on a clean machine. The landing
 
 Of a write run at ss, -40 C, 9 s go to reading and expanding the netlist, 11 s to the operating point and 31 s to the transient (`rusage all` on a copy of the signoff run's deck).
 
+## The operating point on the narrow cell
+
+The landing CI run of 11b6a65, the first on the narrow cell with the split column supplies, did not finish inside CI's 120 minutes. A clean profile (`rusage all` on copies of that revision's CI decks, outside CI, with four to seven other runs on the machine) showed where the extra time had gone. The transients cost about what they did on the first layout, but the operating points had grown to minutes.
+
+| Deck | Operating point | Whole run |
+|---|---|---|
+| write, fs, -40 C, VPC 0.84 V, sample 1 | 219 iterations, about 115 s | 185 s |
+| write, ss, -40 C | 188 iterations, about 58 s | 103 s |
+| pattern, tt | 193 iterations, about 215 s | |
+| pattern, fs | 215 iterations, about 360 s | |
+| isolation, sf | | 1152 s |
+
+An operating point iteration cost 0.3 to 1.7 s, against 14 to 22 ms for a transient one. ngspice clears the matrix row of each .ic node in every iteration by looking up every node of the circuit in it, so an iteration costs the number of held nodes times the 17,400 to 20,100 nodes of these circuits, and the decks held both Q and QB of all 256 cells. On the narrow cell the decks also needed gmin stepping or about 200 direct iterations to converge, where the first layout converged in a few dozen.
+
+Two changes bring the operating points back to seconds or a few minutes:
+- Every deck that solves an operating point holds only Q of each cell, and the cell's inverter sets QB. In every run below the operating point left all 256 cells complementary and at their set values.
+- The macro decks and the split deck start with gmin stepping (`.options noopiter`). With the kit cells' latches and the sense latch in the circuit, direct Newton iteration spent its 100 iterations before gmin stepping began. The write deck keeps direct iteration, because it converged directly in 53 iterations with Q alone and took 104 s in place of 83 s with gmin stepping first.
+
+| Deck, operating point and a 2 ps step | Q and QB held | Q held | Q held, gmin stepping first |
+|---|---|---|---|
+| pattern, tt | 243 s | 182 s | 63 s |
+| pattern, fs | 375 s | 162 s | 122 s |
+| isolation, sf | | | 307 s |
+| access, ss, 85 C | | | 50 s |
+| energy, tt | | | 101 s |
+| write, fs, -40 C, VPC 0.84 V, sample 1, whole run | 185 s | 83 s | 104 s |
+| split, ss, 85 C, sample 1, whole run | | 188 s (Q alone already) | 141 s |
+
+The write figures of that sample were the same in each form to 0.01 mV (write margin 1619.97 mV, disturb 34.21 mV), and the write-1 slack moved by 0.3 ns with the starting state of the pulse timer.
+
+## Huge pages
+
+The kit's nfet_01v8 subcircuit holds 48 model cards, and ngspice expands them with every instance: 200 instances of nfet_01v8 in a bare deck took 150 MB more than one, about 0.75 MB a transistor. So a macro deck takes 2.1 GB and a bank deck 7.8 GB, and every Newton iteration walks a few thousand scattered model cards. With `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, glibc asks the kernel for transparent huge pages for that heap (the machine offers them on request). Two copies of the split deck at ss, 85 C, started together on the loaded machine, took 236 s without and 190 s with it, 180 s and 140 s of CPU, with the same 4274 iterations. `make signoff-run` therefore exports it to the sign-off.
+
+Three other starts were tried and dropped:
+- `.nodeset` in place of .ic is applied only until the first convergence, and took 28 s at isolation sf and 38 s at pattern fs. But the cells did not keep their values through gmin stepping: 236 and 172 of the 256 cells ended in the other state, some of them between the rails.
+- `uic` with .ic on the cells, supplies, bit-lines, data-lines, selects, word-lines and column supplies skips the operating point (77 s for the write sample). But the periphery then powers up from 0 V inside the run. The bench's measure found word-line 5 falling through mid-rail in the first nanoseconds, so it had risen in the power-up, and a write bench must not see a word-line pulse before its first write.
+- A largest step of 5 or 10 ns in place of 2 ns cut the transient iterations of the first 1.2 us of the pattern deck at tt by 6 and 8 %, which is not worth reopening the convergence record (doc/convergence.md).
+
 ## Attempts at the hour
 
 These were each tried on a copy of a deck that `signoff sim` wrote, one change at a time, outside CI.
