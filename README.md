@@ -77,24 +77,24 @@ bash .ci/run
 
 ## Results
 
-The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty HOME and shared/ beside it. That run was on the first layout of gr_array (a 7.65 um cell, one column supply for each select group) and the first timer and sequencer, so the rows marked "CI run" are figures of that design, which the landing run of this revision reruns. The rows marked "design run" are from `signoff sim` on this revision, without mismatch unless a sample count is given (doc/energy.md). Its macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances and a 2 ns largest step. A "design run" is `signoff sim` on the working tree named beside it. Rows that are not met stand in signoff/pending.
+The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty HOME and shared/ beside it. That run was on the first layout of gr_array (a 7.65 um cell, one column supply for each select group) and the first timer and sequencer, so the rows marked "CI run" are figures of that design, which the landing run of this revision reruns. The "CI run of a29bd62" is the same command on a clean clone of commit a29bd62, which holds this revision's decks and circuits, before the sign-off was put on huge pages; up to four runs of ours shared the eight cores with it, and it was stopped after the figures quoted here were read. The rows marked "design run" are from `signoff sim` on this revision, without mismatch unless a sample count is given (doc/energy.md). Its macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances and a 2 ns largest step. A "design run" is `signoff sim` on the working tree named beside it. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| pattern | 0 bit errors | 0 at tt, ss, ff and sf; 4 at fs (not met: word 13 read 1111 in place of 0000, doc/pattern_fs.md) | tt, ss, ff, sf, fs | extracted array | CI run of f722399 |
-| pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run of f722399 |
-| isolation | 50 mV | 7.83, 28.64, 11.24, 27.91 and 36.91 mV | tt, ss, ff, sf, fs | extracted array | CI run |
-| isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run |
-| isolation_gate | 100 mV | 1.36 mV at most | ff | extracted array | CI run |
-| assist_gate_lift | 200 mV | 8.65 mV at most | tt | extracted array | CI run |
-| access | 12 ns | 7.20 ns (CLK to WLE 1.09 ns, access gate to SAE 2.80 ns) | ss, -40 C | extracted array | design run |
-| access | 12 ns | 7.59 ns | ss, 85 C | extracted array | design run |
-| energy | 4 pJ | 3.98 pJ, read of 0000 after 1111; write of 1111 over 0000 3.91 pJ, read of 1111 after 0000 3.86 pJ | tt | extracted array | design run and CI run of f722399 |
+| pattern | 0 bit errors | 0 at tt, ff and fs; 4 at ss (not met: the write of word 52 skipped by a solver step across the clock edge, doc/pattern_fs.md); sf past its time-out | tt, ss, ff, sf, fs | extracted array | CI run of a29bd62 |
+| pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run of a29bd62 |
+| isolation | 50 mV | 4.63, 10.67, 5.50, 11.68 and 10.03 mV | tt, ss, ff, sf, fs | extracted array | CI run of a29bd62 |
+| isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run of a29bd62 |
+| isolation_gate | 100 mV | 0.91 mV at most | ff | extracted array | CI run of a29bd62 |
+| assist_gate_lift | 200 mV | 0.11 mV at most | ff | extracted array | CI run of a29bd62 |
+| access | 12 ns | 7.17 ns (CLK to WLE 1.09 ns, access gate to SAE 2.79 ns) | ss, -40 C | extracted array | CI run of a29bd62 |
+| access | 12 ns | 7.62 ns | ss, 85 C | extracted array | CI run of a29bd62 |
+| energy | 4 pJ | 3.98 pJ, read of 0000 after 1111; write of 1111 over 0000 3.91 pJ, read of 1111 after 0000 3.86 pJ | tt | extracted array | design run and CI runs of f722399 and a29bd62 |
 | energy_errors | 0 bits | 0 | tt | extracted array | design run |
-| standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | design run |
-| split | 60 mV | 121.1 mV, worst of 80 samples (40 at each temperature; 138.6 mV at 85 C) | ss, -40 C | extracted array | CI run of f722399 |
+| standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | design run and CI run of a29bd62 |
+| split | 60 mV | 121.1 mV, worst of 80 samples (40 at each temperature; 138.2 mV at 85 C) | ss, -40 C | extracted array | CI run of a29bd62 |
 | split_skewed | 60 mV | 154.7 mV at worst, of four runs from 154.7 to 192.5 mV | fs, -40 C (sf and fs, -40 and 85 C) | extracted array | design run |
-| offset | 12 mV sigma | 8.05 mV over 40 samples (population sigma of the runs), data-lines at the level of a read | tt | schematic | runs of the CI run of f722399 |
+| offset | 12 mV sigma | 8.05 mV over 40 samples (population sigma of the runs), data-lines at the level of a read | tt | schematic | runs of the CI runs of f722399 and a29bd62 |
 | offset_ss | 12 mV sigma | 8.64 and 8.65 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run |
 | standby (stretch) | 0.5 uA | 0.724 uA (missed) | ff | extracted array | design run |
 | retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | extracted array | CI run |
@@ -159,7 +159,7 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 
 `bash .ci/run` installs the Debian packages it uses and runs the test command, `make check`. That regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells and the bank sequencer in kit cells, runs the Icarus benches (the sequencer's reset test, the scoreboard bench of the model and the bank sequencer's test), runs the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/. The sign-off's command benches run the model bench (doc/model.md), the scoreboard bench and the stock OpenROAD flow of the sequencer (doc/flow.md). `make flow` runs the flow alone, and `make convergence` and `make crossings` run outside CI.
 
-The CI run of commit 5557edb took 6349 s, against the 60 minute limit and the 30 minute aim, with two strict convergence runs of ours sharing the eight cores in its first hour. The bank's configuration took 10 minutes of it on two cores, and the sign-off of gurnard_ram 91 minutes, of which its planted faults took 5. It ended SIGNOFF OPEN on both configurations, with every failing row in signoff/pending (energy and bank_energy), and SIGNOFF PASS on gr_array. Every figure marked "CI run" above comes from that run, and every ngspice log of it is free of warnings. doc/ci_time.md gives the CPU budget behind that time and the attempts to cut it.
+On the narrow cell the landing CI run of commit 11b6a65 did not finish inside CI's 120 minutes. The decks now hold only Q of each cell in their operating points, the macro decks start with gmin stepping, and the sign-off runs on transparent huge pages (doc/ci_time.md), but no whole CI run has shown the time of that revision yet. The CI run of a29bd62, before the huge pages and with runs of ours beside it, spent 25.5 minutes before the sign-off of gurnard_ram and 61 to 71 minutes on each pattern deck, and its pattern deck at sf ran past the time-out. The CI run of commit 5557edb took 6349 s, against the 60 minute limit and the 30 minute aim, with two strict convergence runs of ours sharing the eight cores in its first hour. The bank's configuration took 10 minutes of it on two cores, and the sign-off of gurnard_ram 91 minutes, of which its planted faults took 5. It ended SIGNOFF OPEN on both configurations, with every failing row in signoff/pending (energy and bank_energy), and SIGNOFF PASS on gr_array. Every figure marked "CI run" above comes from that run, and every ngspice log of it is free of warnings. doc/ci_time.md gives the CPU budget behind that time and the attempts to cut it.
 
 The decks run with gear at the default tolerances and no step guard (doc/ci_time.md). The table gives wall times from the CI run of 5557edb, with eight to ten runs sharing the cores, and from the strict runs of `make convergence` (doc/convergence.md).
 
@@ -185,7 +185,7 @@ The decks run with gear at the default tolerances and no step guard (doc/ci_time
 - doc/pattern_tt.md: half-selected '0's lost at tt, and an address bit missed at ff, both by the solver
 - doc/convergence.md: the macro decks at tolerances ten times tighter
 - doc/energy.md: the access energy by block
-- doc/pattern_fs.md: the word read wrong at fs on the narrow cell
+- doc/pattern_fs.md: a write skipped by a solver step across the clock edge
 - doc/datasheet.md: the datasheet, with its plots drawn by `make plots` (gnuplot, Debian package gnuplot-nox)
 - doc/model.md: the real-number model, its equations and its block benches
 - doc/bank.md: the 1 kbit bank of four cores

@@ -89,6 +89,23 @@ Three other starts were tried and dropped:
 - `uic` with .ic on the cells, supplies, bit-lines, data-lines, selects, word-lines and column supplies skips the operating point (77 s for the write sample). But the periphery then powers up from 0 V inside the run. The bench's measure found word-line 5 falling through mid-rail in the first nanoseconds, so it had risen in the power-up, and a write bench must not see a word-line pulse before its first write.
 - A largest step of 5 or 10 ns in place of 2 ns cut the transient iterations of the first 1.2 us of the pattern deck at tt by 6 and 8 %, which is not worth reopening the convergence record (doc/convergence.md).
 
+## The CI run of a29bd62
+
+This run is `bash .ci/run` on a clean clone of commit a29bd62 (Q alone held by .ic, gmin stepping first, no huge pages), with up to four runs of ours on the machine beside the CI's eight.
+
+| Stage | Wall time |
+|---|---|
+| make all, the Icarus benches, tcltest and the gr_array sign-off | 4.8 min |
+| gr_bank sign-off, three runs on two cores | 20.7 min |
+| pattern decks at tt, ff, fs and ss, pattern_inverse | 61, 61, 65, 71 and 65 min |
+| pattern deck at sf | past its 90 minute time-out |
+| isolation at tt, ss, ff, sf and fs | 12.5, 13.6, 9.9, 16.4 and 13.1 min |
+| split, one sample | 3.1 min on average over 80 |
+| offset, one sample | 0.65 min on average over 40 |
+| write, one sample | about 2.4 min |
+
+The whole sign-off of gurnard_ram needs about 1,100 minutes of run time at that load, so eight cores take well over an hour and a half for it, and CI's 120 minutes are not enough without the huge pages and without the machine to itself.
+
 ## Attempts at the hour
 
 These were each tried on a copy of a deck that `signoff sim` wrote, one change at a time, outside CI.

@@ -1,15 +1,28 @@
-# Pattern at fs on the narrow cell
+# A skipped access in the checkerboard
 
-The CI run of commit f722399 read one word wrong in the checkerboard at fs (1.62 V, -40 C, VPC 0.76 V). Word 13 (row 3, column 1 of each slice) read 1111 where 0000 had been written, in all four slices at once. Every other word read right, and the other four corners and pattern_inverse at tt read 0 errors in the same run. The first layout read 0 errors at fs in the CI runs of 5557edb and a9e2e0e.
+On the narrow cell the checkerboard reads one word wrong at one corner, and which word and corner depends on how the run starts. In each case all four bits of the word are wrong, because the sequencer left the write of that word out. The cause is the solver's: at a few rising clock edges it steps across the whole edge, and the sequencer's falling-edge flop then follows its input through.
 
-The read of word 13 comes two cycles after the idle cycle of the deck and directly after the read of word 12 (1111), so it is a read of 0000 after 1111, the costliest access of the energy bench. The outputs stayed at 1.62 V through it (pattern.txt of the CI run).
+| Run | Start of the deck | Wrong bits |
+|---|---|---|
+| CI run of f722399 | Q and QB of every cell set by .ic, direct Newton first | fs: 4, word 13 read 1111 for 0000; tt, ss, ff, sf and pattern_inverse 0 |
+| CI run of a29bd62 (clean clone, empty HOME) | Q alone set by .ic, gmin stepping first | ss: 4, word 52 read 0000 for 1111; tt, ff, fs and pattern_inverse 0; the sf deck ran past its 90 minute time-out with up to four runs of ours beside the CI's eight |
+| copy of the fs deck of a29bd62 run to 13.1 us | as a29bd62 | fs: 0, every split at sense enable 207 mV or more, word 13 at -250.6 mV |
 
-## What was run
+## What the waveforms show
 
-A copy of the CI deck at fs that also saves Q and QB of the four cells of word 13, the lower column supply VCSL1, CSB1, WL3 and WE, stopped at 1.8 us. The write of word 13 opens at 1.50 us, VCSL1 falls to 0.75 V, and Q of all four cells falls to 0 by 1.512 us. QB reaches 1.62 V by 1.532 us, and all four hold 0 to the end of the run, through the writes of words 14 to 16.
+The fs deck of f722399 was copied and run to 8.1 us with the cells of word 13, the sequencer's CA0, CA1, RDEN and DLPRE, CSB0, CSB1, WL3, the column supplies of column 1, SAE and the data-lines of slice 0 saved (outside CI, no other change). The write of word 12 opens at 1.40 us as it should. In the next cycle, the write of word 13 at 1.50 us, CA0 and CA1 register 01, but DLPRE stays at 1.62 V and RDEN, WL3, CSB1 and the column supply of column 1 do not move, so no access opens. The cells keep the 1 that the deck starts them with, and the read at 8.0 us opens normally and reads 1111.
 
-The same copy run to 8.1 us, which would show whether the 0s are lost in the later writes of the lower half of column 1 or whether the read decides 1, did not finish before the session ended. So the cause is not found, and the row stands in signoff/pending.
+A second copy of the same deck, stopped at 1.56 us with `stop when`, saved the enable logic. The write enable is the XOR of a toggle flop clocked on the rising edge (write_toggle, sky130_fd_sc_hd__dfrtp_1) and its copy taken on the falling edge (write_follow, sky130_fd_sc_hd__dfrtn_1), so it is high from the rising to the falling edge of a write cycle.
+
+| Edge | Steps across the clock edge | write_toggle | write_follow | Access |
+|---|---|---|---|---|
+| 1.40 us (word 12) | 10 to 50 ps, with a time point at the end of the clock source's 100 ps rise | 0 to 1 in 0.3 ns | stays 0 until the falling edge | opens |
+| 1.50 us (word 13) | 170 ps, then 340 ps, with no time point at the end of the rise | 1 to 0.47 V in the first step, 0 in the second | 1.63 to 0.09 V in the second step | none |
+
+In the long second step the falling-edge flop passed its new input straight through at the rising edge, so the XOR never rose. The clock node also overshot to 1.70 V in that step. At the edge that the solver resolved, 1.40 us, the same two flops did what the logic asks: write_toggle rose 0.3 ns after the clock while write_follow held. The routed sequencer also meets hold at both corners of the flow (doc/flow.md). So the failure comes from the step, not from the logic.
+
+The time points of the CI decks show where this can happen. A step longer than 120 ps across a rising clock edge, with no point at the end of the clock source's rise, occurs at edges 15, 19, 23, 27 and 31 at fs and at edges 15, 19, 23, 27, 28, 31 and 54 at ss (CI run of a29bd62), and at none at tt or ff. Edge 54 is the write of word 52, the word read wrong at ss. Edge 15 is the write of word 13, which the f722399 start lost at fs and the a29bd62 start came through. The clock is a PULSE source, and at those edges ngspice did not stop at the end of its rise, although it did at every other edge.
 
 ## Next
 
-Rerun the copy to 8.1 us with SAE, the data-lines and the reference select saved. If the cells still hold 0 at 7.95 us, compare the split at SAE with the split bench at fs, -40 C (154.7 mV at tail-on, design run), because the read timer was halved in the same revision. If they have flipped, find the write that flipped them, since a half-selected 0 now sees a column supply of half the load.
+Drive the clock from a PWL source whose corners the generator writes out, or otherwise bound the step at every clock edge, and check that every rising edge of every macro deck has its time points. Then rerun the pattern decks at all five corners from both starts. The sequencer's kit cells also carry no junction areas (signoff/pending, seq_junctions), which leaves its flops' internal nodes lighter than in silicon. Until the fix is run, the row stands in signoff/pending with the figure of the CI run of a29bd62.
