@@ -1,6 +1,6 @@
 # A skipped access in the checkerboard
 
-On the narrow cell the checkerboard reads one word wrong at one corner, and which word and corner depends on how the run starts. In each case all four bits of the word are wrong, because the sequencer left the write of that word out. The cause is the solver's: at a few rising clock edges it steps across the whole edge, and the sequencer's falling-edge flop then follows its input through.
+On the narrow cell the checkerboard reads one word wrong at one corner, and which word and corner depends on how the run starts. In each case all four bits of the word are wrong, because the word's write did not reach it. The cause is the solver's: at a few rising clock edges it steps across the whole edge, and a flop of the sequencer then does not take the state its inputs ask for. At fs the falling-edge copy of the write toggle followed its input through, so the write never opened, and at ss the register of A0 kept its old value, so the write went to the next word.
 
 | Run | Start of the deck | Wrong bits |
 |---|---|---|
@@ -20,6 +20,8 @@ A second copy of the same deck, stopped at 1.56 us with `stop when`, saved the e
 | 1.50 us (word 13) | 170 ps, then 340 ps, with no time point at the end of the rise | 1 to 0.47 V in the first step, 0 in the second | 1.63 to 0.09 V in the second step | none |
 
 In the long second step the falling-edge flop passed its new input straight through at the rising edge, so the XOR never rose. The clock node also overshot to 1.70 V in that step. At the edge that the solver resolved, 1.40 us, the same two flops did what the logic asks: write_toggle rose 0.3 ns after the clock while write_follow held. The routed sequencer also meets hold at both corners of the flow (doc/flow.md). So the failure comes from the step, not from the logic.
+
+The ss deck of a29bd62, copied with the cells of word 52, the registered address and the enables saved (outside CI, no other change), fails the same way at another flop. The solver crosses the 5.40 us edge in steps of 164 and 327 ps. In that edge CA1 falls to 0 as the address asks, but CA0 stays at 1.62 V although A0 has been low for 50 ns, so the write opens on column 1 (CSB1 falls, CSB0 stays high) and writes 1111 into word 53 in place of word 52. Word 53 is written again with 0000 in the next cycle, and word 52 keeps the 0s that the deck starts it with. This is the address register that the ff deck missed with a 10 ns largest step (doc/pattern_tt.md).
 
 The time points of the CI decks show where this can happen. A step longer than 120 ps across a rising clock edge, with no point at the end of the clock source's rise, occurs at edges 15, 19, 23, 27 and 31 at fs and at edges 15, 19, 23, 27, 28, 31 and 54 at ss (CI run of a29bd62), and at none at tt or ff. Edge 54 is the write of word 52, the word read wrong at ss. Edge 15 is the write of word 13, which the f722399 start lost at fs and the a29bd62 start came through. The clock is a PULSE source, and at those edges ngspice did not stop at the end of its rise, although it did at every other edge.
 
