@@ -154,3 +154,7 @@ These are design runs on the circuits of commit 2e58f01 with the lvt drop device
 | write_margin_mv, hold_margin_mv | fs, -40 C, VPC 0.76 V | 40 | none of 40 fails, disturb 108.6 mV at most, '1' slack 9.6 to 11.4 ns | vpc076 |
 
 The '1' slack over the 40 samples at VPC 0.84 V was -2.6 to 14.3 ns at ss (mean 10.1 ns, sigma 3.6 ns) and 3.5 to 8.8 ns at fs (mean 7.1 ns, sigma 1.2 ns). Sample 17 at ss flipped 2.6 ns after the column supply had passed half way back, and was still written, so the slack is a measure of the window and not the edge of failure. The bench therefore shows every sample written but gives no sigma figure for the '1'. The retired cell_write_sigma row gave none either, because its figure was a written level at full swing (sigma/mean 0.0076).
+
+## A failing sample on the narrow cell
+
+The CI run of a29bd62 was the first to run all 40 mismatch samples of the write bench at ss, -40 C, VPC 0.84 V on the narrow cell. Sample 34 does not write its 1: the cell at row 5, column 12 (slice 3) keeps its 0 through the second write, while the other three slices write both values, and the assist pulse ends 30.3 ns after the clock edge. The same sample started with Q and QB both set by .ic fails in the same way (pulse end 30.1 ns), so the way the run starts is not the cause. The other 39 samples at that setting, the 40 at fs and the 40 at fs with VPC 0.76 V wrote and held. The waveforms of the failing cell have not been looked at yet, so the cause and the fix are open, and write_mismatch stands in signoff/pending.
