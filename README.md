@@ -98,11 +98,11 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty 
 | offset_ss | 12 mV sigma | 8.64 and 8.65 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run |
 | standby (stretch) | 0.5 uA | 0.724 uA (missed) | ff | extracted array | design run |
 | retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | extracted array | CI run |
-| write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept (1619.6 mV worst) | every corner, -40 and 85 C | extracted array (write bench) | CI run |
+| write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept | every corner, -40 and 85 C | extracted array (write bench) | CI run of a29bd62 |
 | write_tt, write_hold_tt | Q - QB above 0 | the same | tt, 25 C | extracted array | CI run |
 | write_high_vpc | Q - QB above 0 | written | ss and fs, -40 C, VPC 0.84 V | extracted array | CI run |
-| write_mismatch, write_hold_mismatch | Q - QB above 0 | none of 40 fails | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run |
-| write_mismatch_low_vpc, write_hold_mismatch_low_vpc | Q - QB above 0 | none of 40 fails | fs, -40 C, VPC 0.76 V | extracted array | CI run |
+| write_mismatch, write_hold_mismatch | Q - QB above 0 | none of 40 fails at fs; at ss sample 34 does not write its 1 (not met, doc/write_assist.md), and every sample holds | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run of a29bd62 |
+| write_mismatch_low_vpc, write_hold_mismatch_low_vpc | Q - QB above 0 | none of 40 fails | fs, -40 C, VPC 0.76 V | extracted array | CI run of a29bd62 |
 | write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | extracted array | CI run |
 | write_disturb | 200 mV | 80.5 mV at most | ff, 85 C | extracted array | design run |
 | reset_in_write | 0 bits | 0 | fs | extracted array | CI run |
