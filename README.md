@@ -93,9 +93,9 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty 
 | energy_errors | 0 bits | 0 | tt | extracted array | design run |
 | standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | design run and CI run of a29bd62 |
 | split | 60 mV | 121.1 mV, worst of 80 samples (40 at each temperature; 138.2 mV at 85 C) | ss, -40 C | extracted array | CI run of a29bd62 |
-| split_skewed | 60 mV | 154.7 mV at worst, of four runs from 154.7 to 192.5 mV | fs, -40 C (sf and fs, -40 and 85 C) | extracted array | design run |
+| split_skewed | 60 mV | 154.7 mV at worst, of four runs from 154.7 to 192.5 mV | fs, -40 C (sf and fs, -40 and 85 C) | extracted array | design run and CI run of a29bd62 |
 | offset | 12 mV sigma | 8.05 mV over 40 samples (population sigma of the runs), data-lines at the level of a read | tt | schematic | runs of the CI runs of f722399 and a29bd62 |
-| offset_ss | 12 mV sigma | 8.64 and 8.65 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run |
+| offset_ss | 12 mV sigma | 8.03 and 8.01 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run of a29bd62 |
 | standby (stretch) | 0.5 uA | 0.724 uA (missed) | ff | extracted array | design run |
 | retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | extracted array | CI run |
 | write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept | every corner, -40 and 85 C | extracted array (write bench) | CI run of a29bd62 |
