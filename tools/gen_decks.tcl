@@ -244,10 +244,10 @@ set ports {}
 for {set r 0} {$r < 16} {incr r} { lappend ports 0 }
 for {set c 0} {$c < 16} {incr c} { lappend ports bl$c }
 foreach half {a b} { for {set s 0} {$s < 4} {incr s} { lappend ports db$half$s } }
-lappend ports vdd vdd vdd vdd 0 0 0 0 vdd vdd vdd vdd 0 0 vdd vdd
+lappend ports vdd vdd vdd vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 vdd vdd
 foreach half {a b} { for {set s 0} {$s < 4} {incr s} { lappend ports dl$half$s } }
 lappend ports vdd vpc 0
-puts $deck "* word-lines low, selects high, column supplies at VDD, reference enables low"
+puts $deck "* word-lines low, selects high, both halves of every column supply at VDD, reference enables low"
 puts $deck "xarray $ports gr_array"
 puts $deck "* data-lines held at VPC as the sense slices' precharge would"
 foreach half {a b} { for {set s 0} {$s < 4} {incr s} { puts $deck "rdl$half$s dl$half$s vpc 1k" } }
