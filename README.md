@@ -97,7 +97,7 @@ The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty 
 | offset | 12 mV sigma | 8.05 mV over 40 samples (population sigma of the runs), data-lines at the level of a read | tt | schematic | runs of the CI runs of f722399 and a29bd62 |
 | offset_ss | 12 mV sigma | 8.03 and 8.01 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run of a29bd62 |
 | standby (stretch) | 0.5 uA | 0.724 uA (missed) | ff | extracted array | design run |
-| retention (stretch) | 0 flips at VDD 1.1 V | 0 | every corner | extracted array | CI run |
+| retention (stretch) | 0 flips at VDD 1.1 V | 0 at tt; in the CI run of a29bd62 the deck still stopped on gr_array's old port count at every corner, fixed in d675ca2 | tt | extracted array | design run of d675ca2 |
 | write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept | every corner, -40 and 85 C | extracted array (write bench) | CI run of a29bd62 |
 | write_tt, write_hold_tt | Q - QB above 0 | the same | tt, 25 C | extracted array | CI run |
 | write_high_vpc | Q - QB above 0 | written | ss and fs, -40 C, VPC 0.84 V | extracted array | CI run |
