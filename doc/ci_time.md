@@ -104,7 +104,7 @@ This run is `bash .ci/run` on a clean clone of commit a29bd62 (Q alone held by .
 | offset, one sample | 0.65 min on average over 40 |
 | write, one sample | about 2.4 min |
 
-The whole sign-off of gurnard_ram needs about 1,100 minutes of run time at that load, so eight cores take well over an hour and a half for it, and CI's 120 minutes are not enough without the huge pages and without the machine to itself.
+The run took 11751 s in all, of which the spec group of gurnard_ram took 9795 s and its three planted faults 666 s at the end. The whole sign-off of gurnard_ram needs about 1,100 minutes of run time at that load, so eight cores take well over an hour and a half for it, and CI's 120 minutes are not enough without the huge pages and without the machine to itself.
 
 ## Attempts at the hour
 
