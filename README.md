@@ -77,7 +77,7 @@ bash .ci/run
 
 ## Results
 
-The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty HOME and shared/ beside it. That run was on the first layout of gr_array (a 7.65 um cell, one column supply for each select group) and the first timer and sequencer, so the rows marked "CI run" are figures of that design, which the landing run of this revision reruns. The "CI run of a29bd62" is the same command on a clean clone of commit a29bd62, which holds this revision's decks and circuits, before the sign-off was put on huge pages; up to four runs of ours shared the eight cores with it, and it was stopped after the figures quoted here were read. The rows marked "design run" are from `signoff sim` on this revision, without mismatch unless a sample count is given (doc/energy.md). Its macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances and a 2 ns largest step. A "design run" is `signoff sim` on the working tree named beside it. Rows that are not met stand in signoff/pending.
+The "CI run" is `bash .ci/run` on a clean clone of commit 5557edb with an empty HOME and shared/ beside it. That run was on the first layout of gr_array (a 7.65 um cell, one column supply for each select group) and the first timer and sequencer, so the rows marked "CI run" are figures of that design, which the landing run of this revision reruns. The "CI run of a29bd62" is the same command on a clean clone of commit a29bd62, which holds this revision's decks and circuits, before the sign-off was put on huge pages; up to four runs of ours shared the eight cores with it. It took 11751 s and ended SIGNOFF FAIL on write_mismatch, which this revision lists in signoff/pending. The rows marked "design run" are from `signoff sim` on this revision, without mismatch unless a sample count is given (doc/energy.md). Its macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances and a 2 ns largest step. A "design run" is `signoff sim` on the working tree named beside it. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
