@@ -46,14 +46,22 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The bank's runs take 7.8 GB each, so its configuration runs on two cores.
+# The bank's runs take 8 GB each, so its configuration runs on two cores, side
+# by side with gr_array's, which needs little memory. Their logs are printed
+# when each ends. The other configurations follow one at a time on every core.
 # Each kit transistor carries its own copies of the model cards, about 0.75 MB,
 # so ngspice runs on transparent huge pages where the kernel offers them.
+SIDE_CONFIGS := signoff/gr_array.toml signoff/gr_bank.toml
+
 signoff-run: export GLIBC_TUNABLES = glibc.malloc.hugetlb=1
 signoff-run: all
-	@status=0; for config in $(CONFIGS); do \
-	  case $$config in *gr_bank.toml) jobs="-j 2";; *) jobs="";; esac; \
-	  signoff run $$jobs $$config || status=1; done; exit $$status
+	@status=0; mkdir -p $(BUILD); \
+	signoff run signoff/gr_array.toml > $(BUILD)/signoff-gr_array.log 2>&1 & array=$$!; \
+	signoff run -j 2 signoff/gr_bank.toml > $(BUILD)/signoff-gr_bank.log 2>&1 & bank=$$!; \
+	wait $$array || status=1; cat $(BUILD)/signoff-gr_array.log; \
+	wait $$bank || status=1; cat $(BUILD)/signoff-gr_bank.log; \
+	for config in $(filter-out $(SIDE_CONFIGS),$(CONFIGS)); do \
+	  signoff run $$config || status=1; done; exit $$status
 
 check: all test-rtl test-meas pending signoff-run
 

@@ -64,11 +64,7 @@ proc bank_pins {deck cycles clock} {
     }
     puts $deck "* pins from sources through kit buffers on their own supply"
     puts $deck "vpin vpin 0 {vdd}"
-    if {$clock eq "run"} {
-        puts $deck "vclk clk_src 0 pulse(0 {vdd} [seconds $period] $edge $edge [seconds [expr {$period / 2 - $edge}]] [seconds $period])"
-    } else {
-        puts $deck "vclk clk_src 0 0"
-    }
+    clock_source $deck $clock [llength $cycles]
     puts $deck "vrstn rstn_src 0 pwl(0 0 [seconds [expr {1.5 * $period}]] 0 [seconds [expr {1.5 * $period + $edge}]] {vdd})"
     dict for {signal values} $signals {
         puts $deck "v$signal ${signal}_src 0 pwl([pwl $values])"
@@ -87,26 +83,31 @@ proc cell_bit {words default k r c} {
     return [expr {($value >> ($c / 4)) & 1}]
 }
 
-# Cell values, Q and QB, for a run that starts from them with uic. An
-# operating point with the cells held by .ic does not fit a bank. At every
-# iteration ngspice clears the matrix row of each held node by looking up
-# every node of the circuit in it, and with 1024 held Q nodes its Newton
-# solve ran 26 minutes without converging. From uic QB must be set too,
-# because a cell with both nodes at 0 is a race.
-proc initial {deck bank words default} {
+# Cell values. The access deck solves an operating point with each Q started
+# through start_values. The standby deck starts from uic, so Q and QB are both
+# set by .ic there, because a cell with both nodes at 0 is a race.
+proc initial {deck bank words default {uic 0}} {
+    set cells {}
     for {set k 0} {$k < 4} {incr k} {
         for {set r 0} {$r < 16} {incr r} {
             for {set c 0} {$c < 16} {incr c} {
                 set bit [cell_bit $words $default $k $r $c]
                 set cell $bank.xcore$k.xarray.xc${r}_${c}
-                puts $deck ".ic v(${cell}_q)=[level $bit] v(${cell}_qb)=[level [expr {1 - $bit}]]"
+                if {$uic} {
+                    puts $deck ".ic v(${cell}_q)=[level $bit] v(${cell}_qb)=[level [expr {1 - $bit}]]"
+                } else {
+                    lappend cells ${cell}_q $bit
+                }
             }
         }
+    }
+    if {!$uic} {
+        start_values $deck $cells
     }
 }
 
 
-# Access deck. The run starts from the cell values with uic, and the first
+# Access deck. The run starts from the cell values, and the first
 # access comes 200 ns later. After reset every array's address register
 # holds 0, so word 63 toggles all six of its bits. The write of 1111 over
 # 0000 into array 2 and the read of 0000 after 1111 from array 3 each
@@ -135,12 +136,13 @@ bank_pins $deck $cycles run
 puts $deck [wrap "xbank clk rstn cen wen [range a 8] [range d 4] [range q 4] vdd vpc 0 gr_bank"]
 loads $deck
 initial $deck xbank $words 0
+gmin_first $deck
 set saves {v(vdd) v(vpc) i(vdd) i(vpc)}
 for {set i 0} {$i < 4} {incr i} { lappend saves v(q$i) }
 for {set k 0} {$k < 4} {incr k} {
     foreach enable {wle rden we} { lappend saves v(xbank.c${k}_$enable) }
 }
-control $deck [expr {[llength $cycles] * $period + $period}] $saves bank.txt 50p 2n uic 100
+control $deck [expr {[llength $cycles] * $period + $period}] $saves bank.txt 50p 2n "" 100
 close $deck
 
 # Read samples 45 ns after the edge, and Q held through the write and the
@@ -191,6 +193,6 @@ supplies $deck
 bank_pins $deck $cycles stop
 puts $deck [wrap "xbank clk rstn cen wen [range a 8] [range d 4] [range q 4] vdd vpc 0 gr_bank"]
 loads $deck
-initial $deck xbank {} 15
+initial $deck xbank {} 15 1
 control $deck [expr {([llength $cycles] + 1) * $period}] {i(vdd) i(vpc)} bank_standby.txt 1n 20n uic 100
 close $deck

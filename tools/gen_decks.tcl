@@ -18,20 +18,22 @@ proc checker {address inverse} {
 
 
 # Cell starting values: a command giving each cell's value from (row, column).
-# ngspice holds every .ic node in each iteration of the operating point at a
-# cost of the node count times the circuit's nodes, so the decks that solve an
-# operating point set Q alone and let the cell's own inverter set QB. Decks
-# that start from uic skip the operating point and need both nodes.
+# Decks that solve an operating point start each Q through start_values. Decks
+# that start from uic skip the operating point and set both nodes by .ic.
 proc initial {deck instance value_of {both 0}} {
+    set cells {}
     for {set r 0} {$r < 16} {incr r} {
         for {set c 0} {$c < 16} {incr c} {
             set bit [{*}$value_of $r $c]
-            set line ".ic v($instance.xarray.xc${r}_${c}_q)=[level $bit]"
             if {$both} {
-                append line " v($instance.xarray.xc${r}_${c}_qb)=[level [expr {1 - $bit}]]"
+                puts $deck ".ic v($instance.xarray.xc${r}_${c}_q)=[level $bit] v($instance.xarray.xc${r}_${c}_qb)=[level [expr {1 - $bit}]]"
+            } else {
+                lappend cells $instance.xarray.xc${r}_${c}_q $bit
             }
-            puts $deck $line
         }
+    }
+    if {!$both} {
+        start_values $deck $cells
     }
 }
 
@@ -252,13 +254,14 @@ puts $deck "xarray $ports gr_array"
 puts $deck "* data-lines held at VPC as the sense slices' precharge would"
 foreach half {a b} { for {set s 0} {$s < 4} {incr s} { puts $deck "rdl$half$s dl$half$s vpc 1k" } }
 set saves {}
+set cells {}
 for {set r 0} {$r < 16} {incr r} {
     for {set c 0} {$c < 16} {incr c} {
-        set bit [expr {($r + $c) % 2}]
-        puts $deck ".ic v(xarray.xc${r}_${c}_q)=[level $bit] v(xarray.xc${r}_${c}_qb)=[level [expr {1 - $bit}]]"
+        lappend cells xarray.xc${r}_${c}_q [expr {($r + $c) % 2}]
         lappend saves v(xarray.xc${r}_${c}_q)
     }
 }
+start_values $deck $cells
 control $deck 10e-6 $saves retention.txt 10n 100n
 close $deck
 

@@ -87,13 +87,14 @@ for {set i 0} {$i < 4} {incr i} {
 
 puts $deck "* checkerboard in every cell"
 set saves {}
+set cells {}
 for {set r 0} {$r < 16} {incr r} {
     for {set c 0} {$c < 16} {incr c} {
-        set bit [preset $r $c]
-        puts $deck ".ic v([cell $r $c]_q)=[level $bit]"
+        lappend cells [cell $r $c]_q [preset $r $c]
         lappend saves v([cell $r $c]_q) v([cell $r $c]_qb)
     }
 }
+start_values $deck $cells
 
 # Gear, because the trapezoidal rule flipped weakly held cells in one long
 # step of the pattern deck (doc/pattern_tt.md)

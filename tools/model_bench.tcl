@@ -127,13 +127,15 @@ for {set s 0} {$s < 4} {incr s} {
     puts $deck "xload$s q$s vpin 0 gr_qload"
 }
 set words [dict create 63 15 21 0 42 0 0 15]
+set cells {}
 for {set r 0} {$r < 16} {incr r} {
     for {set c 0} {$c < 16} {incr c} {
         set address [expr {4 * $r + ($c % 4)}]
         set value [expr {[dict exists $words $address] ? [dict get $words $address] : 0}]
-        puts $deck ".ic v(xarray.xc${r}_${c}_q)=[level [expr {($value >> ($c / 4)) & 1}]]"
+        lappend cells xarray.xc${r}_${c}_q [expr {($value >> ($c / 4)) & 1}]
     }
 }
+start_values $deck $cells
 set saves {v(cse)}
 foreach block $blocks { lappend saves i(v$block) }
 foreach block {array assist sense0 sense1 sense2 sense3} { lappend saves i(v${block}_pc) }

@@ -43,11 +43,7 @@ proc pin_sources {deck cycles {clock run} {reset ""} {note ""}} {
         puts $deck $note
     }
     puts $deck "vpin vpin 0 {vdd}"
-    if {$clock eq "run"} {
-        puts $deck "vclk clk_src 0 pulse(0 {vdd} [format %.8g $period] $edge $edge [format %.8g [expr {$period / 2 - $edge}]] [format %.8g $period])"
-    } else {
-        puts $deck "vclk clk_src 0 0"
-    }
+    clock_source $deck $clock [llength $cycles]
     if {$reset eq ""} {
         set reset "0 0 [seconds [expr {1.5 * $period}]] 0 [seconds [expr {1.5 * $period + $edge}]] {vdd}"
     }
@@ -58,6 +54,26 @@ proc pin_sources {deck cycles {clock run} {reset ""} {note ""}} {
     foreach pin {clk rstn cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3} {
         puts $deck "xpin_$pin ${pin}_src $pin vpin 0 gr_pin"
     }
+}
+
+# The clock as a PWL with a corner at each end of every edge, one rising edge a
+# cycle. ngspice stepped across whole 100 ps edges of a PULSE clock, 140 to
+# 200 ps in one step, at a few edges of the pattern decks at fs and ss, where
+# it had lost the corner at the end of the rise, and a sequencer flop then
+# missed its state. A PWL corner is always a breakpoint.
+proc clock_source {deck clock edges} {
+    global period edge
+    if {$clock ne "run"} {
+        puts $deck "vclk clk_src 0 0"
+        return
+    }
+    puts $deck "vclk clk_src 0 pwl(0 0"
+    for {set k 1} {$k <= $edges} {incr k} {
+        set rise [expr {$k * $period}]
+        set fall [expr {$rise + $period / 2}]
+        puts $deck "+ [seconds $rise] 0 [seconds [expr {$rise + $edge}]] {vdd} [seconds $fall] {vdd} [seconds [expr {$fall + $edge}]] 0"
+    }
+    puts $deck "+ )"
 }
 
 # gr_core's control bus from sources through kit buffers, one access a cycle
@@ -107,6 +123,25 @@ proc core_controls {deck accesses {supply vpin}} {
     }
 }
 
+# Cell starting values for a run that solves an operating point, given as
+# {node bit ...}. ngspice pays, in every iteration of an operating point, a
+# pass over all the circuit's nodes for each .ic node, which took minutes in
+# the macro decks. Each Q is pulled to its value through 1 kohm instead, by a
+# source whose strength START falls to zero in the first picosecond, so every
+# cell runs free from then on. The cell's own inverter sets QB.
+proc start_values {deck cells {supply vdd}} {
+    puts $deck "vstart start 0 pwl(0 1 1p 0)"
+    set index 0
+    foreach {node bit} $cells {
+        if {$bit} {
+            puts $deck "bstart$index $node 0 i = 1m * v(start) * (v($node) - v($supply))"
+        } else {
+            puts $deck "bstart$index $node 0 i = 1m * v(start) * v($node)"
+        }
+        incr index
+    }
+}
+
 proc supplies {deck {suffix ""}} {
     puts $deck "* supplies through 10 ohm"
     puts $deck "vdd$suffix vdd_src$suffix 0 {vdd}"
@@ -123,8 +158,7 @@ proc loads {deck {suffix ""}} {
 }
 
 # The kit cells' latches and the sense latch keep the operating point from
-# converging directly, and each failed iteration pays for every .ic node, so
-# decks that solve one go straight to gmin stepping.
+# converging directly, so decks that solve one go straight to gmin stepping.
 proc gmin_first {deck} {
     puts $deck ".options noopiter"
 }
