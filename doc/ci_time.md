@@ -80,6 +80,22 @@ Two changes bring the operating points back to seconds or a few minutes:
 
 The write figures of that sample were the same in each form to 0.01 mV (write margin 1619.97 mV, disturb 34.21 mV), and the write-1 slack moved by 0.3 ns with the starting state of the pulse timer.
 
+## Starting values without .ic
+
+Even with Q alone held, the operating point of a write sample still took most of its run. A copy of the write deck at ss, -40 C, VPC 0.84 V, sample 34, stopped after a 1 ps transient, spent 27 s in its operating point, 25.8 s of it loading the matrix, against 56 s of CPU for the whole sample with eight runs on the machine (`rusage all`, outside CI).
+
+The decks that solve an operating point now start each Q through a behavioural current source, 1 mS times a PWL control that falls from 1 to 0 in the first picosecond, times Q minus its value (tools/stimulus.tcl, start_values). During the operating point this pulls Q to its value like a 1 kohm resistor, and from 1 ps on it carries no current, so every cell runs free as it did after .ic. The cell's own inverter sets QB, as before. The standby decks start from uic and keep .ic on both nodes, which costs nothing there.
+
+| Deck | With .ic on Q | With start_values |
+|---|---|---|
+| write, ss, -40 C, VPC 0.84 V, sample 34, to the end of the operating point | 31.3 s | 8.7 s |
+| the same, whole run, alone | | 32.9 s |
+| bank at tt, whole run (was uic with both nodes set) | | 317 s, 127 operating point iterations |
+
+In the operating point of that write sample, every Q and QB came out within 2 nV of the .ic run, and only the idle sense latch of slice 2 settled the other way (its output is not read in that deck). The write margins of the whole run were the same to 0.01 mV, including the failing cell of column 12 (-1619.95 mV). The largest disturb of a held cell moved from 25.4 to 31.6 mV. Both peaks are the bump of a half-selected '0' at 229 ns, as the column supply returns, and the step sequence that samples that bump is not the same in the two runs. The limit is 200 mV.
+
+The bank deck used to start from uic with both nodes of its 1024 cells set, because an operating point held by .ic on 1024 nodes did not converge in 26 minutes. It now solves its operating point with start_values. The first read, 200 ns after the start, then no longer carries part of the power-up: its energy at tt fell from 4.642 to 4.498 pJ, and the other accesses moved by 0.5 % or less (4.390, 4.305 and 4.082 pJ, design run outside CI).
+
 ## Huge pages
 
 The kit's nfet_01v8 subcircuit holds 48 model cards, and ngspice expands them with every instance: 200 instances of nfet_01v8 in a bare deck took 150 MB more than one, about 0.75 MB a transistor. So a macro deck takes 2.1 GB and a bank deck 7.8 GB, and every Newton iteration walks a few thousand scattered model cards. With `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, glibc asks the kernel for transparent huge pages for that heap (the machine offers them on request). Two copies of the split deck at ss, 85 C, started together on the loaded machine, took 236 s without and 190 s with it, 180 s and 140 s of CPU, with the same 4274 iterations. `make signoff-run` therefore exports it to the sign-off.

@@ -1,6 +1,6 @@
 # A skipped access in the checkerboard
 
-On the narrow cell the checkerboard reads one word wrong at one corner, and which word and corner depends on how the run starts. In each case all four bits of the word are wrong, because the word's write did not reach it. The cause is the solver's: at a few rising clock edges it steps across the whole edge, and a flop of the sequencer then does not take the state its inputs ask for. At fs the falling-edge copy of the write toggle followed its input through, so the write never opened, and at ss the register of A0 kept its old value, so the write went to the next word.
+On the narrow cell the checkerboard used to read one word wrong at one corner, and which word and corner depended on how the run started. In each case all four bits of the word are wrong, because the word's write did not reach it. The cause is the solver's: at a few rising clock edges it steps across the whole edge, and a flop of the sequencer then does not take the state its inputs ask for. At fs the falling-edge copy of the write toggle followed its input through, so the write never opened, and at ss the register of A0 kept its old value, so the write went to the next word.
 
 | Run | Start of the deck | Wrong bits |
 |---|---|---|
@@ -25,6 +25,12 @@ The ss deck of a29bd62, copied with the cells of word 52, the registered address
 
 The time points of the CI decks show where this can happen. A step longer than 120 ps across a rising clock edge, with no point at the end of the clock source's rise, occurs at edges 15, 19, 23, 27 and 31 at fs and at edges 15, 19, 23, 27, 28, 31 and 54 at ss (CI run of a29bd62), and at none at tt or ff. Edge 54 is the write of word 52, the word read wrong at ss. Edge 15 is the write of word 13, which the f722399 start lost at fs and the a29bd62 start came through. The clock is a PULSE source, and at those edges ngspice did not stop at the end of its rise, although it did at every other edge.
 
-## Next
+## The fix
 
-Drive the clock from a PWL source whose corners the generator writes out, or otherwise bound the step at every clock edge, and check that every rising edge of every macro deck has its time points. Then rerun the pattern decks at all five corners from both starts. The sequencer's kit cells also carry no junction areas (signoff/pending, seq_junctions), which leaves its flops' internal nodes lighter than in silicon. Until the fix is run, the row stands in signoff/pending with the figure of the CI run of a29bd62.
+Every deck that runs the clock now takes it from a PWL source with a corner at each end of every edge (tools/stimulus.tcl, clock_source). ngspice always stops at a PWL corner, so no step can cross an edge of the clock source.
+
+In the CI run of aa49f27 (clean clone, empty HOME, nothing of ours beside it) every rising edge of the pattern decks at all five corners and of pattern_inverse at tt has time points at both ends of its 100 ps rise, and no step inside a rise is longer than 60 ps. All six decks read every word right.
+
+The same revision also starts the cells through start_values in place of .ic (doc/ci_time.md), so that run tests both changes together. The words lost in the earlier runs were lost in steps across a clock edge, and the PWL corners now rule such a step out.
+
+The sequencer's kit cells still carry no junction areas (signoff/pending, seq_junctions), which leaves its flops' internal nodes lighter than in silicon.

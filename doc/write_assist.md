@@ -157,4 +157,17 @@ The '1' slack over the 40 samples at VPC 0.84 V was -2.6 to 14.3 ns at ss (mean 
 
 ## A failing sample on the narrow cell
 
-The CI run of a29bd62 was the first to run all 40 mismatch samples of the write bench at ss, -40 C, VPC 0.84 V on the narrow cell. Sample 34 does not write its 1: the cell at row 5, column 12 (slice 3) keeps its 0 through the second write, while the other three slices write both values, and the assist pulse ends 30.3 ns after the clock edge. The same sample started with Q and QB both set by .ic fails in the same way (pulse end 30.1 ns), so the way the run starts is not the cause. The other 39 samples at that setting, the 40 at fs and the 40 at fs with VPC 0.76 V wrote and held. The waveforms of the failing cell have not been looked at yet, so the cause and the fix are open, and write_mismatch stands in signoff/pending.
+The CI run of a29bd62 was the first to run all 40 mismatch samples of the write bench at ss, -40 C, VPC 0.84 V on the narrow cell. Sample 34 does not write its 1: the cell at row 5, column 12 (slice 3) keeps its 0 through the second write, while the other three slices write both values, and the assist pulse ends 30.3 ns after the clock edge. The same sample started with Q and QB both set by .ic fails in the same way (pulse end 30.1 ns), so the way the run starts is not the cause. The other 39 samples at that setting, the 40 at fs and the 40 at fs with VPC 0.76 V wrote and held. Sample 34 fails the same way in a design run of `signoff sim` on the previous revision (cells set by .ic) and in a copy of that deck with the cells started through start_values, with the same margins to 0.01 mV. The waveforms below are from a copy of the first with the cell's nodes saved (outside CI, no other change).
+
+| Time after the clock (ns) | Q | QB | Column supply | Access gate | Bit-line |
+|---|---|---|---|---|---|
+| 3 | 0 | 1.45 V | 1.33 V | 0 | 0.82 V |
+| 8 | 0 | 1.11 V | 1.09 V | 0 | 0.81 V |
+| 12 | 0.50 V | 1.23 V | 1.02 V | 1.62 V | 1.36 V |
+| 20 | 0.52 V | 1.20 V | 0.92 V | 1.62 V | 1.37 V |
+| 28 | 0.55 V | 1.15 V | 0.87 V | 1.62 V | 1.41 V |
+| 35 | 0.37 V | 1.51 V | 1.58 V | 1.62 V | 1.17 V |
+
+Before the select opens, QB follows the column supply down as it should. Once the access gate opens, Q rises only to 0.50 V, because I1's pull-down still sees QB at 1.2 V and the bit-line sags to 1.36 V through the column switch. From then on QB stops following the supply: I2's lvt pull-up has Q on its gate, 0.6 V below QB, near its threshold at ss, -40 C. I2's pull-down, with 0.5 V on its gate, passes too little to pull QB down. The cell creeps (Q from 0.50 to 0.56 V by the end of the pulse) but is still at 0 when the pulse ends, and the returning supply restores it. This is a marginal write of that sample's devices, not a solver step.
+
+The mend is a longer pulse at the slow corner or a stronger I2 pull-down. The first costs energy in every write, with the energy row at 3.98 pJ against its 4 pJ limit, and the second lowers I2's threshold against the read of a 0 at sf. Neither is made yet, and write_mismatch stands in signoff/pending.
