@@ -135,7 +135,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R22
      - The half-selected '0's lost at tt on the extracted array were a step of the solver. With the trapezoidal rule and a 10 ns largest step ngspice flipped three cells in one 3.15 ns step while nothing drove them, and the step guard covered only the reads.
      - Serious
-     - Every deck runs with gear at the default tolerances and no step guard. The waveforms of both step controls are in doc/pattern_tt.md. `make convergence` reruns each macro deck at its hardest corner with reltol 1e-4 and a tenth of the largest step, beside the CI settings (doc/convergence.md).
+     - Every deck runs with gear at the default tolerances and no step guard. The waveforms of both step controls are in doc/pattern_tt.md. The clock is a PWL source with a corner at each end of every edge, because a step across a whole PULSE edge once cost the checkerboard a write at fs and at ss (doc/pattern_fs.md). `make convergence` reruns each macro deck at its hardest corner with reltol 1e-4 and a tenth of the largest step, beside the CI settings (doc/convergence.md).
      - The record of `make convergence` in doc/convergence.md. Rows pattern at every corner and pattern_inverse at tt.
    * - R23
      - Read errors and access gate lifts were printed and never judged, and the isolation schedule never read back the words an address race would write.
@@ -170,8 +170,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R29
      - CI ran 88 minutes, with the pattern decks at 46 to 67 minutes each.
      - Minor
-     - The step guard is gone under gear, the split deck ends after its last sense and sets only Q of each cell, the offset bench searches in 13 senses, and the whole-macro benches come first in the configuration. Device bypass and Q alone in the other decks were tried and dropped (doc/ci_time.md).
-     - The CPU table and the CI wall time in the README, and the CPU budget of the sign-off in doc/ci_time.md. The landing run of 0a84434 took 4915 s, so the hour stands in signoff/pending (pattern_time).
+     - The step guard is gone under gear, the split deck ends after its last sense, the offset bench searches in 13 senses, and the whole-macro benches come first in the configuration. The cells start through a source that lets go in the first picosecond in place of .ic, whose cost in every operating point iteration grew with the circuit, the bank deck solves its operating point instead of powering up from uic, and gr_array and the bank are signed off side by side. Device bypass was tried and dropped (doc/ci_time.md).
+     - The CPU table and the CI wall time in the README, and the run times in doc/ci_time.md. The CI run of aa49f27 took 3953 s, so the hour stands in signoff/pending (pattern_time).
    * - R30
      - gr_ref and the timer replica keep a pull-down of L 1.0 where the cell has L 0.8, so the reference draws less than half the read current, and no row judged the ratio. The README left out one split_skewed run.
      - Minor

@@ -89,7 +89,7 @@ The decks that solve an operating point now start each Q through a behavioural c
 | Deck | With .ic on Q | With start_values |
 |---|---|---|
 | write, ss, -40 C, VPC 0.84 V, sample 34, to the end of the operating point | 31.3 s | 8.7 s |
-| the same, whole run, alone | | 32.9 s |
+| the same, whole run, two other runs on the machine | | 32.9 s |
 | bank at tt, whole run (was uic with both nodes set) | | 317 s, 127 operating point iterations |
 
 In the operating point of that write sample, every Q and QB came out within 2 nV of the .ic run, and only the idle sense latch of slice 2 settled the other way (its output is not read in that deck). The write margins of the whole run were the same to 0.01 mV, including the failing cell of column 12 (-1619.95 mV). The largest disturb of a held cell moved from 25.4 to 31.6 mV. Both peaks are the bump of a half-selected '0' at 229 ns, as the column supply returns, and the step sequence that samples that bump is not the same in the two runs. The limit is 200 mV.
@@ -121,6 +121,28 @@ This run is `bash .ci/run` on a clean clone of commit a29bd62 (Q alone held by .
 | write, one sample | about 2.4 min |
 
 The run took 11751 s in all, of which the spec group of gurnard_ram took 9795 s and its three planted faults 666 s at the end. The whole sign-off of gurnard_ram needs about 1,100 minutes of run time at that load, so eight cores take well over an hour and a half for it, and CI's 120 minutes are not enough without the huge pages and without the machine to itself.
+
+## The CI run of aa49f27
+
+This run is `bash .ci/run` on a clean clone of commit aa49f27, with an empty HOME and shared/ beside it. It is the first with the cells started through start_values, the bank deck started from its operating point, the PWL clock, and gr_array and the bank signed off side by side. One design run of ours, the pattern deck at sf, shared the machine for the run's first 13 minutes. It took 3953 s.
+
+| Stage | Wall time |
+|---|---|
+| make all, the Icarus benches and tcltest | 0.4 min |
+| gr_array and gr_bank side by side (the bank's access runs 5.9 and 6.7 min, its standby run 1.1 min) | 7.1 min |
+| spec group of gurnard_ram | 56.4 min |
+| its three planted faults | 2.4 min |
+
+| Bench | Runs | Wall time a run, eight runs sharing the cores |
+|---|---|---|
+| pattern at tt, ss, ff, fs and sf, pattern_inverse | 6 | 31, 34, 28, 33 and 43 min, inverse 32 min |
+| isolation | 5 | 4.3 to 6.6 min |
+| split | 84 | 60 s on average |
+| write | 134 | 31 s on average |
+| offset | 120 | 11 s on average |
+| cell | 520 | 1.6 s on average |
+
+The pattern deck at sf ended 43 minutes into the spec group, and the other runs kept all eight cores busy for 13 more minutes. So the hour is now missed by six minutes, by the total of the runs and not by the longest deck, and signoff/pending keeps the row (pattern_time). The next cut would again come from the device count under the write and split benches (below).
 
 ## Attempts at the hour
 
