@@ -242,13 +242,24 @@ close $out
 set deck [header retention "gr_array retention: a checkerboard held for 10 us with the array idle"]
 puts $deck "vdd vdd 0 {vdd}"
 puts $deck "vpc vpc 0 {vpc}"
+# Nets by gr_array's own port list, so that a port added to the array cannot
+# leave this deck short of one
+set channel [open [file join $here spice gr_array.sp] r]
+set text [read $channel]
+close $channel
+if {![regexp -line {^\.subckt gr_array (.*)$} $text -> names]} {
+    error "gen_decks: no .subckt gr_array line in spice/gr_array.sp"
+}
 set ports {}
-for {set r 0} {$r < 16} {incr r} { lappend ports 0 }
-for {set c 0} {$c < 16} {incr c} { lappend ports bl$c }
-foreach half {a b} { for {set s 0} {$s < 4} {incr s} { lappend ports db$half$s } }
-lappend ports vdd vdd vdd vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 vdd vdd
-foreach half {a b} { for {set s 0} {$s < 4} {incr s} { lappend ports dl$half$s } }
-lappend ports vdd vpc 0
+foreach name $names {
+    switch -regexp -- $name {
+        {^WL\d+$} - {^CS\d+$} - {^REF[AB]$} - {^VSS$} { lappend ports 0 }
+        {^CSB\d+$} - {^VCS[LU]\d+$} - {^REF[AB]B$} - {^VDD$} { lappend ports vdd }
+        {^VPC$} { lappend ports vpc }
+        {^(BL|DB[AB]|DL[AB])\d+$} { lappend ports [string tolower $name] }
+        default { error "gen_decks: gr_array port $name has no net in the retention deck" }
+    }
+}
 puts $deck "* word-lines low, selects high, both halves of every column supply at VDD, reference enables low"
 puts $deck "xarray $ports gr_array"
 puts $deck "* data-lines held at VPC as the sense slices' precharge would"
