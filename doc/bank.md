@@ -51,7 +51,7 @@ bench/bank.sp runs the bank with the extracted array in six cycles:
 
 Every other cell holds 0, as in bench/energy.sp, so the other cells of the written column hold 0 and the write is the costliest access, and array 0 is never accessed. After reset each array's address register holds 0, so word 63 toggles all six of its bits. The read of array 3 also shows that the write to the same word of array 2 did not reach it. The read-back has no address toggle in its own array, so it is not the costliest read of a 1. meas/bank.tcl prints the energy of each access from VDD and VPC as meas/energy.tcl takes it, the highest of them (e_max_pj), the bits read wrong, and the highest level that WLE, RDEN or WE of any array reaches outside its own access cycles (idle_enable_mv).
 
-The deck starts from the cell values with uic, Q and QB both set by .ic, and the first access comes 200 ns later. We first ran it from an operating point with Q alone held by .ic, but that does not fit a bank. At every Newton iteration of the operating point ngspice clears the matrix row of each held node by looking up every node of the circuit in it, so an iteration costs about the number of held nodes times the number of nodes. With 1024 held nodes the Newton solve ran for 26 minutes without converging, went on to gmin stepping and hit the 30-minute time-out (run at tt, outside CI). The supplies settle within 11 ns of the start. A scratch copy of the deck that measured every cell's Q 60 ns after the start found all 1024 cells at their set values at tt and at ss, -40 C, and so did one of the standby deck at ff, 1.98 V, 85 C.
+The deck solves an operating point with each Q started through start_values (tools/stimulus.tcl), a source that pulls Q to its value and lets go in the first picosecond, and the first access comes 200 ns later. It first ran from an operating point with Q alone held by .ic, which does not fit a bank. At every Newton iteration of the operating point ngspice clears the matrix row of each held node by looking up every node of the circuit in it, so an iteration costs about the number of held nodes times the number of nodes. With 1024 held nodes the Newton solve ran for 26 minutes without converging, went on to gmin stepping and hit the 30-minute time-out (run at tt, outside CI). The deck then started from uic with Q and QB both set by .ic, and powered up inside the run. That start left part of the power-up in the first read, whose energy at tt was 4.642 pJ against 4.498 pJ from the operating point (CI run of aa49f27). With start_values the operating point took 127 iterations and the whole run 5.9 minutes at tt in that CI run.
 
 bench/bank_standby.sp holds one bank with every cell at 1 with the clock stopped, from the cell values with uic as bench/standby.sp does, and `meas/bank.tcl standby` reads the current from VDD and VPC over its last 500 ns. A cell holding 1 leaks about three times as much as one holding 0 in the macro's standby bench (0.658 against 0.229 uA), so the all-0 bank of that deck is left out. One bank takes about 8 GB of memory in ngspice, and a second one in the same deck would not fit beside the other decks of a CI run. The current over each 250 ns from 0.6 to 2.1 us changes by less than 0.3 %.
 

@@ -165,7 +165,7 @@ Before the hook-up, spice/gr_wires.sp (written by tools/gen_core.tcl) carried th
 
 The benches now run the extracted array (the `layout` key for gr_array in signoff/gurnard_ram.toml), and gr_wires keeps only what lies outside the array, which is the 8 fF of each data-line run, the 16 fF of SAE and the 12 fF of each upper column supply's run to its bus. Every macro bench reaches gr_array through gr_core, so every one gets the same set. The exception is retention, which places gr_array alone with no wire loads of its own, so it gets the extracted wiring and nothing more. Note that a `--schematic` run then has no array wiring at all.
 
-The extracted netlist is flat, so a net inside a cell is named xc0_0_q and not xc0_0.q. signoff passes the deck's probes through unchanged, and ngspice treats an `.ic` on a node that does not exist as a syntax error, which voids the run. The decks and measurements that name cell nodes (the .ic lines of every macro deck, the access gate probes of isolation and access, and the stored values of retention) use the flat names.
+The extracted netlist is flat, so a net inside a cell is named xc0_0_q and not xc0_0.q. signoff passes the deck's probes through unchanged, and ngspice treats an `.ic` on a node that does not exist as a syntax error, which voids the run. The decks now start each cell through a behavioural source on its Q (start_values in tools/stimulus.tcl), which would make a node of a misspelt name instead of failing. A cell that did not get its start is then read wrong by every deck that reads a started word (isolation, access, energy, split, reset, retention and the bank), and so fails that row. The decks and measurements that name cell nodes (the .ic lines of every macro deck, the access gate probes of isolation and access, and the stored values of retention) use the flat names.
 
 The macro figures below on the extracted array, taken before the hook-up, come from decks that `signoff sim` composed with that layout key and the reduced gr_wires, with the cell node names rewritten to the flat form in a copy under build/sim. ngspice ran that copy with signoff's start-up file, and meas/isolation.tcl and meas/access.tcl read the waveforms. All runs have no mismatch and are on the working tree with the timer started from CSB0 to CSB3.
 

@@ -49,6 +49,6 @@ where signoff/reset_trial.toml was a copy of signoff/gurnard_ram.toml with a `[[
 
 The tt run used the same command with `--corner tt --out build/sim/reset_tt`, started from an export of the same commit, and its log is also clean. It took 246 s of user time, 3 s of system time and 4 minutes 12 s of wall time.
 
-Most of that time goes into the operating point, which ngspice reaches through gmin stepping with 512 nodes held by `.ic`. A copy of the tt run's deck stopped after 1 ns used 172 s of user time, on the same loaded machine. A second copy that started from the cell values with `uic` had used 208 s without finishing when it was stopped, so that route was not followed further.
+Most of that time goes into the operating point, which ngspice reaches through gmin stepping with 512 nodes held by `.ic`. A copy of the tt run's deck stopped after 1 ns used 172 s of user time, on the same loaded machine. A second copy that started from the cell values with `uic` had used 208 s without finishing when it was stopped, so that route was not followed further. The deck now starts its cells through start_values in place of .ic (doc/ci_time.md), and the run at fs took 79 s of wall time in the CI run of aa49f27, with eight runs sharing the cores.
 
 The cell, the select wait and the assist changed after these runs. The CI run of commit 5a60474 (`bash .ci/run`, schematic) ran the same deck at fs on the final circuits: `reset_flips = 0`, with the words of the 3 and 5 ns resets at their old value and the word of the 8 ns reset at the new one. It took 3.9 minutes of wall time with the other cores busy.
