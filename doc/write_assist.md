@@ -170,4 +170,19 @@ The CI run of a29bd62 was the first to run all 40 mismatch samples of the write 
 
 Before the select opens, QB follows the column supply down as it should. Once the access gate opens, Q rises only to 0.50 V, because I1's pull-down still sees QB at 1.2 V and the bit-line sags to 1.36 V through the column switch. From then on QB stops following the supply: I2's lvt pull-up has Q on its gate, 0.6 V below QB, near its threshold at ss, -40 C. I2's pull-down, with 0.5 V on its gate, passes too little to pull QB down. The cell creeps (Q from 0.50 to 0.56 V by the end of the pulse) but is still at 0 when the pulse ends, and the returning supply restores it. This is a marginal write of that sample's devices, not a solver step.
 
-The mend is a longer pulse at the slow corner or a stronger I2 pull-down. The first costs energy in every write, with the energy row at 3.98 pJ against its 4 pJ limit, and the second lowers I2's threshold against the read of a 0 at sf. Neither is made yet, and write_mismatch stands in signoff/pending.
+### Trials on sample 34
+
+Each trial is one change in a copy of that sample's deck with the cells started through start_values, at ss, -40 C, VPC 0.84 V (outside CI). The slack is the time by which the written cell flips before the pulse ends.
+
+| Trial | Change | Sample 34 | '1' slack | Pulse end |
+|---|---|---|---|---|
+| 0 | none | not written | | 30.3 ns |
+| 1 | I2 pull-down 1.26 um in place of 0.84 um, every cell | not written | | |
+| 2 | pulse timer's long pair L 9 in place of 7 | written | 3.5 ns | 38.4 ns |
+| 3 | drop NMOS 3 um in place of 2 um | written | 1.5 ns | 30.1 ns |
+| 4 | drop NMOS 4 um | written | 12.2 ns | 30.3 ns |
+| 5 | trials 2 and 3 together | written | 9.4 ns | 38.6 ns |
+
+A stronger I2 pull-down does not help, because with Q near 0.5 V it is still close to its threshold at ss, -40 C. What the cell needs is QB low before the access gate opens. QB can only fall through I2's pull-up into the column supply, and that pull-up turns off as soon as Q rises. The wider drop device takes the column supply down faster, so QB follows it before the select opens 9.8 ns after the clock, and Q then rises against a weak I1 pull-down. A longer pulse works too, but it costs energy in every write, because every stored 0 of the written column draws current through I1 while its supply is low.
+
+The drop NMOS is now 4 um. Its gate sits 0.84 V below its source at VPC in standby, so the wider device leaves the standby current unchanged (0.7239 uA at ff in a design run, the same to four digits). The cost is the gate load on the column's enable, which toggles only on a write of that column.
