@@ -183,6 +183,6 @@ Each trial is one change in a copy of that sample's deck with the cells started 
 | 4 | drop NMOS 4 um | written | 12.2 ns | 30.3 ns |
 | 5 | trials 2 and 3 together | written | 9.4 ns | 38.6 ns |
 
-A stronger I2 pull-down does not help, because with Q near 0.5 V it is still close to its threshold at ss, -40 C. What the cell needs is QB low before the access gate opens. QB can only fall through I2's pull-up into the column supply, and that pull-up turns off as soon as Q rises. The wider drop device takes the column supply down faster, so QB follows it before the select opens 9.8 ns after the clock, and Q then rises against a weak I1 pull-down. A longer pulse works too, but it costs energy in every write, because every stored 0 of the written column draws current through I1 while its supply is low.
+A stronger I2 pull-down does not help, because with Q near 0.5 V it is still close to its threshold at ss, -40 C. What the cell needs is QB low before the access gate opens. QB can only fall through I2's pull-up into the column supply, and that pull-up turns off as soon as Q rises. The wider drop device of trial 4 takes the column supply down faster, so QB follows it before the select opens 9.8 ns after the clock, and Q then rises against a weak I1 pull-down. A longer pulse works too, but it costs energy in every write, because every stored 0 of the written column draws current through I1 while its supply is low. The drop device's width costs nothing in standby, because its gate sits 0.84 V below its source at VPC (0.7239 uA at ff with 2 um and with 4 um, design runs).
 
-The drop NMOS is now 4 um. Its gate sits 0.84 V below its source at VPC in standby, so the wider device leaves the standby current unchanged (0.7239 uA at ff in a design run, the same to four digits). The cost is the gate load on the column's enable, which toggles only on a write of that column.
+Trial 4 is not adopted yet. With the 4 um drop device, the planted layout fault of the write rows (I2's pull-down drawn as a standard-Vt device, tests/cases/write_fault_pulldown_vt.patch) writes its 1 at ss and at fs, -40 C, VPC 0.84 V, nominal devices, 2.8 ns after the pulse ends (copies of the write_high_vpc decks with that device changed in the extracted netlist, outside CI). So write_high_vpc would no longer catch that slip. The fault was caught only because the nominal write had little room, and no row measures that room (write_sigma in signoff/pending). The mend needs a row on the written '1's slack, with a limit that the slip breaks, before the wider device goes in. Until then write_mismatch stands in signoff/pending.
