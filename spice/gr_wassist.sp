@@ -44,6 +44,6 @@ xp5 sel_b HALF VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.
 xn4 sel sel_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the wide drop NMOS off at the end of the pulse
 xp4 sel sel_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the two supply switches
 xhead VCS sel VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ no faster than the whole column's return, whose rise kicks Q of a held 0 through I2's channel
-xdropn VCS sel VPC VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: with its source at VPC 0.84 V a standard device stalls the drawn supply near 1.0 V at ss, -40 C; 2 um for half a column, whose leakage counts eight times in standby
+xdropn VCS sel VPC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: with its source at VPC 0.84 V a standard device stalls the drawn supply near 1.0 V at ss, -40 C; 4 um so the supply is down before the select opens at ss, -40 C, where 2 um lost a 1 of the mismatch run; its leakage counts eight times in standby
 xdropp VCS sel_b VPC VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ finishes the drop to VPC, where the NMOS has too little gate drive at ss, -40 C
 .ends gr_wassist_column
