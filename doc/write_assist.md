@@ -172,6 +172,8 @@ Before the select opens, QB follows the column supply down as it should. Once th
 
 ### Trials on sample 34
 
+Trial 4 below is now the design: gr_wassist's drop NMOS is 4 um wide.
+
 Each trial is one change in a copy of that sample's deck with the cells started through start_values, at ss, -40 C, VPC 0.84 V (outside CI). The slack is the time by which the written cell flips before the pulse ends.
 
 | Trial | Change | Sample 34 | '1' slack | Pulse end |
@@ -185,4 +187,16 @@ Each trial is one change in a copy of that sample's deck with the cells started 
 
 A stronger I2 pull-down does not help, because with Q near 0.5 V it is still close to its threshold at ss, -40 C. What the cell needs is QB low before the access gate opens. QB can only fall through I2's pull-up into the column supply, and that pull-up turns off as soon as Q rises. The wider drop device of trial 4 takes the column supply down faster, so QB follows it before the select opens 9.8 ns after the clock, and Q then rises against a weak I1 pull-down. A longer pulse works too, but it costs energy in every write, because every stored 0 of the written column draws current through I1 while its supply is low. The drop device's width costs nothing in standby, because its gate sits 0.84 V below its source at VPC (0.7239 uA at ff with 2 um and with 4 um, design runs).
 
-Trial 4 is not adopted yet. With the 4 um drop device, the planted layout fault of the write rows (I2's pull-down drawn as a standard-Vt device, tests/cases/write_fault_pulldown_vt.patch) writes its 1 at ss and at fs, -40 C, VPC 0.84 V, nominal devices, 2.8 ns after the pulse ends (copies of the write_high_vpc decks with that device changed in the extracted netlist, outside CI). So write_high_vpc would no longer catch that slip. The fault was caught only because the nominal write had little room, and no row measures that room (write_sigma in signoff/pending). The mend needs a row on the written '1's slack, with a limit that the slip breaks, before the wider device goes in. Until then write_mismatch stands in signoff/pending.
+With the 4 um drop device, the planted layout fault of the write rows (I2's pull-down drawn as a standard-Vt device, tests/cases/write_fault_pulldown_vt.patch) still writes its 1 at ss and at fs, -40 C, VPC 0.84 V, nominal devices, 2.8 ns after the pulse ends (copies of the write_high_vpc decks with that device changed in the extracted netlist, outside CI). So write_high_vpc no longer catches that slip. It was caught only because the nominal write had little room, and no row measured that room.
+
+The 4 um device therefore came in with a row on that room. write_slack holds the time by which the written '1' flips before the pulse ends to at least 5 ns at ss and fs, -40 C, VPC 0.84 V, nominal devices. The same patch is planted against it as the fault write_slack_pulldown_vt, and its miss by write_high_vpc stands in signoff/pending.
+
+| 4 um drop device, design run of `signoff sim signoff/gurnard_ram.toml write` on commit a55c390 | Figure |
+|---|---|
+| Every write row, 134 runs | met |
+| '1' slack, nominal, ss and fs, -40 C, VPC 0.84 V | 16.6 and 9.6 ns |
+| '1' slack over 40 samples, ss, -40 C, VPC 0.84 V | 10.3 ns at least, mean 14.9 ns, sigma 1.7 ns |
+| '1' slack over 40 samples, fs, -40 C, VPC 0.84 V | 6.8 ns at least, mean 8.4 ns, sigma 0.8 ns |
+| '1' slack over 40 samples, fs, -40 C, VPC 0.76 V | 10.8 ns at least, mean 11.9 ns |
+| Largest disturb of a held cell | 103.5 mV at ff, 85 C (76.7 mV with 2 um) |
+| Standby current at ff | 0.7239 uA, the same as with 2 um |
