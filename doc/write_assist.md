@@ -187,9 +187,9 @@ Each trial is one change in a copy of that sample's deck with the cells started 
 
 A stronger I2 pull-down does not help, because with Q near 0.5 V it is still close to its threshold at ss, -40 C. What the cell needs is QB low before the access gate opens. QB can only fall through I2's pull-up into the column supply, and that pull-up turns off as soon as Q rises. The wider drop device of trial 4 takes the column supply down faster, so QB follows it before the select opens 9.8 ns after the clock, and Q then rises against a weak I1 pull-down. A longer pulse works too, but it costs energy in every write, because every stored 0 of the written column draws current through I1 while its supply is low. The drop device's width costs nothing in standby, because its gate sits 0.84 V below its source at VPC (0.7239 uA at ff with 2 um and with 4 um, design runs).
 
-With the 4 um drop device, the planted layout fault of the write rows (I2's pull-down drawn as a standard-Vt device, tests/cases/write_fault_pulldown_vt.patch) still writes its 1 at ss and at fs, -40 C, VPC 0.84 V, nominal devices, 2.8 ns after the pulse ends (copies of the write_high_vpc decks with that device changed in the extracted netlist, outside CI). So write_high_vpc no longer catches that slip. It was caught only because the nominal write had little room, and no row measured that room.
+With the 4 um drop device, a copy of the write_high_vpc decks with I2's pull-down changed to a standard-Vt device in the extracted netlist wrote its 1 at ss and at fs, -40 C, VPC 0.84 V, nominal devices, 2.8 ns after the pulse ends (outside CI). That is the slip of the planted layout fault (tests/cases/write_fault_pulldown_vt.patch), and it suggested that write_high_vpc might no longer catch it. The fault had been caught only because the nominal write had little room, and no row measured that room.
 
-The 4 um device therefore came in with a row on that room. write_slack holds the time by which the written '1' flips before the pulse ends to at least 5 ns at ss and fs, -40 C, VPC 0.84 V, nominal devices. The same patch is planted against it as the fault write_slack_pulldown_vt, and its miss by write_high_vpc stands in signoff/pending.
+The 4 um device therefore came in with a row on that room. write_slack holds the time by which the written '1' flips before the pulse ends to at least 5 ns at ss and fs, -40 C, VPC 0.84 V, nominal devices, and the same patch is planted against it as the fault write_slack_pulldown_vt. In the CI run of e507d0a the drawn fault, extracted from its own layout, did not write its 1 at fs and wrote it 3.1 ns after the pulse end at ss. So write_high_vpc still catches it at fs, and write_slack catches it at both corners. The netlist copy above differed from the drawn fault, and we have not traced why.
 
 | 4 um drop device, design run of `signoff sim signoff/gurnard_ram.toml write` on commit a55c390 | Figure |
 |---|---|
