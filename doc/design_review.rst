@@ -151,7 +151,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The write of '1' was proven at VPC 0.76 V on estimated loads. On the drawn array at ss, -40 C, VPC 0.84 V the column supply stalls near 1.0 V and two of five samples lose the '1'.
      - Serious
      - The write bench runs gr_core on the extracted array. gr_wassist's NMOS drop device is lvt, so the supply reaches VPC within the pulse (doc/write_assist.md, trial 23). On the narrow cell it is 4 um wide, so the supply is down before the select opens, after one sample of 40 at ss lost its '1' with 2 um.
-     - Rows write_high_vpc, write_mismatch and write_hold_mismatch at ss and fs, -40 C, VPC 0.84 V (40 samples), write_mismatch_low_vpc and write_hold_mismatch_low_vpc at fs, VPC 0.76 V, write_tt and write_hold_tt, and write_slack (the written '1' flips 5 ns or more before the pulse ends at ss and fs). The planted fault tests/cases/write_fault_pulldown_vt.patch on write_slack, and its miss by write_high_vpc in signoff/pending.
+     - Rows write_high_vpc, write_mismatch and write_hold_mismatch at ss and fs, -40 C, VPC 0.84 V (40 samples), write_mismatch_low_vpc and write_hold_mismatch_low_vpc at fs, VPC 0.76 V, write_tt and write_hold_tt, and write_slack (the written '1' flips 5 ns or more before the pulse ends at ss and fs). The planted fault tests/cases/write_fault_pulldown_vt.patch on write_high_vpc and, as write_slack_pulldown_vt, on write_slack.
    * - R26
      - cell_assist_hold and cell_write judged states that the macro never presents.
      - Serious

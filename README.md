@@ -77,47 +77,48 @@ bash .ci/run
 
 ## Results
 
-The "CI run of aa49f27" is `bash .ci/run` on a clean clone of commit aa49f27 with an empty HOME and shared/ beside it, on the circuits of this revision. It took 3953 s and ended SIGNOFF PASS on gr_array, SIGNOFF OPEN on gr_bank (bank_energy) and SIGNOFF FAIL on gurnard_ram, for two items: write_mismatch, which stands in signoff/pending, and the pending row of the checkerboard, under which nothing failed any more, so this revision removes that row. Every ngspice log of that run is free of warnings except three samples of the unchanged offset deck (offset_singular_op in signoff/pending). Rows marked "CI run" without a commit come from the CI run of 5557edb, on the first layout of gr_array (a 7.65 um cell), and are figures of that design. The rows marked "design run" are from `signoff sim` on the working tree named beside them, without mismatch unless a sample count is given. The macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances and a 2 ns largest step. Rows that are not met stand in signoff/pending.
+The "CI run of e507d0a" is `bash .ci/run` on a clean clone of commit e507d0a with an empty HOME and shared/ beside it, on the circuits of this revision (gr_wassist with its 4 um drop device). Two strict convergence runs of ours shared the machine with it. It took 4015 s and ended SIGNOFF PASS on gr_array, SIGNOFF OPEN on gr_bank (bank_energy) and SIGNOFF FAIL on gurnard_ram for one item: the pending row of the layout fault, which that run caught, so this revision removes the row. Every spec row of gurnard_ram passed. Every ngspice log of that run is free of warnings except three samples of the unchanged offset deck (offset_singular_op in signoff/pending). The "CI run of aa49f27" is the same command on the revision before, with the 2 um drop device and nothing beside it but one run of ours for its first 13 minutes. Rows marked "CI run" without a commit come from the CI run of 5557edb, on the first layout of gr_array (a 7.65 um cell), and are figures of that design. The rows marked "design run" are from `signoff sim` on the working tree named beside them, without mismatch unless a sample count is given. The macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances and a 2 ns largest step. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| pattern | 0 bit errors | 0 at every corner, every rising clock edge resolved at both ends (doc/pattern_fs.md) | tt, ss, ff, sf, fs | extracted array | CI run of aa49f27 |
-| pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run of aa49f27 |
-| isolation | 50 mV | 4.63, 10.73, 5.50, 11.68 and 10.03 mV | tt, ss, ff, sf, fs | extracted array | CI run of aa49f27 |
-| isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run of aa49f27 |
-| isolation_gate | 100 mV | 0.91 mV at most | ff | extracted array | CI run of aa49f27 |
-| assist_gate_lift | 200 mV | 0.11 mV at most | ff | extracted array | CI run of aa49f27 |
-| access | 12 ns | 7.17 ns (CLK to WLE 1.09 ns, access gate to SAE 2.82 ns) | ss, -40 C | extracted array | CI run of aa49f27 |
-| access | 12 ns | 7.62 ns | ss, 85 C | extracted array | CI run of aa49f27 |
-| energy | 4 pJ | 3.98 pJ, read of 0000 after 1111; write of 1111 over 0000 3.91 pJ, read of 1111 after 0000 3.87 pJ | tt | extracted array | CI run of aa49f27 |
-| energy_errors | 0 bits | 0 | tt | extracted array | CI run of aa49f27 |
-| standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | CI run of aa49f27 |
-| split | 60 mV | 121.1 mV, worst of 80 samples (40 at each temperature; 143.2 mV at 85 C) | ss, -40 C | extracted array | CI run of aa49f27 |
-| split_skewed | 60 mV | 150.7 mV at worst, of four runs from 150.7 to 188.9 mV | fs, -40 C (sf and fs, -40 and 85 C) | extracted array | CI run of aa49f27 |
-| offset | 12 mV sigma | 8.15 mV over 40 samples, data-lines at the level of a read | tt | schematic | CI run of aa49f27 |
-| offset_ss | 12 mV sigma | 8.14 and 8.11 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run of aa49f27 |
-| standby (stretch) | 0.5 uA | 0.724 uA (missed) | ff | extracted array | CI run of aa49f27 |
-| retention (stretch) | 0 flips at VDD 1.1 V | 0 at every corner | tt, ss, ff, sf, fs | extracted array | CI run of aa49f27 |
-| write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept | every corner, -40 and 85 C | extracted array (write bench) | CI run of aa49f27 |
-| write_tt, write_hold_tt | Q - QB above 0 | the same | tt, 25 C | extracted array | CI run of aa49f27 |
-| write_high_vpc | Q - QB above 0 | written | ss and fs, -40 C, VPC 0.84 V | extracted array | CI run of aa49f27 |
-| write_mismatch, write_hold_mismatch | Q - QB above 0 | none of 40 fails at fs; at ss sample 34 does not write its 1 (not met, a marginal write traced in doc/write_assist.md), and every sample holds | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run of aa49f27 |
-| write_mismatch_low_vpc, write_hold_mismatch_low_vpc | Q - QB above 0 | none of 40 fails | fs, -40 C, VPC 0.76 V | extracted array | CI run of aa49f27 |
-| write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | extracted array | CI run of aa49f27 |
-| write_disturb | 200 mV | 76.7 mV at most | ff, 85 C | extracted array | CI run of aa49f27 |
-| reset_in_write | 0 bits | 0 | fs | extracted array | CI run of aa49f27 |
-| bank_errors (signoff/gr_bank.toml) | 0 bits | 0 | tt, ss -40 C | extracted arrays | CI run of aa49f27 |
-| bank_idle_enable | 100 mV | 1.22 mV at most | tt | extracted arrays | CI run of aa49f27 |
-| bank_energy | 4.4 pJ | 4.50 pJ (not met), first read of 1111; write of 1111 over 0000 4.39 pJ | tt | extracted arrays | CI run of aa49f27 |
-| bank_standby | 8 uA | 2.90 uA, every cell 1 | ff, 1.98 V, 85 C | extracted arrays | CI run of aa49f27 |
-| bitline_cap (signoff/gr_array.toml) | 21 fF | 18.82, 19.22 and 18.26 fF | tt, ss, ff | extracted | CI run of aa49f27 |
-| model_energy | 15 % | 8.08 % at worst, 4.97 to 8.08 % at the five corners | sf (every corner) | model against extracted array | CI run of aa49f27 |
-| model_access | 12 ns | 7.06 ns | ss | model from block benches | CI run of aa49f27 |
-| logic | 0 failures | 0 (scoreboard bench of the model and reset test) | | Icarus, RTL | CI run of aa49f27 |
-| flow_violations | 0 | 0 | | routed gr_seq | CI run of aa49f27 |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.687 and 0.288 ns, 5 % derate | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | routed gr_seq with its extracted parasitics | CI run of aa49f27 |
+| pattern | 0 bit errors | 0 at every corner, every rising clock edge resolved at both ends (doc/pattern_fs.md) | tt, ss, ff, sf, fs | extracted array | CI run of e507d0a |
+| pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run of e507d0a |
+| isolation | 50 mV | 4.62, 10.65, 7.46, 11.67 and 9.74 mV | tt, ss, ff, sf, fs | extracted array | CI run of e507d0a |
+| isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run of e507d0a |
+| isolation_gate | 100 mV | 0.90 mV at most | ff | extracted array | CI run of e507d0a |
+| assist_gate_lift | 200 mV | 0.11 mV at most | ff | extracted array | CI run of e507d0a |
+| access | 12 ns | 7.17 ns (CLK to WLE 1.09 ns, access gate to SAE 2.82 ns) | ss, -40 C | extracted array | CI run of e507d0a |
+| access | 12 ns | 7.62 ns | ss, 85 C | extracted array | CI run of e507d0a |
+| energy | 4 pJ | 3.98 pJ, read of 0000 after 1111; write of 1111 over 0000 3.93 pJ, read of 1111 after 0000 3.86 pJ | tt | extracted array | CI run of e507d0a |
+| energy_errors | 0 bits | 0 | tt | extracted array | CI run of e507d0a |
+| standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | CI run of e507d0a |
+| split | 60 mV | 121.2 mV, worst of 80 samples (40 at each temperature; 143.7 mV at 85 C) | ss, -40 C | extracted array | CI run of e507d0a |
+| split_skewed | 60 mV | 150.7 mV at worst, of four runs from 150.7 to 188.9 mV | fs, -40 C (sf and fs, -40 and 85 C) | extracted array | CI run of e507d0a |
+| offset | 12 mV sigma | 8.15 mV over 40 samples, data-lines at the level of a read | tt | schematic | CI run of e507d0a |
+| offset_ss | 12 mV sigma | 8.14 and 8.11 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run of e507d0a |
+| standby (stretch) | 0.5 uA | 0.724 uA (missed) | ff | extracted array | CI run of e507d0a |
+| retention (stretch) | 0 flips at VDD 1.1 V | 0 at every corner | tt, ss, ff, sf, fs | extracted array | CI run of e507d0a |
+| write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept | every corner, -40 and 85 C | extracted array (write bench) | CI run of e507d0a |
+| write_tt, write_hold_tt | Q - QB above 0 | the same | tt, 25 C | extracted array | CI run of e507d0a |
+| write_high_vpc | Q - QB above 0 | written | ss and fs, -40 C, VPC 0.84 V | extracted array | CI run of e507d0a |
+| write_slack | 5 ns | 9.61 ns at fs, 16.55 ns at ss, the written 1 flipped before the assist pulse ends | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run of e507d0a |
+| write_mismatch, write_hold_mismatch | Q - QB above 0 | none of 40 fails at fs or at ss (sample 34 at ss, lost with the 2 um drop device, is written with the 4 um one, doc/write_assist.md), and every sample holds | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run of e507d0a |
+| write_mismatch_low_vpc, write_hold_mismatch_low_vpc | Q - QB above 0 | none of 40 fails | fs, -40 C, VPC 0.76 V | extracted array | CI run of e507d0a |
+| write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | extracted array | CI run of e507d0a |
+| write_disturb | 200 mV | 103.5 mV at most | ff, 85 C | extracted array | CI run of e507d0a |
+| reset_in_write | 0 bits | 0 | fs | extracted array | CI run of e507d0a |
+| bank_errors (signoff/gr_bank.toml) | 0 bits | 0 | tt, ss -40 C | extracted arrays | CI run of e507d0a |
+| bank_idle_enable | 100 mV | 0.85 mV at most | tt | extracted arrays | CI run of e507d0a |
+| bank_energy | 4.4 pJ | 4.50 pJ (not met), first read of 1111; read of 0000 after 1111 4.44 pJ, write of 1111 over 0000 4.39 pJ | tt | extracted arrays | CI run of e507d0a |
+| bank_standby | 8 uA | 2.90 uA, every cell 1 | ff, 1.98 V, 85 C | extracted arrays | CI run of e507d0a |
+| bitline_cap (signoff/gr_array.toml) | 21 fF | 18.82, 19.22 and 18.26 fF | tt, ss, ff | extracted | CI run of e507d0a |
+| model_energy | 15 % | 8.72 % at worst, 5.31 to 8.72 % at the five corners | sf (every corner) | model against extracted array | CI run of e507d0a |
+| model_access | 12 ns | 7.06 ns | ss | model from block benches | CI run of e507d0a |
+| logic | 0 failures | 0 (scoreboard bench of the model and reset test) | | Icarus, RTL | CI run of e507d0a |
+| flow_violations | 0 | 0 | | routed gr_seq | CI run of e507d0a |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.687 and 0.288 ns, 5 % derate | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | routed gr_seq with its extracted parasitics | CI run of e507d0a |
 
-Every macro deck was rerun once with reltol 1e-4 and a tenth of its largest step by `make convergence`, and its figures held (doc/convergence.md). `make crossings` runs the write, split and access benches at the crossed resistor and capacitor corners (doc/crossings.md).
+On the narrow cell `make convergence` reran each macro deck once with reltol 1e-4 and a tenth of its largest step, and every deck but the write bench held its figures (doc/convergence.md). `make crossings` runs the write, split and access benches at the crossed resistor and capacitor corners (doc/crossings.md).
 
 ### Energy by block
 
@@ -159,15 +160,15 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 
 `bash .ci/run` installs the Debian packages it uses and runs the test command, `make check`. That regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells and the bank sequencer in kit cells, runs the Icarus benches (the sequencer's reset test, the scoreboard bench of the model and the bank sequencer's test), runs the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/. The sign-off's command benches run the model bench (doc/model.md), the scoreboard bench and the stock OpenROAD flow of the sequencer (doc/flow.md). `make flow` runs the flow alone, and `make convergence` and `make crossings` run outside CI.
 
-The CI run of aa49f27 took 3953 s against the 60 minute limit and the 30 minute aim: 0.4 minutes to build and run the Icarus and tcltest suites, 7.1 minutes for gr_array and the bank signed off side by side, 56.4 minutes for the spec group of gurnard_ram and 2.4 minutes for its planted faults. Earlier runs on the narrow cell took over 120 minutes, mostly in operating points held by .ic. The decks now start each cell through a source that lets go in the first picosecond (doc/ci_time.md), and the bank deck solves its operating point instead of powering up from uic. The hour stands in signoff/pending (pattern_time).
+The CI run of aa49f27 took 3953 s against the 60 minute limit and the 30 minute aim: 0.4 minutes to build and run the Icarus and tcltest suites, 7.1 minutes for gr_array and the bank signed off side by side, 56.4 minutes for the spec group of gurnard_ram and 2.4 minutes for its planted faults. Earlier runs on the narrow cell took over 120 minutes, mostly in operating points held by .ic. The decks now start each cell through a source that lets go in the first picosecond (doc/ci_time.md), and the bank deck solves its operating point instead of powering up from uic. The CI run of e507d0a, with the 4 um drop device and two strict convergence runs of ours beside it, took 4015 s. The hour stands in signoff/pending (pattern_time).
 
-The decks run with gear at the default tolerances and no step guard (doc/ci_time.md). The table gives wall times from the CI run of aa49f27, with eight runs sharing the cores, and from the strict runs of `make convergence` on the first layout (doc/convergence.md).
+The decks run with gear at the default tolerances and no step guard (doc/ci_time.md). The table gives wall times from the CI run of aa49f27, with eight runs sharing the cores, and from the strict runs of `make convergence` on the narrow cell, which shared the machine with the CI run of e507d0a (doc/convergence.md).
 
 | Bench | Corner | Wall time, CI settings | Wall time, reltol 1e-4 and a tenth of the step |
 |---|---|---|---|
-| pattern | tt, ss, ff, fs | 31, 34, 28 and 33 min | 113 min at tt (first layout) |
+| pattern | tt, ss, ff, fs | 31, 34, 28 and 33 min | 104 min at tt |
 | pattern | sf | 43 min | |
-| pattern_inverse | tt | 32 min | 111 min (first layout) |
+| pattern_inverse | tt | 32 min | 103 min |
 | isolation | tt, ss, ff, sf, fs | 6.3, 6.6, 4.3, 6.4 and 5.4 min | |
 | bank | tt, ss | 5.9 and 6.7 min, 8 GB each | |
 | split, one sample | ss | 60 s on average | |

@@ -39,3 +39,28 @@ The 2 ns figures are those of the landing CI run of commit 0a84434, which read e
 
 The split deck now sets only Q of each cell by .ic (doc/ci_time.md). Its convergence runs were made again on commit 56d0ba3 and give the same figures as before: 185.5 mV with the CI step control and 174.5 mV with reltol 1e-4 and a 0.2 ns step, at ss, 85 C, both logs free of warnings.
 
+## The narrow cell
+
+`make convergence` was run again on the narrow cell, with the decks of commit aa49f27: cells started through start_values, the PWL clock, and gr_wassist's drop device at 2 um, before it went to 4 um. The two CI-setting runs of the pattern decks were stopped to free the machine, so their column comes from the same decks at the same corner in the CI run of aa49f27. The strict pattern decks took 104 and 103 minutes, and the ngspice log of every run is free of warnings.
+
+| Deck | Corner | Figure | CI step control | reltol 1e-4, tenth of the step | Limit | Converged |
+|---|---|---|---|---|---|---|
+| pattern | tt | errors | 0 (CI run of aa49f27) | 0 | 0 | yes, every clock edge resolved in both |
+| pattern_inverse | tt | errors | 0 (CI run of aa49f27) | 0 | 0 | yes |
+| isolation | fs | deviation_mv | 10.03 | 11.40 | 50 | yes, 1.37 of a 4.0 mV tenth |
+| isolation | fs | ag_max_mv, ag_lift_mv | 0.340, 0.080 | 0.350, 0.090 | 100, 200 | yes |
+| isolation | fs | errors | 0 | 0 | 0 | yes |
+| access | ss, 85 C | tacc_ns | 7.624 | 7.584 | 12 | yes |
+| access | ss, 85 C | clk_to_wle_ns, ag_to_sae_ns | 0.983, 3.314 | 0.931, 3.331 | | yes |
+| energy | tt | e_max_pj (read of 0000 after 1111) | 3.982 | 3.981 | 4 | yes, 0.001 of a 0.0018 pJ tenth |
+| energy | tt | write of 1111 over 0000, read of 1111 after 0000 (pJ) | 3.907, 3.866 | 3.963, 3.896 | | the write moves 1.4 % |
+| energy | tt | errors | 0 | 0 | 0 | yes |
+| standby | ff | i_standby_ua (all 1, all 0) | 0.7239, 0.3055 | 0.7239, 0.3055 | 2 | yes |
+| split | ss, 85 C | split_mv | 152.3 | 148.0 | 60 | yes, 4.3 of a 9.2 mV tenth |
+| split | ss, 85 C | split0_mv, split1_mv | 152.3, 433.4 | 148.0, 436.2 | | |
+| reset | fs | reset_flips | 0 | 0 | 0 | yes |
+| write | fs, -40 C, VPC 0.84 V | write_margin_mv, hold_margin_mv | 1620, 1620 | 1620, 1620 | 0 | yes |
+| write | fs, -40 C, VPC 0.84 V | disturb_mv | 31.9 | 57.0 | 200 | no, 25.1 against a 16.8 mV tenth |
+| write | fs, -40 C, VPC 0.84 V | write1_slack_ns | 8.97 | 7.90 | 5 (write_slack, added later) | no, 1.07 against a 0.40 ns tenth |
+
+The write deck has not converged on two figures. Its disturb figure is the peak of the bump that a held '0' takes when the column supply returns at the end of the pulse, a sub-nanosecond event that the deck's 1 ns largest step samples short: the strict run sees 57 mV where the CI settings see 32 mV (doc/ci_time.md shows the same peak moving by 6 mV between two starts). The '1' slack moves by about 1 ns. Both rows still hold with room at the strict figures (57 against 200 mV, and 7.9 against 5 ns), but by our own criterion the write deck needs a smaller largest step near the pulse end, which has not been made. The energy of the write moves by 1.4 %, and with the 4 um drop device the write at the CI settings is 3.931 pJ, so a strict run could bring it close to the 3.98 pJ read that sets the row. That case was not run. signoff/pending keeps the convergence row with these two decks.
