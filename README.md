@@ -122,7 +122,7 @@ On the narrow cell `make convergence` reran each macro deck once with reltol 1e-
 
 ### Energy by block
 
-Each block's share of the three accesses of the energy bench at tt, from VDD and from VPC, before the energy work (commit a9e2e0e) and after it (this revision). Both are design runs of `make energy-shares` on the extracted array, and the bench figures beside them are those of the same runs. doc/energy.md gives every attempt between the two.
+Each block's share of the three accesses of the energy bench at tt, from VDD and from VPC, before the energy work (commit a9e2e0e) and after it (commit 8c53080). Both are design runs of `make energy-shares` on the extracted array, and the bench figures beside them are those of the same runs. gr_wassist's drop device has since gone from 2 to 4 um, which moved the write of 1111 over 0000 from 3.907 to 3.931 pJ in the energy bench and left the reads unchanged (CI runs of aa49f27 and e507d0a); its block shares were not measured again. doc/energy.md gives every attempt between the two.
 
 | Block | Read of 0000, VDD, before (pJ) | after | Write, VDD, before (pJ) | after | Read of 1111, VDD, before (pJ) | after |
 |---|---|---|---|---|---|---|
