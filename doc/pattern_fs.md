@@ -29,7 +29,7 @@ The time points of the CI decks show where this can happen. A step longer than 1
 
 Every deck that runs the clock now takes it from a PWL source with a corner at each end of every edge (tools/stimulus.tcl, clock_source). ngspice always stops at a PWL corner, so no step can cross an edge of the clock source.
 
-In the CI run of aa49f27 (clean clone, empty HOME, nothing of ours beside it) every rising edge of the pattern decks at all five corners and of pattern_inverse at tt has time points at both ends of its 100 ps rise, and no step inside a rise is longer than 60 ps. All six decks read every word right.
+In the CI run of aa49f27 (clean clone, empty HOME, one run of ours beside it for its first 13 minutes) and again in the CI run of e507d0a, every rising edge of the pattern decks at all five corners and of pattern_inverse at tt has time points at both ends of its 100 ps rise, and no step inside a rise is longer than 60 ps. All six decks read every word right.
 
 The same revision also starts the cells through start_values in place of .ic (doc/ci_time.md), so that run tests both changes together. The words lost in the earlier runs were lost in steps across a clock edge, and the PWL corners now rule such a step out.
 
