@@ -83,27 +83,18 @@ proc cell_bit {words default k r c} {
     return [expr {($value >> ($c / 4)) & 1}]
 }
 
-# Cell values. The access deck solves an operating point with each Q started
-# through start_values. The standby deck starts from uic, so Q and QB are both
-# set by .ic there, because a cell with both nodes at 0 is a race.
+# Cell values: the access deck solves an operating point, the standby deck
+# starts from uic (start_values)
 proc initial {deck bank words default {uic 0}} {
     set cells {}
     for {set k 0} {$k < 4} {incr k} {
         for {set r 0} {$r < 16} {incr r} {
             for {set c 0} {$c < 16} {incr c} {
-                set bit [cell_bit $words $default $k $r $c]
-                set cell $bank.xcore$k.xarray.xc${r}_${c}
-                if {$uic} {
-                    puts $deck ".ic v(${cell}_q)=[level $bit] v(${cell}_qb)=[level [expr {1 - $bit}]]"
-                } else {
-                    lappend cells ${cell}_q $bit
-                }
+                lappend cells $bank.xcore$k.xarray.xc${r}_${c}_q [cell_bit $words $default $k $r $c]
             }
         }
     }
-    if {!$uic} {
-        start_values $deck $cells
-    }
+    start_values $deck $cells $uic
 }
 
 

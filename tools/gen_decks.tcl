@@ -17,24 +17,15 @@ proc checker {address inverse} {
 
 
 
-# Cell starting values: a command giving each cell's value from (row, column).
-# Decks that solve an operating point start each Q through start_values. Decks
-# that start from uic skip the operating point and set both nodes by .ic.
-proc initial {deck instance value_of {both 0}} {
+# Cell starting values: a command giving each cell's value from (row, column)
+proc initial {deck instance value_of {uic 0}} {
     set cells {}
     for {set r 0} {$r < 16} {incr r} {
         for {set c 0} {$c < 16} {incr c} {
-            set bit [{*}$value_of $r $c]
-            if {$both} {
-                puts $deck ".ic v($instance.xarray.xc${r}_${c}_q)=[level $bit] v($instance.xarray.xc${r}_${c}_qb)=[level [expr {1 - $bit}]]"
-            } else {
-                lappend cells $instance.xarray.xc${r}_${c}_q $bit
-            }
+            lappend cells $instance.xarray.xc${r}_${c}_q [{*}$value_of $r $c]
         }
     }
-    if {!$both} {
-        start_values $deck $cells
-    }
+    start_values $deck $cells $uic
 }
 
 # Value of a cell from a dictionary of word values, others from a default

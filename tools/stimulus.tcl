@@ -123,13 +123,21 @@ proc core_controls {deck accesses {supply vpin}} {
     }
 }
 
-# Cell starting values for a run that solves an operating point, given as
-# {node bit ...}. ngspice pays, in every iteration of an operating point, a
-# pass over all the circuit's nodes for each .ic node, which took minutes in
-# the macro decks. Each Q is pulled to its value through 1 kohm instead, by a
-# source whose strength START falls to zero in the first picosecond, so every
-# cell runs free from then on. The cell's own inverter sets QB.
-proc start_values {deck cells {supply vdd}} {
+# Cell starting values, given as {Q-node bit ...}. ngspice pays, in every
+# iteration of an operating point, a pass over all the circuit's nodes for each
+# .ic node, which took minutes in the macro decks. So in a run that solves an
+# operating point each Q is pulled to its value through 1 kohm instead, by a
+# source whose strength START falls to zero in the first picosecond, and every
+# cell runs free from then on. The cell's own inverter sets QB. A run that
+# starts from uic skips the operating point and sets Q and QB by .ic, because a
+# cell with both nodes at 0 is a race.
+proc start_values {deck cells {uic 0} {supply vdd}} {
+    if {$uic} {
+        foreach {node bit} $cells {
+            puts $deck ".ic v($node)=[level $bit] v(${node}b)=[level [expr {1 - $bit}]]"
+        }
+        return
+    }
     puts $deck "vstart start 0 pwl(0 1 1p 0)"
     set index 0
     foreach {node bit} $cells {
