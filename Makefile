@@ -51,13 +51,15 @@ pending:
 # when each ends. The other configurations follow one at a time on every core.
 # Each kit transistor carries its own copies of the model cards, about 0.75 MB,
 # so ngspice runs on transparent huge pages where the kernel offers them.
-SIDE_CONFIGS := signoff/gr_array.toml signoff/gr_bank.toml
+ARRAY_CONFIG := signoff/gr_array.toml
+BANK_CONFIG := signoff/gr_bank.toml
+SIDE_CONFIGS := $(ARRAY_CONFIG) $(BANK_CONFIG)
 
 signoff-run: export GLIBC_TUNABLES = glibc.malloc.hugetlb=1
 signoff-run: all
 	@status=0; mkdir -p $(BUILD); \
-	signoff run signoff/gr_array.toml > $(BUILD)/signoff-gr_array.log 2>&1 & array=$$!; \
-	signoff run -j 2 signoff/gr_bank.toml > $(BUILD)/signoff-gr_bank.log 2>&1 & bank=$$!; \
+	signoff run $(ARRAY_CONFIG) > $(BUILD)/signoff-gr_array.log 2>&1 & array=$$!; \
+	signoff run -j 2 $(BANK_CONFIG) > $(BUILD)/signoff-gr_bank.log 2>&1 & bank=$$!; \
 	wait $$array || status=1; cat $(BUILD)/signoff-gr_array.log; \
 	wait $$bank || status=1; cat $(BUILD)/signoff-gr_bank.log; \
 	for config in $(filter-out $(SIDE_CONFIGS),$(CONFIGS)); do \

@@ -144,6 +144,8 @@ This run is `bash .ci/run` on a clean clone of commit aa49f27, with an empty HOM
 
 The pattern deck at sf ended 43 minutes into the spec group, and the other runs kept all eight cores busy for 13 more minutes. So the hour is now missed by six minutes, by the total of the runs and not by the longest deck, and signoff/pending keeps the row (pattern_time). The next cut would again come from the device count under the write and split benches (below).
 
+The side-by-side stage needs about 17 GB: two bank runs of 8.2 GB each and gr_array's checks. A CI run of a trial revision that we started with two strict pattern runs and three write runs of ours on the machine lost its bank run at tt to the kernel's out-of-memory killer (ngspice exit code -9), so nothing else may run beside that stage.
+
 ## Attempts at the hour
 
 These were each tried on a copy of a deck that `signoff sim` wrote, one change at a time, outside CI.
