@@ -86,7 +86,7 @@ Even with Q alone held, the operating point of a write sample still took most of
 
 The decks that solve an operating point now start each Q through a behavioural current source, 1 mS times a PWL control that falls from 1 to 0 in the first picosecond, times Q minus its value (tools/stimulus.tcl, start_values). During the operating point this pulls Q to its value like a 1 kohm resistor, and from 1 ps on it carries no current, so every cell runs free as it did after .ic. The cell's own inverter sets QB, as before. The standby decks start from uic and keep .ic on both nodes, which costs nothing there.
 
-| Deck | With .ic on Q | With start_values |
+| Deck (copies of signoff sim decks, outside CI) | With .ic on Q | With start_values |
 |---|---|---|
 | write, ss, -40 C, VPC 0.84 V, sample 34, to the end of the operating point | 31.3 s | 8.7 s |
 | the same, whole run, two other runs on the machine | | 32.9 s |
