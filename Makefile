@@ -298,7 +298,7 @@ plot-table-access:
 
 plot-table-energy:
 	for corner in $(ENERGY_CORNERS); do \
-		$(PLOT_TABLE) $(PLOTS)/energy-$$corner energy e_read0_after1_pj e_write1_over0_pj e_read1_after0_pj e_max_pj || exit 1; \
+		$(PLOT_TABLE) $(PLOTS)/energy-$$corner energy e_read0_after1_pj e_write1_over0_pj e_write0_over1_pj e_read1_after0_pj e_max_pj || exit 1; \
 	done > $(PLOTS)/energy.dat
 
 plot-table-standby:

@@ -31,6 +31,7 @@ module gr_model_energy_tb;
     case (index)
       3: return "read0_after1";
       4: return "write1_over0";
+      5: return "write0_over1";
       6: return "read1_after0";
       default: return "";
     endcase

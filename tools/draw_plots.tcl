@@ -93,7 +93,7 @@ switch -- $plot {
         append script "set arrow from graph 0, first 4 to graph 1, first 4 nohead dashtype 2\n"
         set data {}
         set plots {}
-        foreach {name title} {e_read0_after1_pj {read 0000 after 1111} e_write1_over0_pj {write 1111 over 0000} e_read1_after0_pj {read 1111 after 0000}} {
+        foreach {name title} {e_read0_after1_pj {read 0000 after 1111} e_write1_over0_pj {write 1111 over 0000} e_write0_over1_pj {write 0000 over 1111} e_read1_after0_pj {read 1111 after 0000}} {
             set points {}
             foreach row [rows [file join $tables energy.dat]] {
                 lappend points "[dict get $row corner] [number $row $name]"

@@ -188,7 +188,7 @@ exec iverilog -g2012 -Wall -s gr_model_energy_tb -o $vvp \
     [file join $root tb gr_model_energy_tb.sv] 2>@1
 set model_text [exec vvp -n $vvp {*}$plusargs]
 set model [model::figures $model_text]
-foreach name {e_read0_after1_pj e_write1_over0_pj e_read1_after0_pj e_max_pj access_ns standby_ua} {
+foreach name {e_read0_after1_pj e_write1_over0_pj e_write0_over1_pj e_read1_after0_pj e_max_pj access_ns standby_ua} {
     if {![dict exists $model $name]} {
         error "model_bench: the model printed no $name"
     }
@@ -232,7 +232,7 @@ dict for {name value} $p {
 foreach name {dip_read0 rise_read0 dip_read1 rise_read1} {
     puts "${name}_mv = [format %.4g [expr {1e3 * [dict get $p $name]}]]"
 }
-foreach label {read0_after1 write1_over0 read1_after0} {
+foreach label {read0_after1 write1_over0 write0_over1 read1_after0} {
     puts "model_${label}_pj = [format %.4g [dict get $model e_${label}_pj]]"
     puts "spice_${label}_pj = [format %.4g [dict get $spice e_${label}_pj]]"
 }
