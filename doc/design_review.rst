@@ -177,3 +177,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Minor
      - Kept, because a read '1' raises its own line through the access device, so the '1' split is the larger (405.6 against 185.5 mV at ss, 85 C), and a reference of half the current would take from the '0'. The timer replica's longer pull-down delays SAE a little, which adds split and costs access time that is met.
      - Row ref_ratio (at most 0.5) at sf and fs, both temperatures and VPC ends, 40 samples. meas/split.tcl prints split0_mv and split1_mv. The README prints all four split_skewed runs.
+   * - R31
+     - Unselected bit-lines sat up to 368 mV above VPC at ss and fs, 1.62 V, -40 C with VPC at 0.84 V.
+     - Serious
+     - The bit-line holds are lvt.
+     - Rows isolation_high_vpc and isolation_errors_high_vpc.

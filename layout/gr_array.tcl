@@ -302,7 +302,7 @@ select_run
 supply_line $vdd_y
 save gr_refcell
 
-# Column periphery: bit-line hold to VPC and the transmission-gate column switch
+# Column periphery: lvt bit-line hold to VPC and the transmission-gate column switch
 new_cell gr_colsw
 rect m1 0 0.20 $W 0.60
 rect nwell 0 0 $W 2.00
@@ -319,7 +319,7 @@ rect poly 0.75 0.87 0.90 3.57
 rect poly 0.55 1.77 0.90 2.47
 rect poly 2.70 2.47 2.85 3.37
 rect poly 2.62 1.955 2.95 2.47
-rect nfet 0.75 2.60 0.90 3.44
+rect nfetlvt 0.75 2.60 0.90 3.44
 rect nfet 2.70 2.60 2.85 3.24
 rect pfet 0.75 1.00 0.90 1.64
 

@@ -50,7 +50,7 @@ for {set c 0} {$c < $columns} {incr c} {
         set supply [expr {$r < $rows / 2 ? "VCSL$k" : "VCSU$k"}]
         puts $out "xc${r}_$c BL$c WL$r CSB$k $supply VDD VSS gr_cell"
     }
-    puts $out [mos xh$c BL$c CSB$k VPC VSS nfet_01v8 0.84 0.15 "holds and restores the bit-line to VPC"]
+    puts $out [mos xh$c BL$c CSB$k VPC VSS nfet_01v8_lvt 0.84 0.15 "lvt: restores a line within a cycle on VDD - VPC of gate drive with its source at VPC (ss, -40 C, VPC 0.84 V)"]
     puts $out [mos xsn$c BL$c CS$k $dataline VSS nfet_01v8 0.64 0.15 "column switch, passes 0"]
     puts $out [mos xsp$c BL$c CSB$k $dataline VDD pfet_01v8 0.64 0.15 "column switch, passes 1"]
 }
@@ -65,7 +65,7 @@ foreach half {A B} {
             puts $out [mos xd${half}${s}_$r $line VSS VSS VSS nfet_01v8_lvt 0.42 0.5 "idle access load"]
         }
         puts $out "xr$half$s $line REF$half VDD VSS gr_ref"
-        puts $out [mos xdh$half$s $line REF${half}B VPC VSS nfet_01v8 0.84 0.15 "as the column hold"]
+        puts $out [mos xdh$half$s $line REF${half}B VPC VSS nfet_01v8_lvt 0.84 0.15 "as the column hold"]
         puts $out [mos xdsn$half$s $line REF$half DL$half$s VSS nfet_01v8 0.64 0.15 "as the column switch"]
         puts $out [mos xdsp$half$s $line REF${half}B DL$half$s VDD pfet_01v8 0.64 0.15 "as the column switch"]
     }

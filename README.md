@@ -2,7 +2,7 @@
 
 gurnard-ram is a 256-bit (64 words of 4 bits) always-on SRAM macro on SKY130 for a sensor-node microcontroller. It keeps calibration and event state at under 4 pJ an access and about a microamp in standby. The cell is a column-gated single-ended 7T cell. A word-line reaches the access gate of one cell per slice only, so an access moves one bit-line for each output bit, and every other bit-line stays parked at VPC, a 0.8 V pin from the chip's regulator. A '0' is read against a reference cell of half the read current on the idle half's data-line, with a StrongARM latch per slice. A SystemVerilog sequencer times each cycle.
 
-The macro is built as transistors at this stage. gr_array is drawn in Magic, signed off on its own, and extracted, and the macro benches run on its extracted netlist. The periphery is still schematic.
+The macro is built as transistors at this stage. gr_array is drawn in Magic, signed off on its own, and extracted, and the macro benches run on its extracted netlist. The schematic gr_array carries no wire load, so the array's rows, the split among them, are judged on the extracted netlist. The periphery is still schematic.
 
 ## Block diagram
 
@@ -85,6 +85,7 @@ The "CI run of e507d0a" is `bash .ci/run` on a clean clone of commit e507d0a wit
 | pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run of e507d0a |
 | isolation | 50 mV | 4.62, 10.65, 7.46, 11.67 and 9.74 mV | tt, ss, ff, sf, fs | extracted array | CI run of e507d0a |
 | isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run of e507d0a |
+| isolation_high_vpc, isolation_errors_high_vpc | 50 mV, 0 bits | 10.86 and 10.03 mV, 0 bits (lvt bit-line hold) | ss and fs, 1.62 V, -40 C, VPC 0.84 V | extracted array | design run of ec06934 with the lvt hold (doc/isolation.md) |
 | isolation_gate | 100 mV | 0.90 mV at most | ff | extracted array | CI run of e507d0a |
 | assist_gate_lift | 200 mV | 0.11 mV at most | ff | extracted array | CI run of e507d0a |
 | access | 12 ns | 7.17 ns (CLK to WLE 1.09 ns, access gate to SAE 2.82 ns) | ss, -40 C | extracted array | CI run of e507d0a |

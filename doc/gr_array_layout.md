@@ -2,7 +2,7 @@
 
 ## Design
 
-The cell array gr_array is drawn in Magic by layout/gr_array.tcl on the sky130A logic rules. It holds the circuit of spice/gr_array.sp. There are 16 x 16 gr_cell, and each column has its bit-line hold NMOS and its transmission-gate column switch. Each slice has two dummy bit-lines, one for half A and one for half B. Each dummy bit-line carries 15 idle access devices, a gr_ref reference cell, a hold and a switch.
+The cell array gr_array is drawn in Magic by layout/gr_array.tcl on the sky130A logic rules. It holds the circuit of spice/gr_array.sp. There are 16 x 16 gr_cell, and each column has its low-Vt bit-line hold NMOS and its transmission-gate column switch. Each slice has two dummy bit-lines, one for half A and one for half B. Each dummy bit-line carries 15 idle access devices, a gr_ref reference cell, a hold and a switch.
 
 Every device of gr_cell has its channel along the column, so the long devices (the 2 um pull-up of I1, the 0.8 um pull-down of I1 and the 1.25 um pull-up of I2) make the row taller and not wider. The cell holds four columns of diffusion, each 0.42 um wide: ng under pg, then na, then pd1 under pu1, then pd2 under pu2. pd2 is drawn as two 0.42 um fingers on a shared VSS contact, which LVS merges into the 0.84 um device. The gates of pd1 and pu1 are joined by a poly strip on the right of their column, and those of pd2 and pu2 by one on the left of theirs. Each strip has one contact, and the drain of the other inverter reaches it in local interconnect over the first strip, so the two cross-couplings never cross in one layer. The gates of ng and pg share a poly strip on the left edge of the cell, with the select contact in the middle.
 
@@ -22,7 +22,7 @@ The script draws six leaf cells once and places them as arrays.
 | gr_cell_cut | gr_cell with its column supply line stopped short of the top | row 7 of each slice |
 | gr_idle | One idle access device of a dummy bit-line, drawn as na with its gate and source at VSS, a substrate and a well tap, the reference select run and the VDD line | 1 x 15 in each dummy column |
 | gr_refcell | The four series devices of gr_ref, with 1 um pull-downs as in spice/gr_ref.sp, in two strips under shared REF and VDD gates, the taps, the reference select run and the VDD line | row 0 of each dummy column |
-| gr_colsw | Bit-line hold to VPC, the column switch and a well tap | 24 x 1 under the columns |
+| gr_colsw | Low-Vt bit-line hold to VPC, the column switch and a well tap | 24 x 1 under the columns |
 | gr_tap | A substrate and a well tap | left of every row |
 
 gr_cell has no taps. The taps of the dummy columns and the column of gr_tap at the left edge keep every diffusion within the 15 um latch-up distance that Magic checks (LU.2, LU.3).

@@ -1,6 +1,6 @@
 # Bit-line isolation
 
-Every unselected bit-line is held at VPC by its hold NMOS in gr_array (nfet_01v8 0.84/0.15, gate on the column's CSB, source on VPC), while its access gates are grounded through the cells' own NMOS. The isolation bench watches all 16 bit-lines through back-to-back accesses whose address, data and enable toggle every bit, and the specification allows 50 mV from VPC on any line that is not selected. Note that the hold is a weak device at the cold corners. Its gate drive is only VDD - VPC, 0.86 V at ss, 1.62 V, -40 C, which is close to its body-raised threshold, so a line that is pushed away from VPC comes back with a time constant of about 4 ns there. Any fast edge coupled onto a held line therefore shows at nearly its full capacitive share.
+Every unselected bit-line is held at VPC by its hold NMOS in gr_array (nfet_01v8_lvt 0.84/0.15, gate on the column's CSB, source on VPC), while its access gates are grounded through the cells' own NMOS. The isolation bench watches all 16 bit-lines through back-to-back accesses whose address, data and enable toggle every bit, and the specification allows 50 mV from VPC on any line that is not selected. The hold has only VDD - VPC of gate drive, and its source sits VPC above the substrate, so its threshold is raised by the body effect. That is least at slow NMOS, 1.62 V, -40 C with VPC at 0.84 V, where a standard-Vt device is near its threshold and cannot bring back a line that a write of 1 left at VDD within the next cycle. The hold is therefore a low-Vt device. Its dummy bit-line copies are low-Vt as well, so the dummy lines keep the load of a column. While its column is selected the hold's gate is at 0 V, so it is off, and on a line that a read or write pulls to ground it leaks as an lvt device with no gate drive. Any fast edge coupled onto a held line still shows at nearly its full capacitive share, because the hold restores the line over nanoseconds.
 
 ## The failure with the estimated wire loads
 
@@ -40,3 +40,17 @@ Two things in these runs are new and are not explained yet. Reads returned wrong
 The isolation schedule now ends with eight more reads. A race between two accesses can open the old row on the new column, if the word-line falls late, or the new row on the old column, if the select rises late. For every back-to-back pair of the schedule the generator finds both words, skips those that the schedule uses itself, and starts each one opposite to the data of the first write that could reach it (words 3, 60, 61, 23, 22, 41, 20 and 1). Their reads at the end count in the errors figure, which the row isolation_errors holds at 0 at every corner.
 
 meas/isolation.tcl now keeps two gate figures apart. ag_max_mv is the highest access gate outside the accessed column, where CSB is high and the gate is grounded through its own NMOS. ag_lift_mv is the highest gate of the other rows of the accessed column, which are held only through the pass PMOS from a low word-line. The rows isolation_gate (100 mV) and assist_gate_lift (200 mV) give each its limit with the reason beside it in the configuration. With gear at the default tolerances the deck at fs gives 36.9 mV of bit-line excursion, 0.33 mV on the grounded gates and 0.07 mV of lift, with every word read back right (doc/convergence.md). The lifts of 110 to 154 mV seen at sf in the earlier runs at the trapezoidal default are not seen at fs with gear. The CI run gives the figures at every corner.
+
+## At VPC 0.84 V
+
+The locked corners pair the slow NMOS corners (ss and fs) with VPC 0.76 V, so the rows isolation_high_vpc and isolation_errors_high_vpc run the isolation deck at ss and fs, 1.62 V, -40 C with VPC at 0.84 V. The runs below are design runs of `signoff sim` on the working tree of commit ec06934 with the lvt hold, on the extracted array, each with the corner and settings given. Every ngspice log is free of warnings, and every word read back right.
+
+| Corner | VDD | Temperature | VPC | Resistors and capacitors | Excursion (mV) | Largest grounded access gate (mV) |
+|---|---|---|---|---|---|---|
+| ss | 1.62 V | -40 C | 0.84 V | high | 10.86 | 0.26 |
+| fs | 1.62 V | -40 C | 0.84 V | typical | 10.03 | 0.34 |
+| tt | 1.62 V | -40 C | 0.84 V | typical | 8.78 | 0.25 |
+| ss_lowrc (bench/crossings.toml) | 1.62 V | -40 C | 0.84 V | low | 11.38 | 0.26 |
+
+The commands were `signoff sim signoff/gurnard_ram.toml isolation --corner ss,fs --at temp=-40 --at vpc=0.84 --samples 0 -j 2`, the same with `--corner tt --at vdd=1.62`, and `signoff sim bench/crossings.toml isolation --corner ss_lowrc --at temp=-40 --at vpc=0.84 --samples 0 -j 1`. The CI run gives the figures at the locked corners.
+
