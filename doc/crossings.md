@@ -51,6 +51,17 @@ The split limit is the specification's 60 mV (there with 40 mismatch runs), and 
 
 At the locked ss corner, -40 C, the CI run of 43c031f gives 8.37 ns of access with 3.32 ns from the access gate to SAE, so the low capacitor corner brings SAE about 0.64 ns earlier.
 
+### Isolation
+
+The isolation deck is not one of the benches of `make crossings`. It ran at both crossed corners and both VPC ends as `signoff sim bench/crossings.toml isolation --corner C --at temp=T --at vpc=V --samples 0 -j 1`, design runs on commit 46d5a30 (lvt bit-line hold), on the extracted array with the periphery as schematics. The limits are the specification's 50 mV and the project's rows on the errors and the access gates. Every word read back right, and every ngspice log is free of warnings.
+
+| Corner | VPC | Excursion of an unselected bit-line (mV) | Largest grounded access gate (mV) | Largest gate of the accessed column (mV) |
+|---|---|---|---|---|
+| ss_lowrc | 0.76 V | 7.89 | 0.26 | 0.07 |
+| ss_lowrc | 0.84 V | 11.38 | 0.26 | 0.07 |
+| ff_highrc_lowv | 0.76 V | 3.31 | 0.82 | 0.07 |
+| ff_highrc_lowv | 0.84 V | 3.69 | 0.82 | 0.07 |
+
 ## The '1' lost at ss_lowrc, VPC 0.84 V
 
 On commit 9153eb2 with the working tree's bench/write.sp (blob 5d8df73, drawn array), gr_wassist as committed (standard-Vt drop NMOS), the write bench at ss_lowrc, -40 C, VPC 0.84 V did not write the '1' in any of the four columns (write1_margin_mv -1620, the other rows met, 51 s of CPU). VPC 0.76 V wrote it with 4.0 ns to spare, and ff_highrc_lowv wrote everything.
@@ -81,4 +92,4 @@ No block stopped working or missed a row at these crossings. The write bench on 
 
 ## Not run
 
-The split at the crossed corners has no mismatch run (40 samples would take about 100 CPU minutes a corner and VPC). The pattern, isolation, energy and standby decks were not run at the crossed corners. The cell and offset benches were not rerun after the gr_sense change.
+The split at the crossed corners has no mismatch run (40 samples would take about 100 CPU minutes a corner and VPC). The pattern, energy and standby decks were not run at the crossed corners. The cell and offset benches were not rerun after the gr_sense change.

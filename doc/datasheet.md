@@ -123,6 +123,7 @@ The "datasheet runs" are design runs made for this datasheet outside CI, each `s
 | pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run and 2 ns run of commit 20bf182 | met |
 | isolation | 50 mV | 7.83, 28.64, 11.24, 27.91, 36.91 mV | tt, ss, ff, sf, fs | extracted array | CI run | met |
 | isolation_errors | 0 bits | 0 | every corner | extracted array | CI run | met |
+| isolation_high_vpc, isolation_errors_high_vpc | 50 mV, 0 bits | 10.86 and 10.03 mV, 0 bits | ss and fs, 1.62 V, -40 C, VPC 0.84 V | extracted array | design run of ec06934 with the lvt bit-line hold (doc/isolation.md) | met |
 | isolation_gate | 100 mV | 1.36 mV at most | ff | extracted array | CI run | met |
 | assist_gate_lift | 200 mV | 8.65 mV at most | tt | extracted array | CI run | met |
 | access | 12 ns | 8.37 ns | ss, -40 C | extracted array | CI run | met |
@@ -247,7 +248,7 @@ These rows stood in the project's pending list when this datasheet was written.
 | bank | the bank's row stands open (see Bank) |
 | standby_stretch | 0.724 uA against the 0.5 uA stretch, missed (this revision) |
 | write_sigma | every sample writes, but the write bench gives no sigma figure for the written '1' |
-| crossings | the pattern, isolation, energy and standby decks were not run at the crossings of the ranges, and the split has no mismatch run there |
+| crossings | the pattern, energy and standby decks were not run at the crossings of the ranges, and the split has no mismatch run there; the isolation deck gives 11.38 mV at worst there (ss, 1.62 V, -40 C, low resistors and capacitors, VPC 0.84 V, doc/crossings.md) |
 | pattern_time | the whole CI run takes longer than its hour (6496 s for the landing run of commit a9e2e0e) |
 
 ## Layout
