@@ -64,3 +64,14 @@ The split deck now sets only Q of each cell by .ic (doc/ci_time.md). Its converg
 | write | fs, -40 C, VPC 0.84 V | write1_slack_ns | 8.97 | 7.90 | 5 (write_slack, added later) | no, 1.07 against a 0.40 ns tenth |
 
 The write deck has not converged on two figures. Its disturb figure is the peak of the bump that a held '0' takes when the column supply returns at the end of the pulse, a sub-nanosecond event that the deck's 1 ns largest step samples short: the strict run sees 57 mV where the CI settings see 32 mV (doc/ci_time.md shows the same peak moving by 6 mV between two starts). The '1' slack moves by about 1 ns. Both rows still hold with room at the strict figures (57 against 200 mV, and 7.9 against 5 ns), but by our own criterion the write deck needs a smaller largest step near the pulse end, which has not been made. The energy of the write moves by 1.4 %, and with the 4 um drop device the write at the CI settings is 3.931 pJ, so a strict run could bring it close to the 3.98 pJ read that sets the row. That case was not run. signoff/pending keeps the convergence row with these two decks.
+
+## The lvt bit-line hold
+
+The isolation deck at the corner of the row isolation_high_vpc was run once more with reltol 1e-4 and a 0.2 ns largest step, from the tightened deck of `tclsh tools/convergence.tcl prepare`, as `signoff sim build/convergence/convergence.toml isolation_tight --corner ss --at temp=-40 --at vpc=0.84 --samples 0 -j 1` on commit 46d5a30 (lvt hold), beside the CI-setting run of the same tree. Both logs are free of warnings.
+
+| Deck | Corner | Figure | CI step control | reltol 1e-4, tenth of the step | Limit | Converged |
+|---|---|---|---|---|---|---|
+| isolation | ss, -40 C, VPC 0.84 V | deviation_mv | 10.86 | 12.43 | 50 | yes, 1.57 of a 3.9 mV tenth |
+| isolation | ss, -40 C, VPC 0.84 V | ag_max_mv, ag_lift_mv | 0.260, 0.071 | 0.245, 0.069 | 100, 200 | yes |
+| isolation | ss, -40 C, VPC 0.84 V | errors | 0 | 0 | 0 | yes |
+

@@ -1,6 +1,6 @@
 # Bit-line isolation
 
-Every unselected bit-line is held at VPC by its hold NMOS in gr_array (nfet_01v8_lvt 0.84/0.15, gate on the column's CSB, source on VPC), while its access gates are grounded through the cells' own NMOS. The isolation bench watches all 16 bit-lines through back-to-back accesses whose address, data and enable toggle every bit, and the specification allows 50 mV from VPC on any line that is not selected. The hold has only VDD - VPC of gate drive, and its source sits VPC above the substrate, so its threshold is raised by the body effect. That is least at slow NMOS, 1.62 V, -40 C with VPC at 0.84 V, where a standard-Vt device is near its threshold and cannot bring back a line that a write of 1 left at VDD within the next cycle. The hold is therefore a low-Vt device. Its dummy bit-line copies are low-Vt as well, so the dummy lines keep the load of a column. While its column is selected the hold's gate is at 0 V, so it is off, and on a line that a read or write pulls to ground it leaks as an lvt device with no gate drive. Any fast edge coupled onto a held line still shows at nearly its full capacitive share, because the hold restores the line over nanoseconds.
+Every unselected bit-line is held at VPC by its hold NMOS in gr_array (nfet_01v8_lvt 0.84/0.15, gate on the column's CSB, source on VPC), while its access gates are grounded through the cells' own NMOS. The isolation bench watches all 16 bit-lines through back-to-back accesses whose address, data and enable toggle every bit, and the specification allows 50 mV from VPC on any line that is not selected. The hold has only VDD - VPC of gate drive, and its source sits VPC above the substrate, so its threshold is raised by the body effect. That is least at slow NMOS, 1.62 V, -40 C with VPC at 0.84 V, where a standard-Vt device is near its threshold and cannot bring back a line that a write of 1 left at VDD within the next cycle. The hold is therefore a low-Vt device. Its dummy bit-line copies are low-Vt as well, so the dummy lines keep the load of a column. While its column is selected the hold's gate is at 0 V, so it is off, and on a line that a read or write pulls to ground it leaks as an lvt device with no gate drive. Any fast edge coupled onto a held line still shows at nearly its full capacitive share, because the hold restores the line over nanoseconds. The lower threshold has one cost. As CSB falls at the start of a write, the lvt hold turns off later and holds the selected line back towards VPC for a moment, so the written '1' flips about 0.6 ns later. In the write bench at fs, -40 C, VPC 0.84 V the slack of the '1' before the assist pulse ends went from 9.61 to 8.75 ns, and at ss from 16.55 to 15.87 ns, against the 5 ns of the row write_slack (design runs of ec06934 and 46d5a30, `signoff sim signoff/gurnard_ram.toml write --corner fs,ss --at temp=-40 --at vpc=0.84 --samples 0`).
 
 ## The failure with the estimated wire loads
 
