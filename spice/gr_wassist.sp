@@ -7,13 +7,15 @@
 
 * pulse timer: armed while WE is low, runs down through a long NMOS once WE rises
 xtp armed_n WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ re-arms in the low phase
-* The long pair has its gates at VDD and a short switch below it takes WE, so
-* WE sees one small gate and not the 49 fF of the long channels.
-xtn1 armed_n VDD tm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ long pair: the pulse covers the select wait and the flip
-xtn2 tm VDD tw VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0882 as=0.0882 pd=1.26 ps=1.26 $ an NMOS, so the pulse stretches where the write is slow
-xtn3 tw WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ minimum
+* The WE switch sits above the long pair, so the pair's nodes and channels stay
+* at VSS between writes and only the capacitor is recharged. Part of the pulse
+* is lost when the switch closes and the channels share charge with armed_n, so
+* the pair is longer than the 7 um it needed below the switch.
+xtn3 armed_n WE tm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
+xtn1 tm VDD tw VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.0882 as=0.0882 pd=1.26 ps=1.26 $ long pair: the pulse covers the select wait and the flip
+xtn2 tw VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ an NMOS, so the pulse stretches where the write is slow
 xtc armed_n VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF
-xb1n armed_b armed_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xb1n armed_b armed_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 limits the crossover current on the slow ramp, and keeps the fs pulse of L 7 below the switch
 xb1p armed_b armed_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
 xb2n armed armed_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight column gates
 xb2p armed armed_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ eight column gates
