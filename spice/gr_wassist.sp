@@ -17,32 +17,40 @@ xtn2 tw VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.0882 as=0.1218 pd=1
 xtc armed_n VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF
 xb1n armed_b armed_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 limits the crossover current on the slow ramp, and keeps the fs pulse of L 7 below the switch
 xb1p armed_b armed_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
-xb2n armed armed_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight column gates
-xb2p armed armed_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ eight column gates
+xb2n armed armed_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xb2p armed armed_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
+
+* pulse: WE and armed, once for the eight columns
+* The columns take one pulse net in place of WE and armed, so a write swings
+* eight column gate pairs where it swung sixteen.
+xpn1 pulse_b WE pm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
+xpn2 pm armed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ minimum
+xpp1 pulse_b WE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
+xpp2 pulse_b armed VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
+xpin pulse pulse_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight column gates
+xpip pulse pulse_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ eight column gates
 
 * row half
 xhn ra3_b RA3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xhp ra3_b RA3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
-xg0 WS0 ra3_b WE armed VCSL0 VDD VPC VSS gr_wassist_column
-xg1 WS1 ra3_b WE armed VCSL1 VDD VPC VSS gr_wassist_column
-xg2 WS2 ra3_b WE armed VCSL2 VDD VPC VSS gr_wassist_column
-xg3 WS3 ra3_b WE armed VCSL3 VDD VPC VSS gr_wassist_column
-xg4 WS0 RA3 WE armed VCSU0 VDD VPC VSS gr_wassist_column
-xg5 WS1 RA3 WE armed VCSU1 VDD VPC VSS gr_wassist_column
-xg6 WS2 RA3 WE armed VCSU2 VDD VPC VSS gr_wassist_column
-xg7 WS3 RA3 WE armed VCSU3 VDD VPC VSS gr_wassist_column
+xg0 WS0 ra3_b pulse VCSL0 VDD VPC VSS gr_wassist_column
+xg1 WS1 ra3_b pulse VCSL1 VDD VPC VSS gr_wassist_column
+xg2 WS2 ra3_b pulse VCSL2 VDD VPC VSS gr_wassist_column
+xg3 WS3 ra3_b pulse VCSL3 VDD VPC VSS gr_wassist_column
+xg4 WS0 RA3 pulse VCSU0 VDD VPC VSS gr_wassist_column
+xg5 WS1 RA3 pulse VCSU1 VDD VPC VSS gr_wassist_column
+xg6 WS2 RA3 pulse VCSU2 VDD VPC VSS gr_wassist_column
+xg7 WS3 RA3 pulse VCSU3 VDD VPC VSS gr_wassist_column
 .ends gr_wassist
 
-* one column supply: VPC while WS, HALF, WE and the pulse are all high, VDD otherwise
-.subckt gr_wassist_column WS HALF WE ARMED VCS VDD VPC VSS
+* one column supply: VPC while WS, HALF and the pulse are all high, VDD otherwise
+.subckt gr_wassist_column WS HALF PULSE VCS VDD VPC VSS
 xn1 sel_b WS m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
-xn2 m1 WE m2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.0882 pd=1.26 ps=1.26 $ minimum
-xn3 m2 ARMED m3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.0882 pd=1.26 ps=1.26 $ minimum
-xn5 m3 HALF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ row half, settled with the address
+xn2 m1 PULSE m2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.0882 pd=1.26 ps=1.26 $ minimum
+xn3 m2 HALF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ row half, settled with the address
 xp1 sel_b WS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
-xp2 sel_b WE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
-xp3 sel_b ARMED VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
-xp5 sel_b HALF VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
+xp2 sel_b PULSE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
+xp3 sel_b HALF VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
 xn4 sel sel_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the wide drop NMOS off at the end of the pulse
 xp4 sel sel_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the two supply switches
 xhead VCS sel VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ no faster than the whole column's return, whose rise kicks Q of a held 0 through I2's channel
