@@ -1,6 +1,6 @@
 # Access energy by block
 
-The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs three accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000 and a read of 1111 after 0000. On the present design the read of 0000 is the costliest, at 3.98 pJ.
+The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs four accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000, a write of 0000 over 1111 and a read of 1111 after 0000. On the present design the read of 0000 is the costliest, at 3.98 pJ, and the write of 0000 follows at 3.92 pJ.
 
 Most of an access is the charge of a few long nets that swing rail to rail: the select of the accessed group (CSB, 64 cells' access gate pairs beside 90 to 99 fF of wire) and its complement, the reference selects of the idle half on a read, the column supply of the written column on a write, and the sequencer's clock and outputs. The sense slices and the timer are the rest of a read, and the write drivers the rest of a write.
 
@@ -103,9 +103,136 @@ Attempt 7 cut the sequencer's write share by about 0.25 pJ with attempt 6, but r
 
 The timer of attempt 8 fires SAE earlier at ss than before (7.59 ns access at 85 C against 8.65 ns in the CI run of 5557edb), so the L 2.0 pull-down gives more than half the current of the L 1.0 one. The split at ss over five mismatch samples a temperature was 131.8 mV at worst at -40 C and 145.1 mV at 85 C, and split_skewed 154.7 mV at fs, -40 C at worst of its four runs (design runs, against 60 mV).
 
+### Attempts on the write of 0000 over 1111
+
+The energy bench now also names the write of 0000 over 1111 at 600 ns, and on commit ec06934 that write is the costliest access, at 4.046 pJ (3.780 pJ from VDD and 0.266 pJ from VPC). A write of 0000 pulls the selected bit-lines and data-lines to ground, so besides its VDD charge it draws about 0.27 pJ from VPC when they are restored. Attempts 9 and 10 therefore cut charge that both kinds of write move and that no read does, and leave the reads alone.
+
+Attempt 9 started from a count of the pulse timer of gr_wassist. Its capacitor (about 50 fF) is recharged to VDD after every write, 0.16 pJ. Below it, the long pair (two 0.42/7 devices, gates at VDD since attempt 7) sat above the WE switch, so between writes its two nodes floated up to a threshold below VDD, and every write pulled them and the inverted channels (about 49 fF of gate area) down and recharged them. That is about 0.1 pJ more, the rise in gr_wassist's share that attempt 7 noted. With the WE switch on top, the pair's nodes stay at VSS and only the capacitor is recharged. The channels then share charge with the timer node when the switch closes and the pulse shortens, so the pair was lengthened to 16 um each. The detector's NMOS went to L 0.5 to cut the crossover current on the slower ramp, which also lengthens the pulse. A deck of the timer alone (driven through two inverters, loaded with the eight column gates, schematic, outside CI and not kept in the tree) gave the figures below before we built the change.
+
+| Timer alone, schematic | WE to armed falling, tt, 25 C | ss, -40 C | fs, -40 C | ff, 85 C | Charge from VDD a write, tt |
+|---|---|---|---|---|---|
+| Before (long pair 7 um below the switch) | 18.8 ns | 18.7 ns | 14.2 ns | 19.6 ns | 188 fC (147 fC recharge, 41 fC detector and load) |
+| Attempt 9 | 17.6 ns | 20.2 ns | 14.1 ns | 15.2 ns | 136 fC (81 fC and 55 fC) |
+
+The 52 fC saved is 0.094 pJ at 1.8 V. Lengthening the pair further does not pay: with a 40 fF capacitor and 18 um devices the charge shared at the switch took the node most of the way to the trip at once, and the pulse fell to 7.6 ns at tt. A detector with both devices at L 0.5 gave a shorter pulse and twice the charge at ss, -40 C in the same deck, which we did not trace, so only the NMOS is long.
+
+Attempt 10 gives the eight columns of gr_wassist one pulse net. Each column's NAND had taken WE and armed on gate pairs of its own, so a write swung 32 gates across the columns, about 24 fF. One NAND2 and inverter in the timer now combine the two and drive the columns' NAND3s. Twenty-two gates swing in their place, the sixteen of the pulse net and two each on WE, armed and the inverter's input, which by hand saves about 8 fF, or 0.026 pJ a write.
+
+| Attempt | Change | Reason | Write of 0000 over 1111 (pJ) | Write of 1111 over 0000 (pJ) | Read of 0000 after 1111 (pJ) | Read of 1111 after 0000 (pJ) | Kept |
+|---|---|---|---|---|---|---|---|
+| Before | | | 4.046 | 3.931 | 3.982 | 3.864 | |
+| 9 | Pulse timer's WE switch above the long pair, pair L 16 each, detector NMOS L 0.5 | the long pair's nodes and channels were recharged every write | 3.978 | 3.818 | 3.984 | 3.865 | yes |
+| 10 | One pulse net for the eight column supplies in place of WE and armed | WE and armed each reached a gate pair in every column | 3.919 | 3.785 | 3.984 | 3.872 | yes |
+
+The read of 0000 after 1111 is now the costliest access again, at 3.984 pJ. The reads move by no more than 0.008 pJ, about the spread between the bench and its split copies (up to 0.020 pJ in the share run of attempt 10).
+
+Attempt 9 saved 0.113 pJ in the write of 1111 but only 0.068 pJ in the write of 0000, and in the shares gr_wassist fell by 0.111 and 0.056 pJ. We have not traced why the two writes differ. Attempt 10 saved 0.033 and 0.059 pJ, against 0.026 pJ by hand. Of that, 0.021 pJ is the sequencer's, which drives WE, and in the write of 0000 another 0.038 pJ is gr_array's. Its pulse ends 0.6 ns sooner at tt, so the four written 0s, whose I1 pull-ups hold against their bit-lines until the column supply returns, conduct for less time. We take this to be the array's part, but did not measure it apart.
+
+| Attempt | Write and hold rows | write_slack at fs and ss, -40 C, VPC 0.84 V (5 ns) | write_disturb (200 mV) | Disturb at ff, 85 C, VPC 0.76 V | Standby at ff, all 1 and all 0 (2 uA) | reset_in_write at fs | Isolation rows at ff |
+|---|---|---|---|---|---|---|---|
+| Before | met (CI run of e507d0a) | 9.61 and 16.55 ns (CI run of e507d0a) | 103.5 mV (CI run of e507d0a) | 166.0 mV (ec06934) | 0.724 and 0.306 uA (CI run of e507d0a) | 0 (CI run of e507d0a) | 7.46 mV, gate 0.90 mV, lift 0.11 mV (CI run of e507d0a) |
+| 9 | met | 10.37 and 24.51 ns | 103.1 mV | 142.2 mV | 0.7238 and 0.3054 uA | 0 | 7.47 mV, gate 0.89 mV, lift 0.11 mV, 8.47 mV at -40 C, VPC 0.84 V, no error |
+| 10 | met | 10.13 and 23.70 ns | 103.9 mV | 165.5 mV | 0.7239 and 0.3055 uA | 0 | 7.52 mV, gate 0.89 mV, lift 0.11 mV, 8.58 mV at -40 C, VPC 0.84 V, no error |
+
+The timer tracks slow NMOS more closely than before. At ss, -40 C, VPC 0.84 V the written 1 now flips 23.70 ns before the pulse ends against 16.55 ns, and at fs 10.13 against 9.61 ns. The fast corners lose the most. On ec06934 the column supply was half way back 11.55 ns after the clock at ff, -40 C and 17.71 ns at ff, 85 C, and with attempt 10 at 8.89 and 10.80 ns. The written 1 there flips 5.27 and 6.04 ns before the pulse ends (7.56 and 12.61 ns on ec06934), where no row sets a bound. At tt the pulse ends 18.51 ns after the clock against 20.86 ns. The disturb at ff, 85 C with VPC 0.76 V is the largest swing of a held 0 at the pulse end, which the 1 ns step of the write deck samples short (see doc/convergence.md), and it moved from 166.0 to 142.2 and back to 165.5 mV.
+
+The planted fault of a standard-Vt I2 pull-down wrote its 1 at ss 3.1 ns after the pulse end in the CI run of e507d0a. The written 1 now has about 7 ns more room there, so write_slack may no longer see the fault at ss. At fs, where the fault lost its 1, the pulse is about as long as before. The faults were not run with these attempts, nor were the mismatch samples of the write bench, the access, split and pattern decks, or any corner of reset and isolation but those in the table.
+
+| Figures | Run | Tree | Command |
+|---|---|---|---|
+| Before, energy and shares | build/energy_shares, since replaced by the share runs of later attempts (its figures are the Before columns here) | ec06934 | `make energy-shares` |
+| Before, write rows at tt and ff | /work/runs/h21-base-write-ff | ec06934, in a worktree of its own | `signoff sim signoff/gurnard_ram.toml write --corner ff,tt --samples 0 -j 1` |
+| 9, energy | /work/runs/h21-a9-energy | 8e6029f (working tree before the commit) | `signoff sim signoff/gurnard_ram.toml energy --corner tt --samples 0 -j 1` |
+| 9, write, hold and standby | /work/runs/h21-a9-write | the same | `signoff sim signoff/gurnard_ram.toml write standby --samples 0 -j 2` |
+| 9, reset | /work/runs/h21-a9-reset | 8e6029f | `signoff sim signoff/gurnard_ram.toml reset --corner fs --samples 0 -j 1` |
+| 9, isolation | /work/runs/h21-a9-isolation | 8e6029f | `signoff sim signoff/gurnard_ram.toml isolation --corner ff --samples 0 -j 1` |
+| 9, shares | build/energy_shares, since replaced by the share run of attempt 10 | 8e6029f | `make energy-shares` |
+| 10, energy, write, hold and standby | /work/runs/h21-a10-energy, /work/runs/h21-a10-write | 7f8e470 (working tree before the commit) | as for 9 |
+| 10, reset and isolation | /work/runs/h21-a10-reset, /work/runs/h21-a10-isolation | 7f8e470 | as for 9 |
+| 10, shares | build/energy_shares | 7f8e470 | `make energy-shares` |
+| 10, bank energy | /work/runs/h21-a10-bank | 7f8e470 | `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1` |
+| Before, bank energy | /work/runs/h21-base-bank | ec06934, in a worktree of its own | the same |
+
+The runs are design runs outside CI on the extracted array with schematic periphery, and every ngspice log among them is free of warnings.
+
+The shares below come from `make energy-shares` in the checkout of each attempt, on the four-access bench. "Before" is ec06934.
+
+| Read of 0000 after 1111, VDD (pJ) | Before | 9 | 10 |
+|---|---|---|---|
+| gr_seq | 0.793 | 0.795 | 0.793 |
+| gr_array | 0.004 | 0.004 | 0.003 |
+| gr_rowdec | 0.285 | 0.285 | 0.285 |
+| gr_coldec | 1.091 | 1.091 | 1.091 |
+| gr_wassist | 0.023 | 0.023 | 0.020 |
+| gr_timer | 0.257 | 0.257 | 0.256 |
+| gr_sense, four slices | 1.000 | 0.996 | 0.999 |
+| gr_wdrv, four slices | 0.036 | 0.036 | 0.036 |
+| Bench, VDD | 3.486 | 3.488 | 3.486 |
+| Bench, VPC | 0.497 | 0.497 | 0.498 |
+
+| Write of 1111 over 0000, VDD (pJ) | Before | 9 | 10 |
+|---|---|---|---|
+| gr_seq | 1.057 | 1.057 | 1.036 |
+| gr_array | 0.096 | 0.095 | 0.088 |
+| gr_rowdec | 0.277 | 0.277 | 0.277 |
+| gr_coldec | 0.883 | 0.883 | 0.889 |
+| gr_wassist | 1.060 | 0.949 | 0.955 |
+| gr_timer | 0.021 | 0.021 | 0.020 |
+| gr_sense, four slices | 0.032 | 0.032 | 0.032 |
+| gr_wdrv, four slices | 0.494 | 0.494 | 0.491 |
+| Bench, VDD | 3.916 | 3.803 | 3.770 |
+| Bench, VPC | 0.015 | 0.015 | 0.015 |
+
+| Write of 0000 over 1111, VDD (pJ) | Before | 9 | 10 |
+|---|---|---|---|
+| gr_seq | 0.923 | 0.923 | 0.902 |
+| gr_array | 0.394 | 0.384 | 0.346 |
+| gr_rowdec | 0.263 | 0.263 | 0.264 |
+| gr_coldec | 0.868 | 0.867 | 0.866 |
+| gr_wassist | 1.133 | 1.077 | 1.066 |
+| gr_timer | 0.023 | 0.023 | 0.024 |
+| gr_sense, four slices | 0.056 | 0.056 | 0.052 |
+| gr_wdrv, four slices | 0.124 | 0.124 | 0.124 |
+| Bench, VDD | 3.780 | 3.712 | 3.658 |
+| Bench, VPC | 0.266 | 0.266 | 0.261 |
+
+| Read of 1111 after 0000, VDD (pJ) | Before | 9 | 10 |
+|---|---|---|---|
+| gr_seq | 0.623 | 0.623 | 0.623 |
+| gr_array | 0.191 | 0.191 | 0.191 |
+| gr_rowdec | 0.300 | 0.300 | 0.300 |
+| gr_coldec | 1.116 | 1.116 | 1.116 |
+| gr_wassist | 0.034 | 0.034 | 0.031 |
+| gr_timer | 0.253 | 0.253 | 0.253 |
+| gr_sense, four slices | 1.116 | 1.119 | 1.124 |
+| gr_wdrv, four slices | 0.036 | 0.036 | 0.036 |
+| Bench, VDD | 3.664 | 3.665 | 3.671 |
+| Bench, VPC | 0.200 | 0.200 | 0.200 |
+
+| VPC drawn (pJ) | Before | 9 | 10 |
+|---|---|---|---|
+| Read of 0000 after 1111, gr_sense, four slices | 0.456 | 0.456 | 0.456 |
+| Read of 0000 after 1111, gr_array | 0.058 | 0.057 | 0.057 |
+| Read of 0000 after 1111, gr_wassist | 0.001 | 0.001 | 0.001 |
+| Write of 1111 over 0000, gr_sense, four slices | 0.004 | 0.004 | 0.004 |
+| Write of 1111 over 0000, gr_array | 0.024 | 0.024 | 0.024 |
+| Write of 1111 over 0000, gr_wassist | 0.002 | 0.002 | 0.002 |
+| Write of 0000 over 1111, gr_sense, four slices | 0.200 | 0.200 | 0.196 |
+| Write of 0000 over 1111, gr_array | 0.072 | 0.072 | 0.073 |
+| Write of 0000 over 1111, gr_wassist | 0.009 | 0.008 | 0.007 |
+| Read of 1111 after 0000, gr_sense, four slices | 0.176 | 0.177 | 0.176 |
+| Read of 1111 after 0000, gr_array | 0.028 | 0.029 | 0.028 |
+| Read of 1111 after 0000, gr_wassist | 0.000 | 0.000 | 0.000 |
+
+### The bank
+
+The bank deck gave 4.723 pJ for its first read of 1111 with attempt 10, against 4.499 pJ on ec06934, while its other accesses fell: the write of 1111 over 0000 from 4.394 to 4.274 pJ, the read of 0000 after 1111 from 4.443 to 4.300 pJ and the read of 1111 after 0000 from 4.096 to 3.967 pJ (design runs, /work/runs/h21-a10-bank and /work/runs/h21-base-bank, `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1`, extracted arrays). The first read of 1111 and the read of 0000 after 1111 are the first accesses of arrays 1 and 3. The output latches of the sense slices start from the operating point, where each may settle either way, and the initial solutions in the two run.log files have them the other way round. On ec06934 the latches of array 1 started at 1 and those of array 3 at 0, and with attempt 10 at 0 and 1. The first read of 1111 therefore now flips its four output latches and drivers, and the read of 0000 after 1111 no longer does. In 1 ns bins of the VDD power, the first read gained 0.41 pJ from 4 to 6 ns after its clock edge, when SAE fires, and the read of 0000 after 1111 lost 0.25 pJ there. A copy of the deck of attempt 10 with .nodeset on the 32 output latch nodes at the values of the ec06934 run, to compare like with like, ran for over half an hour against 8 minutes for the bench and was stopped, so we have no like-for-like bank figure. By the letter of the listed miss, the bank's figure is 0.224 pJ worse. We put that down to the start of the latches and not to the circuit, because neither change acts in a read and the four bank accesses together fell from 17.432 to 17.264 pJ, but the row needs a bank deck that starts its output latches at a known state before that can be shown.
+
 ## Where it goes now
 
-The read of 0000 after 1111 is now the costliest access. Its largest shares are gr_coldec (1.09 pJ, the select, its complement, the reference select and reference enable of the idle half), the four sense slices (1.00 pJ from VDD and 0.46 pJ from VPC), the sequencer (0.79 pJ) and gr_rowdec and gr_timer (0.29 and 0.26 pJ). The write's largest shares are the sequencer (1.06 pJ), the assist (1.04 pJ) and gr_coldec (0.88 pJ).
+The read of 0000 after 1111 is the costliest access again, at 3.984 pJ, and attempts 9 and 10 leave its shares as they were. The largest are gr_coldec (1.09 pJ, the select, its complement, the reference select and reference enable of the idle half), the four sense slices (1.00 pJ from VDD and 0.46 pJ from VPC), the sequencer (0.79 pJ) and gr_rowdec and gr_timer (0.29 and 0.26 pJ).
+
+The write of 0000 over 1111 follows at 3.919 pJ. Its largest shares are gr_wassist (1.07 pJ), the sequencer (0.90 pJ), gr_coldec (0.87 pJ) and gr_array (0.35 pJ), and it draws 0.26 pJ from VPC when its bit-lines and data-lines are restored. Most of gr_wassist's share is now the column supply of the written half, with the QB nodes of its held 0s (see Floor), and the timer capacitor. The write wait of gr_coldec is the other timer that a write swings rail to rail, about 32 fF or 0.10 pJ. Its starved device already sits below the WE switch, and in a deck of the wait alone a smaller capacitor with a longer device shortened the wait (4.4 ns at tt with 32 fF and L 6, 3.2 ns with 18 fF and L 10 or 14, 2.3 ns with 16 fF and L 16), because the charge shared at the switch grows with the device. We left it as it is.
 
 ## Floor
 
