@@ -8,21 +8,18 @@
 * pulse timer: armed while WE is low, runs down through a long NMOS once WE rises
 xtp armed_n WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ re-arms in the low phase
 * The WE switch sits above the long pair, so the pair's nodes and channels stay
-* at VSS between writes and only the capacitor is recharged. Part of the pulse
-* is lost when the switch closes and the channels share charge with armed_n, so
-* the pair is longer than the 7 um it needed below the switch.
+* at VSS between writes and only the capacitor is recharged. The channels take
+* a share of armed_n's charge when the switch closes, so the pair is long.
 xtn3 armed_n WE tm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
 xtn1 tm VDD tw VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.0882 as=0.0882 pd=1.26 ps=1.26 $ long pair: the pulse covers the select wait and the flip
 xtn2 tw VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ an NMOS, so the pulse stretches where the write is slow
 xtc armed_n VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF
-xb1n armed_b armed_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 limits the crossover current on the slow ramp, and keeps the fs pulse of L 7 below the switch
+xb1n armed_b armed_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 limits the crossover current on the slow ramp and lengthens the pulse at fs
 xb1p armed_b armed_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
 xb2n armed armed_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb2p armed armed_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
 
 * pulse: WE and armed, once for the eight columns
-* The columns take one pulse net in place of WE and armed, so a write swings
-* eight column gate pairs where it swung sixteen.
 xpn1 pulse_b WE pm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
 xpn2 pm armed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ minimum
 xpp1 pulse_b WE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage

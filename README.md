@@ -90,7 +90,7 @@ The "CI run of e507d0a" is `bash .ci/run` on a clean clone of commit e507d0a wit
 | assist_gate_lift | 200 mV | 0.11 mV at most | ff | extracted array | CI run of e507d0a |
 | access | 12 ns | 7.17 ns (CLK to WLE 1.09 ns, access gate to SAE 2.82 ns) | ss, -40 C | extracted array | CI run of e507d0a |
 | access | 12 ns | 7.62 ns | ss, 85 C | extracted array | CI run of e507d0a |
-| energy | 4 pJ | 3.98 pJ, read of 0000 after 1111; write of 1111 over 0000 3.93 pJ, read of 1111 after 0000 3.86 pJ | tt | extracted array | CI run of e507d0a |
+| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111, the costliest access; write of 0000 over 1111 3.913 pJ, write of 1111 over 0000 3.784 pJ, read of 1111 after 0000 3.876 pJ | tt | extracted array | design run of 8da00a3 (doc/energy.md) |
 | energy_errors | 0 bits | 0 | tt | extracted array | CI run of e507d0a |
 | standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | CI run of e507d0a |
 | split | 60 mV | 121.2 mV, worst of 80 samples (40 at each temperature; 143.7 mV at 85 C) | ss, -40 C | extracted array | CI run of e507d0a |
@@ -110,7 +110,7 @@ The "CI run of e507d0a" is `bash .ci/run` on a clean clone of commit e507d0a wit
 | reset_in_write | 0 bits | 0 | fs | extracted array | CI run of e507d0a |
 | bank_errors (signoff/gr_bank.toml) | 0 bits | 0 | tt, ss -40 C | extracted arrays | CI run of e507d0a |
 | bank_idle_enable | 100 mV | 0.85 mV at most | tt | extracted arrays | CI run of e507d0a |
-| bank_energy | 4.4 pJ | 4.50 pJ (not met), first read of 1111; read of 0000 after 1111 4.44 pJ, write of 1111 over 0000 4.39 pJ | tt | extracted arrays | CI run of e507d0a |
+| bank_energy | 4.4 pJ | 4.72 pJ (not met), first read of 1111, whose sense output latches now start from the operating point at the opposite value (doc/energy.md); read of 0000 after 1111 4.30 pJ, write of 1111 over 0000 4.27 pJ | tt | extracted arrays | design run of 7f8e470 on the standard-Vt hold |
 | bank_standby | 8 uA | 2.90 uA, every cell 1 | ff, 1.98 V, 85 C | extracted arrays | CI run of e507d0a |
 | bitline_cap (signoff/gr_array.toml) | 21 fF | 18.82, 19.22 and 18.26 fF | tt, ss, ff | extracted | CI run of e507d0a |
 | model_energy | 15 % | 8.72 % at worst, 5.31 to 8.72 % at the five corners | sf (every corner) | model against extracted array | CI run of e507d0a |
@@ -123,7 +123,7 @@ On the narrow cell `make convergence` reran each macro deck once with reltol 1e-
 
 ### Energy by block
 
-Each block's share of the three accesses of the energy bench at tt, from VDD and from VPC, before the energy work (commit a9e2e0e) and after it (commit 8c53080). Both are design runs of `make energy-shares` on the extracted array, and the bench figures beside them are those of the same runs. gr_wassist's drop device has since gone from 2 to 4 um, which moved the write of 1111 over 0000 from 3.907 to 3.931 pJ in the energy bench and left the reads unchanged (CI runs of aa49f27 and e507d0a); its block shares were not measured again. doc/energy.md gives every attempt between the two.
+Each block's share of the three accesses of the energy bench at tt, from VDD and from VPC, before the energy work (commit a9e2e0e) and after it (commit 8c53080). Both are design runs of `make energy-shares` on the extracted array, and the bench figures beside them are those of the same runs. gr_wassist's drop device has since gone from 2 to 4 um, which moved the write of 1111 over 0000 from 3.907 to 3.931 pJ in the energy bench and left the reads unchanged (CI runs of aa49f27 and e507d0a); its block shares were not measured again. doc/energy.md gives every attempt between the two. The bench now also names the write of 0000 over 1111, which stood at 4.046 pJ and was the costliest access before the pulse timer of gr_wassist was rebuilt and its columns given one pulse net (attempts 9 and 10 of doc/energy.md, with their shares). The read of 0000 after 1111 is the costliest access again, at 3.975 pJ in a design run of 8da00a3.
 
 | Block | Read of 0000, VDD, before (pJ) | after | Write, VDD, before (pJ) | after | Read of 1111, VDD, before (pJ) | after |
 |---|---|---|---|---|---|---|

@@ -138,20 +138,18 @@ The timer tracks slow NMOS more closely than before. At ss, -40 C, VPC 0.84 V th
 
 The planted fault of a standard-Vt I2 pull-down wrote its 1 at ss 3.1 ns after the pulse end in the CI run of e507d0a. The written 1 now has about 7 ns more room there, so write_slack may no longer see the fault at ss. At fs, where the fault lost its 1, the pulse is about as long as before. The faults were not run with these attempts, nor were the mismatch samples of the write bench, the access, split and pattern decks, or any corner of reset and isolation but those in the table.
 
-| Figures | Run | Tree | Command |
-|---|---|---|---|
-| Before, energy and shares | build/energy_shares, since replaced by the share runs of later attempts (its figures are the Before columns here) | ec06934 | `make energy-shares` |
-| Before, write rows at tt and ff | /work/runs/h21-base-write-ff | ec06934, in a worktree of its own | `signoff sim signoff/gurnard_ram.toml write --corner ff,tt --samples 0 -j 1` |
-| 9, energy | /work/runs/h21-a9-energy | 8e6029f (working tree before the commit) | `signoff sim signoff/gurnard_ram.toml energy --corner tt --samples 0 -j 1` |
-| 9, write, hold and standby | /work/runs/h21-a9-write | the same | `signoff sim signoff/gurnard_ram.toml write standby --samples 0 -j 2` |
-| 9, reset | /work/runs/h21-a9-reset | 8e6029f | `signoff sim signoff/gurnard_ram.toml reset --corner fs --samples 0 -j 1` |
-| 9, isolation | /work/runs/h21-a9-isolation | 8e6029f | `signoff sim signoff/gurnard_ram.toml isolation --corner ff --samples 0 -j 1` |
-| 9, shares | build/energy_shares, since replaced by the share run of attempt 10 | 8e6029f | `make energy-shares` |
-| 10, energy, write, hold and standby | /work/runs/h21-a10-energy, /work/runs/h21-a10-write | 7f8e470 (working tree before the commit) | as for 9 |
-| 10, reset and isolation | /work/runs/h21-a10-reset, /work/runs/h21-a10-isolation | 7f8e470 | as for 9 |
-| 10, shares | build/energy_shares | 7f8e470 | `make energy-shares` |
-| 10, bank energy | /work/runs/h21-a10-bank | 7f8e470 | `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1` |
-| Before, bank energy | /work/runs/h21-base-bank | ec06934, in a worktree of its own | the same |
+| Figures | Tree | Command |
+|---|---|---|
+| Before, energy and shares | ec06934 | `make energy-shares` |
+| Before, write rows at tt and ff | ec06934 | `signoff sim signoff/gurnard_ram.toml write --corner ff,tt --samples 0 -j 1` |
+| 9 and 10, energy | 8e6029f and 7f8e470 of the attempts' own checkout | `signoff sim signoff/gurnard_ram.toml energy --corner tt --samples 0 -j 1` |
+| 9 and 10, write, hold and standby | the same | `signoff sim signoff/gurnard_ram.toml write standby --samples 0 -j 2` |
+| 9 and 10, reset | the same | `signoff sim signoff/gurnard_ram.toml reset --corner fs --samples 0 -j 1` |
+| 9 and 10, isolation | the same | `signoff sim signoff/gurnard_ram.toml isolation --corner ff --samples 0 -j 1` |
+| 9 and 10, shares | the same | `make energy-shares` |
+| Before and 10, bank energy | ec06934 and 7f8e470 | `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1` |
+
+These attempts were made on the standard-Vt bit-line hold. With the lvt hold as well (commit 8da00a3 of the project) the energy bench at tt gives 3.975 pJ for the read of 0000 after 1111, 3.913 pJ for the write of 0000 over 1111, 3.784 pJ for the write of 1111 over 0000 and 3.876 pJ for the read of 1111 after 0000, with no wrong bit, and write_slack is 10.28 ns at fs and 23.80 ns at ss, -40 C, VPC 0.84 V (`signoff sim signoff/gurnard_ram.toml energy write --corner tt,fs,ss --samples 0 -j 3`).
 
 The runs are design runs outside CI on the extracted array with schematic periphery, and every ngspice log among them is free of warnings.
 
@@ -226,7 +224,7 @@ The shares below come from `make energy-shares` in the checkout of each attempt,
 
 ### The bank
 
-The bank deck gave 4.723 pJ for its first read of 1111 with attempt 10, against 4.499 pJ on ec06934, while its other accesses fell: the write of 1111 over 0000 from 4.394 to 4.274 pJ, the read of 0000 after 1111 from 4.443 to 4.300 pJ and the read of 1111 after 0000 from 4.096 to 3.967 pJ (design runs, /work/runs/h21-a10-bank and /work/runs/h21-base-bank, `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1`, extracted arrays). The first read of 1111 and the read of 0000 after 1111 are the first accesses of arrays 1 and 3. The output latches of the sense slices start from the operating point, where each may settle either way, and the initial solutions in the two run.log files have them the other way round. On ec06934 the latches of array 1 started at 1 and those of array 3 at 0, and with attempt 10 at 0 and 1. The first read of 1111 therefore now flips its four output latches and drivers, and the read of 0000 after 1111 no longer does. In 1 ns bins of the VDD power, the first read gained 0.41 pJ from 4 to 6 ns after its clock edge, when SAE fires, and the read of 0000 after 1111 lost 0.25 pJ there. A copy of the deck of attempt 10 with .nodeset on the 32 output latch nodes at the values of the ec06934 run, to compare like with like, ran for over half an hour against 8 minutes for the bench and was stopped, so we have no like-for-like bank figure. By the letter of the listed miss, the bank's figure is 0.224 pJ worse. We put that down to the start of the latches and not to the circuit, because neither change acts in a read and the four bank accesses together fell from 17.432 to 17.264 pJ, but the row needs a bank deck that starts its output latches at a known state before that can be shown.
+The bank deck gave 4.723 pJ for its first read of 1111 with attempt 10, against 4.499 pJ on ec06934, while its other accesses fell: the write of 1111 over 0000 from 4.394 to 4.274 pJ, the read of 0000 after 1111 from 4.443 to 4.300 pJ and the read of 1111 after 0000 from 4.096 to 3.967 pJ (design runs of ec06934 and 7f8e470, `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1`, extracted arrays). The first read of 1111 and the read of 0000 after 1111 are the first accesses of arrays 1 and 3. The output latches of the sense slices start from the operating point, where each may settle either way, and the initial solutions in the two run.log files have them the other way round. On ec06934 the latches of array 1 started at 1 and those of array 3 at 0, and with attempt 10 at 0 and 1. The first read of 1111 therefore now flips its four output latches and drivers, and the read of 0000 after 1111 no longer does. In 1 ns bins of the VDD power, the first read gained 0.41 pJ from 4 to 6 ns after its clock edge, when SAE fires, and the read of 0000 after 1111 lost 0.25 pJ there. A copy of the deck of attempt 10 with .nodeset on the 32 output latch nodes at the values of the ec06934 run, to compare like with like, ran for over half an hour against 8 minutes for the bench and was stopped, so we have no like-for-like bank figure. By the letter of the listed miss, the bank's figure is 0.224 pJ worse. We put that down to the start of the latches and not to the circuit, because neither change acts in a read and the four bank accesses together fell from 17.432 to 17.264 pJ, but the row needs a bank deck that starts its output latches at a known state before that can be shown.
 
 ## Where it goes now
 
