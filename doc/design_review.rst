@@ -182,3 +182,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Serious
      - The bit-line holds are lvt.
      - Rows isolation_high_vpc and isolation_errors_high_vpc.
+   * - R32
+     - The write of 0000 over 1111, 4.05 pJ at tt, was the costliest access and no energy figure covered it.
+     - Minor
+     - Pulse timer of gr_wassist rebuilt, one pulse net for its columns (3.91 pJ).
+     - The energy bench names that write.

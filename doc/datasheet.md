@@ -128,7 +128,7 @@ The "datasheet runs" are design runs made for this datasheet outside CI, each `s
 | assist_gate_lift | 200 mV | 8.65 mV at most | tt | extracted array | CI run | met |
 | access | 12 ns | 8.37 ns | ss, -40 C | extracted array | CI run | met |
 | access | 12 ns | 8.65 ns | ss, 85 C | extracted array | CI run | met |
-| energy | 4 pJ | 3.98 pJ, read of 0000 after 1111 (write 3.91 pJ, read of 1111 3.86 pJ) | tt | extracted array | design run of this revision | met |
+| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111 (write of 0000 over 1111 3.913 pJ, write of 1111 over 0000 3.784 pJ, read of 1111 3.876 pJ) | tt | extracted array | design run of 8da00a3 | met |
 | energy_errors | 0 bits | 0 | tt | extracted array | CI run | met |
 | standby | 2 uA | 0.658 uA, all cells 1 (0.229 uA all 0) | ff | extracted array | CI run | met |
 | standby_stretch | 0.5 uA | 0.658 uA | ff | extracted array | CI run | missed (stretch) |
@@ -181,15 +181,16 @@ The access time rises with temperature at every corner. The interval from the ac
 
 ### Energy by access type
 
-Energy of the three accesses of the energy bench, with every address bit and WEN toggling, from VDD and VPC together. Charge returned to VPC is not credited. These are datasheet runs, `signoff sim signoff/gurnard_ram.toml energy --corner C --samples 0 -j 1` (`make plot-energy`), on the extracted array with schematic periphery. The limit applies at tt, where the run repeats the CI run's figures.
+Energy of the accesses of the energy bench, with every address bit and WEN toggling, from VDD and VPC together. Charge returned to VPC is not credited. These are datasheet runs, `signoff sim signoff/gurnard_ram.toml energy --corner C --samples 0 -j 1` (`make plot-energy`), on the extracted array with schematic periphery. The limit applies at tt, where the run repeats the CI run's figures.
 
 ![Energy by access type](energy_access.png)
 
 | Access | Corner | VDD (pJ) | VPC (pJ) | Total (pJ) | Limit |
 |---|---|---|---|---|---|
-| Read of 0000 after 1111 | tt, 1.8 V, 25 C, this revision | 3.486 | 0.497 | 3.982 | 4 pJ, met |
-| Write of 1111 over 0000 | tt, this revision | 3.895 | 0.012 | 3.907 | 4 pJ, met |
-| Read of 1111 after 0000 | tt, this revision | 3.664 | 0.200 | 3.864 | 4 pJ, met |
+| Read of 0000 after 1111 | tt, 1.8 V, 25 C, this revision | 3.476 | 0.499 | 3.975 | 4 pJ, met |
+| Write of 1111 over 0000 | tt, this revision | 3.767 | 0.016 | 3.784 | 4 pJ, met |
+| Write of 0000 over 1111 | tt, this revision | 3.640 | 0.273 | 3.913 | 4 pJ, met |
+| Read of 1111 after 0000 | tt, this revision | 3.672 | 0.204 | 3.876 | 4 pJ, met |
 | Read of 0000 after 1111 | tt, first layout | 4.413 | 0.570 | 4.983 | 4 pJ, not met |
 | Write of 1111 over 0000 | tt, first layout | 5.285 | 0.022 | 5.307 | 4 pJ, not met |
 | Read of 1111 after 0000 | tt, first layout | 4.600 | 0.250 | 4.850 | 4 pJ, not met |
@@ -200,7 +201,7 @@ Energy of the three accesses of the energy bench, with every address bit and WEN
 | Write of 1111 over 0000 | ff | 8.237 | 0.017 | 8.254 | none |
 | Read of 1111 after 0000 | ff | 6.518 | 0.254 | 6.773 | none |
 
-The energy row judges the costliest access at tt. On this revision that is the read of 0000 after 1111, at 3.98 pJ, and its largest shares are gr_coldec, the sense slices and the sequencer (doc/energy.md). The ss and ff rows above are from the first layout.
+The energy row judges the costliest access at tt. On this revision that is the read of 0000 after 1111, at 3.975 pJ, and its largest shares are gr_coldec, the sense slices and the sequencer (doc/energy.md). The write of 0000 over 1111 follows at 3.913 pJ, of which 0.273 pJ comes from VPC as its bit-lines and data-lines are restored. The rows marked "this revision" are a design run of 8da00a3, `signoff sim signoff/gurnard_ram.toml energy --corner tt --samples 0`. The ss and ff rows above are from the first layout and its three accesses, and the plot has not been redrawn since.
 
 ### Standby against temperature
 

@@ -29,7 +29,7 @@ The sequencer, the sense slices, the timer and the assist keep most of their cha
 
 The access time is the sequencer's CLK to CSE plus the core's CSE to Q, for the slower of the two reads. The standby current is the core bench's current over its last 40 ns, long after the last access, so it is an estimate. The standby row itself comes from bench/standby.sp.
 
-The bench then runs the model in Icarus on the energy deck's sequence (tb/gr_model_energy_tb.sv) and runs the energy deck itself at the same corner on the extracted array. It prints the model's energy of each named access beside the transistors', and the error of the model's costliest access, which the row model_energy holds within 15 %. The row model_access holds the model's access time at ss to the 12 ns at which Q must be valid.
+The bench then runs the model in Icarus on the energy deck's sequence (tb/gr_model_energy_tb.sv) and runs the energy deck itself at the same corner on the extracted array. It prints the model's energy of each named access beside the transistors', and the error of the model's costliest access, which the row model_energy holds within 15 %. Note that the row compares the costliest access of each, not access by access. The model counts the restore after a write of 0000 with the data-line capacitance that a write of 1111 charges from VDD, so it gives 3.404 pJ for the write of 0000 over 1111 against 4.046 pJ on the transistors (design run of ec06934 at tt), while its costliest access, the read of 1111 after 0000 at 3.77 pJ, is 6.8 % from the transistors' 4.046 pJ. The row model_access holds the model's access time at ss to the 12 ns at which Q must be valid.
 
 ## Tests
 
