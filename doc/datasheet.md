@@ -121,14 +121,14 @@ The "datasheet runs" are design runs made for this datasheet outside CI, each `s
 | pattern | 0 bit errors | 0 | tt, ss, sf, fs | extracted array | CI run (10 ns largest step) and 2 ns runs of commit 20bf182 (tt, ss, fs) | met |
 | pattern | 0 bit errors | 0 with the 2 ns step, 12 with the 10 ns step of the CI run | ff | extracted array | 2 ns run of commit 20bf182 | met with the 2 ns step, failed in the CI run |
 | pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run and 2 ns run of commit 20bf182 | met |
-| isolation | 50 mV | 7.83, 28.64, 11.24, 27.91, 36.91 mV | tt, ss, ff, sf, fs | extracted array | CI run | met |
+| isolation | 50 mV | 4.47, 7.89, 7.77, 6.44, 7.29 mV (lvt bit-line hold) | tt, ss, ff, sf, fs | extracted array | CI run of 55fde0c (README) | met |
 | isolation_errors | 0 bits | 0 | every corner | extracted array | CI run | met |
-| isolation_high_vpc, isolation_errors_high_vpc | 50 mV, 0 bits | 10.86 and 10.03 mV, 0 bits | ss and fs, 1.62 V, -40 C, VPC 0.84 V | extracted array | design run of ec06934 with the lvt bit-line hold (doc/isolation.md) | met |
+| isolation_high_vpc, isolation_errors_high_vpc | 50 mV, 0 bits | 10.96 and 10.64 mV, 0 bits | ss and fs, 1.62 V, -40 C, VPC 0.84 V | extracted array | CI run of 55fde0c (README) | met |
 | isolation_gate | 100 mV | 1.36 mV at most | ff | extracted array | CI run | met |
 | assist_gate_lift | 200 mV | 8.65 mV at most | tt | extracted array | CI run | met |
 | access | 12 ns | 8.37 ns | ss, -40 C | extracted array | CI run | met |
 | access | 12 ns | 8.65 ns | ss, 85 C | extracted array | CI run | met |
-| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111 (write of 0000 over 1111 3.913 pJ, write of 1111 over 0000 3.784 pJ, read of 1111 3.876 pJ) | tt | extracted array | design run of 8da00a3 | met |
+| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111 (write of 0000 over 1111 3.913 pJ, write of 1111 over 0000 3.784 pJ, read of 1111 3.876 pJ) | tt | extracted array | CI run of 55fde0c (README) | met |
 | energy_errors | 0 bits | 0 | tt | extracted array | CI run | met |
 | standby | 2 uA | 0.658 uA, all cells 1 (0.229 uA all 0) | ff | extracted array | CI run | met |
 | standby_stretch | 0.5 uA | 0.658 uA | ff | extracted array | CI run | missed (stretch) |

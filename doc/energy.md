@@ -1,6 +1,6 @@
 # Access energy by block
 
-The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs four accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000, a write of 0000 over 1111 and a read of 1111 after 0000. On the present design the read of 0000 is the costliest, at 3.98 pJ, and the write of 0000 follows at 3.92 pJ.
+The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs four accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000, a write of 0000 over 1111 and a read of 1111 after 0000. On the present design the read of 0000 is the costliest, at 3.975 pJ, and the write of 0000 follows at 3.913 pJ (CI run of 55fde0c, as the README names it).
 
 Most of an access is the charge of a few long nets that swing rail to rail: the select of the accessed group (CSB, 64 cells' access gate pairs beside 90 to 99 fF of wire) and its complement, the reference selects of the idle half on a read, the column supply of the written column on a write, and the sequencer's clock and outputs. The sense slices and the timer are the rest of a read, and the write drivers the rest of a write.
 
@@ -224,11 +224,11 @@ The shares below come from `make energy-shares` in the checkout of each attempt,
 
 ### The bank
 
-The bank deck gave 4.723 pJ for its first read of 1111 with attempt 10, against 4.499 pJ on ec06934, while its other accesses fell: the write of 1111 over 0000 from 4.394 to 4.274 pJ, the read of 0000 after 1111 from 4.443 to 4.300 pJ and the read of 1111 after 0000 from 4.096 to 3.967 pJ (design runs of ec06934 and 7f8e470, `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1`, extracted arrays). The first read of 1111 and the read of 0000 after 1111 are the first accesses of arrays 1 and 3. The output latches of the sense slices start from the operating point, where each may settle either way, and the initial solutions in the two run.log files have them the other way round. On ec06934 the latches of array 1 started at 1 and those of array 3 at 0, and with attempt 10 at 0 and 1. The first read of 1111 therefore now flips its four output latches and drivers, and the read of 0000 after 1111 no longer does. In 1 ns bins of the VDD power, the first read gained 0.41 pJ from 4 to 6 ns after its clock edge, when SAE fires, and the read of 0000 after 1111 lost 0.25 pJ there. A copy of the deck of attempt 10 with .nodeset on the 32 output latch nodes at the values of the ec06934 run, to compare like with like, ran for over half an hour against 8 minutes for the bench and was stopped, so we have no like-for-like bank figure. By the letter of the listed miss, the bank's figure is 0.224 pJ worse. We put that down to the start of the latches and not to the circuit, because neither change acts in a read and the four bank accesses together fell from 17.432 to 17.264 pJ, but the row needs a bank deck that starts its output latches at a known state before that can be shown.
+The bank deck gave 4.723 pJ for its first read of 1111 with attempt 10, against 4.499 pJ on ec06934, while its other accesses fell: the write of 1111 over 0000 from 4.394 to 4.274 pJ, the read of 0000 after 1111 from 4.443 to 4.300 pJ and the read of 1111 after 0000 from 4.096 to 3.967 pJ (design runs of ec06934 and 7f8e470, `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1`, extracted arrays). The first read of 1111 and the read of 0000 after 1111 are the first accesses of arrays 1 and 3. The output latches of the sense slices start from the operating point, where each may settle either way, and the initial solutions in the two run.log files have them the other way round. On ec06934 the latches of array 1 started at 1 and those of array 3 at 0, and with attempt 10 at 0 and 1. The first read of 1111 therefore now flips its four output latches and drivers, and the read of 0000 after 1111 no longer does. In 1 ns bins of the VDD power, the first read gained 0.41 pJ from 4 to 6 ns after its clock edge, when SAE fires, and the read of 0000 after 1111 lost 0.25 pJ there. A copy of the deck of attempt 10 with .nodeset on the 32 output latch nodes at the values of the ec06934 run, to compare like with like, ran for over half an hour against 8 minutes for the bench and was stopped, so we have no like-for-like bank figure. By the letter of the listed miss, the bank's figure is 0.224 pJ worse. We put that down to the start of the latches and not to the circuit, because neither change acts in a read and the four bank accesses together fell from 17.432 to 17.264 pJ, but the row needs a bank deck that starts its output latches at a known state before that can be shown. With the lvt bit-line hold as well, the CI run of 55fde0c gives 4.719 pJ for the first read of 1111, 4.277 pJ for the write of 1111 over 0000, 4.451 pJ for the read of 0000 after 1111 and 3.965 pJ for the read of 1111 after 0000. We did not look into which latches that run started at.
 
 ## Where it goes now
 
-The read of 0000 after 1111 is the costliest access again, at 3.984 pJ, and attempts 9 and 10 leave its shares as they were. The largest are gr_coldec (1.09 pJ, the select, its complement, the reference select and reference enable of the idle half), the four sense slices (1.00 pJ from VDD and 0.46 pJ from VPC), the sequencer (0.79 pJ) and gr_rowdec and gr_timer (0.29 and 0.26 pJ).
+The read of 0000 after 1111 is the costliest access again, at 3.984 pJ on the standard-Vt hold and 3.975 pJ with the lvt hold in the CI run of 55fde0c, and attempts 9 and 10 leave its shares as they were. The largest are gr_coldec (1.09 pJ, the select, its complement, the reference select and reference enable of the idle half), the four sense slices (1.00 pJ from VDD and 0.46 pJ from VPC), the sequencer (0.79 pJ) and gr_rowdec and gr_timer (0.29 and 0.26 pJ).
 
 The write of 0000 over 1111 follows at 3.919 pJ. Its largest shares are gr_wassist (1.07 pJ), the sequencer (0.90 pJ), gr_coldec (0.87 pJ) and gr_array (0.35 pJ), and it draws 0.26 pJ from VPC when its bit-lines and data-lines are restored. Most of gr_wassist's share is now the column supply of the written half, with the QB nodes of its held 0s (see Floor), and the timer capacitor. The write wait of gr_coldec is the other timer that a write swings rail to rail, about 32 fF or 0.10 pJ. Its starved device already sits below the WE switch, and in a deck of the wait alone a smaller capacitor with a longer device shortened the wait (4.4 ns at tt with 32 fF and L 6, 3.2 ns with 18 fF and L 10 or 14, 2.3 ns with 16 fF and L 16), because the charge shared at the switch grows with the device. We left it as it is.
 
