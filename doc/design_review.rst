@@ -183,7 +183,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The bit-line holds are lvt.
      - Rows isolation_high_vpc and isolation_errors_high_vpc.
    * - R32
-     - The write of 0000 over 1111, 4.05 pJ at tt, was the costliest access and no energy figure covered it.
+     - The write of 0000 over 1111, 4.05 pJ at tt, was never measured.
      - Minor
-     - Pulse timer of gr_wassist rebuilt, one pulse net for its columns (3.91 pJ).
+     - Pulse timer of gr_wassist rebuilt (3.91 pJ, but 4.02 pJ at tenfold tighter tolerances).
      - The energy bench names that write.

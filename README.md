@@ -90,7 +90,7 @@ The "CI run of 55fde0c" is `bash .ci/run` on a clean clone of commit 55fde0c wit
 | assist_gate_lift | 200 mV | 0.10 mV at most | ff | extracted array | CI run of 55fde0c |
 | access | 12 ns | 7.16 ns (CLK to WLE 1.09 ns, access gate to SAE 2.83 ns) | ss, -40 C | extracted array | CI run of 55fde0c |
 | access | 12 ns | 7.59 ns | ss, 85 C | extracted array | CI run of 55fde0c |
-| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111, the costliest access; write of 0000 over 1111 3.913 pJ, write of 1111 over 0000 3.784 pJ, read of 1111 after 0000 3.876 pJ | tt | extracted array | CI run of 55fde0c |
+| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111, the costliest access; write of 0000 over 1111 3.913 pJ, write of 1111 over 0000 3.784 pJ, read of 1111 after 0000 3.876 pJ. With reltol 1e-4 and a tenth of the step the write of 0000 takes 4.020 pJ, which misses the limit, so the row is met only at the CI step control (signoff/pending, convergence) | tt | extracted array | CI run of 55fde0c; strict design run on its circuits (doc/convergence.md) |
 | energy_errors | 0 bits | 0 | tt | extracted array | CI run of 55fde0c |
 | standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | CI run of 55fde0c |
 | split | 60 mV | 117.3 mV, worst of 80 samples (40 at each temperature; 142.1 mV at 85 C) | ss, -40 C | extracted array | CI run of 55fde0c |
@@ -125,7 +125,7 @@ On the narrow cell `make convergence` reran each macro deck once with reltol 1e-
 
 ### Energy by block
 
-Each block's share of the three accesses of the energy bench at tt, from VDD and from VPC, before the energy work (commit a9e2e0e) and after it (commit 8c53080). Both are design runs of `make energy-shares` on the extracted array, and the bench figures beside them are those of the same runs. gr_wassist's drop device has since gone from 2 to 4 um, which moved the write of 1111 over 0000 from 3.907 to 3.931 pJ in the energy bench and left the reads unchanged (CI runs of aa49f27 and e507d0a); its block shares were not measured again. doc/energy.md gives every attempt between the two. The bench now also names the write of 0000 over 1111, which stood at 4.046 pJ and was the costliest access before the pulse timer of gr_wassist was rebuilt and its columns given one pulse net (attempts 9 and 10 of doc/energy.md, with their shares). The read of 0000 after 1111 is the costliest access again, at 3.975 pJ in a design run of 8da00a3.
+Each block's share of the three accesses of the energy bench at tt, from VDD and from VPC, before the energy work (commit a9e2e0e) and after it (commit 8c53080). Both are design runs of `make energy-shares` on the extracted array, and the bench figures beside them are those of the same runs. gr_wassist's drop device has since gone from 2 to 4 um, which moved the write of 1111 over 0000 from 3.907 to 3.931 pJ in the energy bench and left the reads unchanged (CI runs of aa49f27 and e507d0a); its block shares were not measured again. doc/energy.md gives every attempt between the two. The bench now also names the write of 0000 over 1111, which stood at 4.046 pJ and was the costliest access before the pulse timer of gr_wassist was rebuilt and its columns given one pulse net (attempts 9 and 10 of doc/energy.md, with their shares). The read of 0000 after 1111 is the costliest access again at the CI step control, at 3.975 pJ. With reltol 1e-4 and a tenth of the step the write of 0000 over 1111 takes 4.020 pJ and is the costliest, over the limit (doc/convergence.md).
 
 | Block | Read of 0000, VDD, before (pJ) | after | Write, VDD, before (pJ) | after | Read of 1111, VDD, before (pJ) | after |
 |---|---|---|---|---|---|---|

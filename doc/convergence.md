@@ -75,3 +75,20 @@ The isolation deck at the corner of the row isolation_high_vpc was run once more
 | isolation | ss, -40 C, VPC 0.84 V | ag_max_mv, ag_lift_mv | 0.260, 0.071 | 0.245, 0.069 | 100, 200 | yes |
 | isolation | ss, -40 C, VPC 0.84 V | errors | 0 | 0 | 0 | yes |
 
+## The rebuilt assist timer
+
+The energy and write decks were run once more with reltol 1e-4 and a tenth of their largest step on the circuits of the CI run of 55fde0c (lvt hold, rebuilt pulse timer of gr_wassist), from the tightened decks of `tclsh tools/convergence.tcl prepare`, as `signoff sim build/convergence/convergence.toml energy_tight --corner tt --samples 0 -j 1` and `signoff sim build/convergence/convergence.toml write_tight --corner fs,ss --at temp=-40 --at vpc=0.84 --samples 0 -j 2`. The CI column is that CI run. The logs are free of warnings.
+
+| Deck | Corner | Figure | CI step control | reltol 1e-4, tenth of the step | Limit | Converged |
+|---|---|---|---|---|---|---|
+| energy | tt | e_max_pj | 3.975 (read of 0000 after 1111) | 4.020 (write of 0000 over 1111) | 4 | no: the limit is missed |
+| energy | tt | write of 0000 over 1111, write of 1111 over 0000 (pJ) | 3.913, 3.784 | 4.020, 3.858 | | no, the writes move 2.7 and 2.0 % |
+| energy | tt | reads of 0000 after 1111 and 1111 after 0000 (pJ) | 3.975, 3.876 | 3.979, 3.893 | | yes |
+| energy | tt | errors | 0 | 0 | 0 | yes |
+| write | fs, -40 C, VPC 0.84 V | write_margin_mv, hold_margin_mv | 1620, 1620 | 1620, 1620 | 0 | yes |
+| write | fs, -40 C, VPC 0.84 V | write1_slack_ns | 10.28 | 9.62 | 5 | no, 0.66 of a 0.53 ns tenth |
+| write | fs, -40 C, VPC 0.84 V | disturb_mv | 51.5 | 63.8 | 200 | yes, 12.3 of a 14.8 mV tenth |
+| write | ss, -40 C, VPC 0.84 V | write1_slack_ns, disturb_mv | 23.80, 33.1 | 22.72, 40.5 | 5, 200 | yes |
+
+In the write of 0000 the strict run draws 0.085 pJ more from VDD and 0.022 pJ more from VPC. We have not found which block takes it.
+

@@ -1,6 +1,6 @@
 # Access energy by block
 
-The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs four accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000, a write of 0000 over 1111 and a read of 1111 after 0000. On the present design the read of 0000 is the costliest, at 3.975 pJ, and the write of 0000 follows at 3.913 pJ (CI run of 55fde0c, as the README names it).
+The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs four accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000, a write of 0000 over 1111 and a read of 1111 after 0000. On the present design the read of 0000 is the costliest, at 3.975 pJ, and the write of 0000 follows at 3.913 pJ (CI run of 55fde0c, as the README names it). The energy deck has not converged on the writes, though. With reltol 1e-4 and a tenth of its largest step the write of 0000 over 1111 takes 4.020 pJ, over the 4 pJ limit, and becomes the costliest access (doc/convergence.md). The limit is therefore met only at the CI step control.
 
 Most of an access is the charge of a few long nets that swing rail to rail: the select of the accessed group (CSB, 64 cells' access gate pairs beside 90 to 99 fF of wire) and its complement, the reference selects of the idle half on a read, the column supply of the written column on a write, and the sequencer's clock and outputs. The sense slices and the timer are the rest of a read, and the write drivers the rest of a write.
 
@@ -123,6 +123,9 @@ Attempt 10 gives the eight columns of gr_wassist one pulse net. Each column's NA
 | Before | | | 4.046 | 3.931 | 3.982 | 3.864 | |
 | 9 | Pulse timer's WE switch above the long pair, pair L 16 each, detector NMOS L 0.5 | the long pair's nodes and channels were recharged every write | 3.978 | 3.818 | 3.984 | 3.865 | yes |
 | 10 | One pulse net for the eight column supplies in place of WE and armed | WE and armed each reached a gate pair in every column | 3.919 | 3.785 | 3.984 | 3.872 | yes |
+| 11 | Pulse timer's long pair L 14 each in place of 16, on the lvt hold | a shorter pulse at tt, where the written 0s hold against their bit-lines until the column supply returns | 3.914 | 3.789 | 3.974 | 3.868 | no |
+
+Attempt 11 was made on the circuits of the CI run of 55fde0c (lvt hold), whose bench gives 3.913, 3.784, 3.975 and 3.876 pJ for the same four accesses. The shorter pair took only 0.46 ns off the pulse at fs, -40 C, VPC 0.84 V (write_slack 9.82 against 10.28 ns) and none at ff, -40 C, because the charge shared at the WE switch shrinks with the pair, and the write of 0000 did not move. With reltol 1e-4 and a 0.2 ns step it gave 4.016 pJ for that write against 4.020 pJ on 55fde0c, so it was not kept. Its write, hold, standby and reset rows were met (design runs, `signoff sim signoff/gurnard_ram.toml write standby reset --samples 0` and the energy bench, both ways).
 
 The read of 0000 after 1111 is now the costliest access again, at 3.984 pJ. The reads move by no more than 0.008 pJ, about the spread between the bench and its split copies (up to 0.020 pJ in the share run of attempt 10).
 
