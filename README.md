@@ -1,6 +1,6 @@
 # gurnard-ram
 
-gurnard-ram is a 256-bit (64 words of 4 bits) always-on SRAM macro on SKY130 for a sensor-node microcontroller. It keeps calibration and event state at under 4 pJ an access and about a microamp in standby. The cell is a column-gated single-ended 7T cell. A word-line reaches the access gate of one cell per slice only, so an access moves one bit-line for each output bit, and every other bit-line stays parked at VPC, a 0.8 V pin from the chip's regulator. A '0' is read against a reference cell of half the read current on the idle half's data-line, with a StrongARM latch per slice. A SystemVerilog sequencer times each cycle.
+gurnard-ram is a 256-bit (64 words of 4 bits) always-on SRAM macro on SKY130 for a sensor-node microcontroller. It keeps calibration and event state at about 4 pJ an access and about a microamp in standby. The cell is a column-gated single-ended 7T cell. A word-line reaches the access gate of one cell per slice only, so an access moves one bit-line for each output bit, and every other bit-line stays parked at VPC, a 0.8 V pin from the chip's regulator. A '0' is read against a reference cell of half the read current on the idle half's data-line, with a StrongARM latch per slice. A SystemVerilog sequencer times each cycle.
 
 The macro is built as transistors at this stage. gr_array is drawn in Magic, signed off on its own, and extracted, and the macro benches run on its extracted netlist. The schematic gr_array carries no wire load, so the array's rows, the split among them, are judged on the extracted netlist. The periphery is still schematic.
 
