@@ -90,5 +90,5 @@ The energy and write decks were run once more with reltol 1e-4 and a tenth of th
 | write | fs, -40 C, VPC 0.84 V | disturb_mv | 51.5 | 63.8 | 200 | yes, 12.3 of a 14.8 mV tenth |
 | write | ss, -40 C, VPC 0.84 V | write1_slack_ns, disturb_mv | 23.80, 33.1 | 22.72, 40.5 | 5, 200 | yes |
 
-In the write of 0000 the strict run draws 0.085 pJ more from VDD and 0.022 pJ more from VPC. We have not found which block takes it.
+In the write of 0000 the strict run draws 0.085 pJ more from VDD and 0.022 pJ more from VPC. We have not found which block takes it. Each knob alone moves it most of the way. With reltol 1e-4 and the 2 ns step the energy deck gives 4.007 pJ for the write of 0000 over 1111 (3.973 pJ for the read of 0000 after 1111), and with the default tolerances and a 0.2 ns step 3.991 pJ for that write and 4.003 pJ for the read of 0000 after 1111, so either setting alone misses the limit too (design runs on the same circuits, copies of the tightened deck with one of the two changes, outside CI, logs free of warnings).
 
