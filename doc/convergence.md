@@ -90,5 +90,5 @@ The energy and write decks were run once more with reltol 1e-4 and a tenth of th
 | write | fs, -40 C, VPC 0.84 V | disturb_mv | 51.5 | 63.8 | 200 | yes, 12.3 of a 14.8 mV tenth |
 | write | ss, -40 C, VPC 0.84 V | write1_slack_ns, disturb_mv | 23.80, 33.1 | 22.72, 40.5 | 5, 200 | yes |
 
-In the write of 0000 the strict run draws 0.085 pJ more from VDD and 0.022 pJ more from VPC. We have not found which block takes it. Each knob alone moves it most of the way. With reltol 1e-4 and the 2 ns step the energy deck gives 4.007 pJ for the write of 0000 over 1111 (3.973 pJ for the read of 0000 after 1111), and with the default tolerances and a 0.2 ns step 3.991 pJ for that write and 4.003 pJ for the read of 0000 after 1111, so either setting alone misses the limit too (design runs on the same circuits, copies of the tightened deck with one of the two changes, outside CI, logs free of warnings).
+In the write of 0000 the strict run draws 0.085 pJ more from VDD and 0.022 pJ more from VPC. We have not found which block takes it. Each knob alone moves it most of the way. With reltol 1e-4 and the 2 ns step the energy deck gives 4.007 pJ for the write of 0000 over 1111 (3.973 pJ for the read of 0000 after 1111), and with the default tolerances and a 0.2 ns step 3.991 pJ for that write and 4.003 pJ for the read of 0000 after 1111, so either setting alone misses the limit too (design runs on the same circuits, copies of the tightened deck with one of the two changes, outside CI, logs free of warnings). A copy of the VDD split deck of `make energy-shares` (attempt 10 of doc/energy.md, on the standard-Vt hold) run with both changes puts the difference in the write of 0000 mostly in gr_wassist (1.066 against 1.110 pJ) and gr_array (0.346 against 0.386 pJ), with gr_coldec 0.021 pJ higher and the sequencer 0.013 pJ lower. In the write of 1111 gr_wassist takes 0.051 pJ more. So the column supply of the written half and the cells on it, which the pulse timer paces, are where the CI step control counts short. The copy ran outside CI with ngspice directly, and its log is free of warnings.
 
