@@ -127,7 +127,7 @@ Attempt 10 gives the eight columns of gr_wassist one pulse net. Each column's NA
 
 Attempt 11 was made on the circuits of the CI run of 55fde0c (lvt hold), whose bench gives 3.913, 3.784, 3.975 and 3.876 pJ for the same four accesses. The shorter pair took only 0.46 ns off the pulse at fs, -40 C, VPC 0.84 V (write_slack 9.82 against 10.28 ns) and none at ff, -40 C, because the charge shared at the WE switch shrinks with the pair, and the write of 0000 did not move. With reltol 1e-4 and a 0.2 ns step it gave 4.016 pJ for that write against 4.020 pJ on 55fde0c, so it was not kept. Its write, hold, standby and reset rows were met (design runs, `signoff sim signoff/gurnard_ram.toml write standby reset --samples 0` and the energy bench, both ways).
 
-The read of 0000 after 1111 is now the costliest access again, at 3.984 pJ. The reads move by no more than 0.008 pJ, about the spread between the bench and its split copies (up to 0.020 pJ in the share run of attempt 10).
+The read of 0000 after 1111 is now the costliest access again at the CI step control, at 3.984 pJ. The reads move by no more than 0.008 pJ, about the spread between the bench and its split copies (up to 0.020 pJ in the share run of attempt 10).
 
 Attempt 9 saved 0.113 pJ in the write of 1111 but only 0.068 pJ in the write of 0000, and in the shares gr_wassist fell by 0.111 and 0.056 pJ. We have not traced why the two writes differ. Attempt 10 saved 0.033 and 0.059 pJ, against 0.026 pJ by hand. Of that, 0.021 pJ is the sequencer's, which drives WE, and in the write of 0000 another 0.038 pJ is gr_array's. Its pulse ends 0.6 ns sooner at tt, so the four written 0s, whose I1 pull-ups hold against their bit-lines until the column supply returns, conduct for less time. We take this to be the array's part, but did not measure it apart.
 
@@ -139,7 +139,7 @@ Attempt 9 saved 0.113 pJ in the write of 1111 but only 0.068 pJ in the write of 
 
 The timer tracks slow NMOS more closely than before. At ss, -40 C, VPC 0.84 V the written 1 now flips 23.70 ns before the pulse ends against 16.55 ns, and at fs 10.13 against 9.61 ns. The fast corners lose the most. On ec06934 the column supply was half way back 11.55 ns after the clock at ff, -40 C and 17.71 ns at ff, 85 C, and with attempt 10 at 8.89 and 10.80 ns. The written 1 there flips 5.27 and 6.04 ns before the pulse ends (7.56 and 12.61 ns on ec06934), where no row sets a bound. At tt the pulse ends 18.51 ns after the clock against 20.86 ns. The disturb at ff, 85 C with VPC 0.76 V is the largest swing of a held 0 at the pulse end, which the 1 ns step of the write deck samples short (see doc/convergence.md), and it moved from 166.0 to 142.2 and back to 165.5 mV.
 
-The planted fault of a standard-Vt I2 pull-down wrote its 1 at ss 3.1 ns after the pulse end in the CI run of e507d0a. The written 1 now has about 7 ns more room there, so write_slack may no longer see the fault at ss. At fs, where the fault lost its 1, the pulse is about as long as before. The faults were not run with these attempts, nor were the mismatch samples of the write bench, the access, split and pattern decks, or any corner of reset and isolation but those in the table.
+The planted fault of a standard-Vt I2 pull-down wrote its 1 at ss 3.1 ns after the pulse end in the CI run of e507d0a. With attempts 9 and 10 and the lvt hold, a design run of the patch (`signoff sim signoff/gurnard_ram.toml write --corner fs,ss --at temp=-40 --at vpc=0.84 --samples 0`) writes the faulty 1 at fs 0.69 ns after the pulse ends and at ss 5.69 ns before it. So write_slack still sees the fault at fs, and write_high_vpc no longer does (signoff/pending, and the faults check of the CI run of 55fde0c). The faults were not run on the attempts' own tree, nor were the mismatch samples of the write bench, the access, split and pattern decks, or any corner of reset and isolation but those in the table.
 
 | Figures | Tree | Command |
 |---|---|---|
