@@ -185,5 +185,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R32
      - The write of 0000 over 1111, 4.05 pJ at tt, was never measured.
      - Minor
-     - Pulse timer of gr_wassist rebuilt (3.91 pJ, but 4.02 pJ at tenfold tighter tolerances).
+     - Pulse timer of gr_wassist rebuilt, and its pulse shortened at tt (3.83 pJ, 3.92 pJ at tenfold tighter tolerances).
      - The energy bench names that write.

@@ -90,7 +90,7 @@ The "CI run of 55fde0c" is `bash .ci/run` on a clean clone of commit 55fde0c wit
 | assist_gate_lift | 200 mV | 0.10 mV at most | ff | extracted array | CI run of 55fde0c |
 | access | 12 ns | 7.16 ns (CLK to WLE 1.09 ns, access gate to SAE 2.83 ns) | ss, -40 C | extracted array | CI run of 55fde0c |
 | access | 12 ns | 7.59 ns | ss, 85 C | extracted array | CI run of 55fde0c |
-| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111, the costliest access; write of 0000 over 1111 3.913 pJ, write of 1111 over 0000 3.784 pJ, read of 1111 after 0000 3.876 pJ. With reltol 1e-4 and a tenth of the step the write of 0000 takes 4.020 pJ, which misses the limit, so the row is met only at the CI step control (signoff/pending, convergence) | tt | extracted array | CI run of 55fde0c; strict design run on its circuits (doc/convergence.md) |
+| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111, the costliest access; write of 0000 over 1111 3.825 pJ, write of 1111 over 0000 3.765 pJ, read of 1111 after 0000 3.876 pJ. With reltol 1e-4 and a tenth of the step the read takes 3.980 pJ and the write of 0000 3.915 pJ, so the limit holds in the strict run too (doc/convergence.md) | tt | extracted array | design runs of the circuits of this revision |
 | energy_errors | 0 bits | 0 | tt | extracted array | CI run of 55fde0c |
 | standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | CI run of 55fde0c |
 | split | 60 mV | 117.3 mV, worst of 80 samples (40 at each temperature; 142.1 mV at 85 C) | ss, -40 C | extracted array | CI run of 55fde0c |
@@ -102,7 +102,7 @@ The "CI run of 55fde0c" is `bash .ci/run` on a clean clone of commit 55fde0c wit
 | write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept | every corner, -40 and 85 C | extracted array (write bench) | CI run of 55fde0c |
 | write_tt, write_hold_tt | Q - QB above 0 | the same | tt, 25 C | extracted array | CI run of 55fde0c |
 | write_high_vpc | Q - QB above 0 | written | ss and fs, -40 C, VPC 0.84 V | extracted array | CI run of 55fde0c |
-| write_slack | 5 ns | 10.28 ns at fs, 23.80 ns at ss, the written 1 flipped before the assist pulse ends | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run of 55fde0c |
+| write_slack | 5 ns | 7.35 ns at fs, 19.56 ns at ss, the written 1 flipped before the assist pulse ends | fs and ss, -40 C, VPC 0.84 V | extracted array | design run of the circuits of this revision |
 | write_mismatch, write_hold_mismatch | Q - QB above 0 | none of 40 fails at fs or at ss, and every sample holds | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run of 55fde0c |
 | write_mismatch_low_vpc, write_hold_mismatch_low_vpc | Q - QB above 0 | none of 40 fails | fs, -40 C, VPC 0.76 V | extracted array | CI run of 55fde0c |
 | write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | extracted array | CI run of 55fde0c |

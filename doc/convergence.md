@@ -90,5 +90,22 @@ The energy and write decks were run once more with reltol 1e-4 and a tenth of th
 | write | fs, -40 C, VPC 0.84 V | disturb_mv | 51.5 | 63.8 | 200 | yes, 12.3 of a 14.8 mV tenth |
 | write | ss, -40 C, VPC 0.84 V | write1_slack_ns, disturb_mv | 23.80, 33.1 | 22.72, 40.5 | 5, 200 | yes |
 
-In the write of 0000 the strict run draws 0.085 pJ more from VDD and 0.022 pJ more from VPC. We have not found which block takes it. Each knob alone moves it most of the way. With reltol 1e-4 and the 2 ns step the energy deck gives 4.007 pJ for the write of 0000 over 1111 (3.973 pJ for the read of 0000 after 1111), and with the default tolerances and a 0.2 ns step 3.991 pJ for that write and 4.003 pJ for the read of 0000 after 1111, so either setting alone misses the limit too (design runs on the same circuits, copies of the tightened deck with one of the two changes, outside CI, logs free of warnings). A copy of the VDD split deck of `make energy-shares` (attempt 10 of doc/energy.md, on the standard-Vt hold) run with both changes puts the difference in the write of 0000 mostly in gr_wassist (1.066 against 1.110 pJ) and gr_array (0.346 against 0.386 pJ), with gr_coldec 0.021 pJ higher and the sequencer 0.013 pJ lower. In the write of 1111 gr_wassist takes 0.051 pJ more. So the column supply of the written half and the cells on it, which the pulse timer paces, are where the CI step control counts short. The copy ran outside CI with ngspice directly, and its log is free of warnings.
+In the write of 0000 the strict run draws 0.085 pJ more from VDD and 0.022 pJ more from VPC. We have not found which block takes it. Each knob alone moves it most of the way. With reltol 1e-4 and the 2 ns step the energy deck gives 4.007 pJ for the write of 0000 over 1111 (3.973 pJ for the read of 0000 after 1111), and with the default tolerances and a 0.2 ns step 3.991 pJ for that write and 4.003 pJ for the read of 0000 after 1111, so either setting alone misses the limit too (design runs on the same circuits, copies of the tightened deck with one of the two changes, outside CI, logs free of warnings). A copy of the VDD split deck of `make energy-shares` (attempt 10 of doc/energy.md, on the standard-Vt hold) run with both changes puts the difference in the write of 0000 mostly in gr_wassist (1.066 against 1.110 pJ) and gr_array (0.346 against 0.386 pJ), with gr_coldec 0.021 pJ higher and the sequencer 0.013 pJ lower. In the write of 1111 gr_wassist takes 0.051 pJ more. So the column supply of the written half and the cells on it, which the pulse timer paces, are where the CI step control counts short. Attempt 12 of doc/energy.md shortened that pulse, and its runs follow. The copy ran outside CI with ngspice directly, and its log is free of warnings.
 
+
+## The shorter assist pulse
+
+The energy and write decks were run again with reltol 1e-4 and a tenth of their largest step on the circuits of attempt 12 of doc/energy.md (pulse timer capacitor 40 fF, detector NMOS L 2), from the tightened decks of `tclsh tools/convergence.tcl prepare`, with the same commands as above. The CI column is the design run of the same circuits at the CI step control. Both sets are design runs on the extracted array, and their logs are free of warnings.
+
+| Deck | Corner | Figure | CI step control | reltol 1e-4, tenth of the step | Limit | Converged |
+|---|---|---|---|---|---|---|
+| energy | tt | e_max_pj (read of 0000 after 1111) | 3.975 | 3.980 | 4 | the limit holds; 0.005 pJ against a tenth of a 0.025 pJ margin |
+| energy | tt | write of 0000 over 1111, write of 1111 over 0000 (pJ) | 3.825, 3.765 | 3.915, 3.822 | | the writes move 2.4 and 1.5 % |
+| energy | tt | read of 1111 after 0000 (pJ) | 3.876 | 3.893 | | |
+| energy | tt | errors | 0 | 0 | 0 | yes |
+| write | fs, -40 C, VPC 0.84 V | write_margin_mv, hold_margin_mv | 1620, 1620 | 1620, 1620 | 0 | yes |
+| write | fs, -40 C, VPC 0.84 V | write1_slack_ns | 7.35 | 7.04 | 5 | the row holds; 0.31 ns against a 0.24 ns tenth |
+| write | fs, -40 C, VPC 0.84 V | disturb_mv | 51.9 | 63.3 | 200 | yes, 11.4 of a 14.8 mV tenth |
+| write | ss, -40 C, VPC 0.84 V | write1_slack_ns, disturb_mv | 19.56, 33.8 | 18.46, 39.9 | 5, 200 | yes |
+
+Every row holds in the strict run. The costliest access sits so close to the limit that a move of 0.005 pJ is more than a tenth of its margin, so by our own criterion the energy deck has still not converged, and neither has the write deck on the '1' slack at fs.

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The locked corners put the slow process at 1.62 V and -40 C and the fast process at 1.98 V and 85 C, and they tie the kit's resistor and capacitor corner to the process (ss with high, ff with low). Three timers in the macro are MIM capacitors discharged by NMOS devices: the assist pulse in gr_wassist (about 50 fF), the write wait in gr_coldec (about 32 fF) and the sense delay in gr_timer (about 50 fF). The kit's low capacitor corner takes about 11 % off the MIM capacitance per area, so at slow transistors it shortens the pulse, the wait and the sense delay while the cell is as slow as ever. The locked corners never run that case, and `signoff sim` has no switch that crosses the two corners.
+The locked corners put the slow process at 1.62 V and -40 C and the fast process at 1.98 V and 85 C, and they tie the kit's resistor and capacitor corner to the process (ss with high, ff with low). Three timers in the macro are MIM capacitors discharged by NMOS devices: the assist pulse in gr_wassist (about 40 fF), the write wait in gr_coldec (about 32 fF) and the sense delay in gr_timer (about 25 fF). The kit's low capacitor corner takes about 11 % off the MIM capacitance per area, so at slow transistors it shortens the pulse, the wait and the sense delay while the cell is as slow as ever. The locked corners never run that case, and `signoff sim` has no switch that crosses the two corners.
 
 bench/crossings.toml includes the project's configuration and adds the two crossed corners. It lives outside signoff/, so CI does not run it.
 
@@ -61,6 +61,19 @@ The isolation deck is not one of the benches of `make crossings`. It ran at both
 | ss_lowrc | 0.84 V | 11.38 | 0.26 | 0.07 |
 | ff_highrc_lowv | 0.76 V | 3.31 | 0.82 | 0.07 |
 | ff_highrc_lowv | 0.84 V | 3.69 | 0.82 | 0.07 |
+
+## The shorter assist pulse
+
+With the pulse timer of attempt 12 of doc/energy.md (40 fF, detector NMOS L 2), the write bench was run again at both crossed corners and both VPC ends, with the temperature pinned to the corner's own (`signoff sim bench/crossings.toml write --corner C --at temp=T --at vpc=V --samples 0 -j 1`, design runs on the extracted array, outside CI). Every written cell flipped and every other cell of the column kept its value.
+
+| Corner | VPC | Largest swing of Q (mV) | Select opens | Pulse ends | Slack '1' / '0' |
+|---|---|---|---|---|---|
+| ss_lowrc | 0.76 V | 42.9 | 7.59 ns | 22.7 ns | 13.6 / 28.7 ns |
+| ss_lowrc | 0.84 V | 31.2 | 7.64 ns | 23.2 ns | 6.5 / 40.3 ns |
+| ff_highrc_lowv | 0.76 V | 67.7 | 6.85 ns | 17.3 ns | 9.8 / 42.2 ns |
+| ff_highrc_lowv | 0.84 V | 49.8 | 7.01 ns | 17.3 ns | 9.7 / 42.8 ns |
+
+At ss_lowrc, VPC 0.84 V the written '1' keeps 6.5 ns against 19.6 ns at the locked ss corner, above the 5 ns that write_slack holds at the locked corners. The split, access and isolation decks were not rerun on the shorter pulse.
 
 ## The '1' lost at ss_lowrc, VPC 0.84 V
 

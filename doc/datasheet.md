@@ -46,7 +46,7 @@ CSB (sel) --------------\___________________________________________________/---
 SAE       ________________________/-----------------------------------------\_________
 Q         ======= previous ===============X======= new word, held ====================
 
-Write                        10.5                  29.6 ns (ss, -40 C, VPC 0.84 V)
+Write                         9.6                  33.0 ns (ss, -40 C, VPC 0.84 V)
                               |                     |
 WLE, WE   ________/---------------------------------------------------------\_________
 VCS (sel) ------------\_____________________________/---------------------------------
@@ -60,11 +60,11 @@ cell Q    ====== old ========X======= new ======================================
 | Access gate to SAE | 3.32 ns | ss, -40 C | extracted array | CI run |
 | CLK to Q, read | 8.37 ns (limit 12 ns) | ss, -40 C | extracted array | CI run |
 | CLK to Q, read | 8.65 ns (limit 12 ns) | ss, 85 C | extracted array | CI run |
-| Select opens in a write | 10.5 ns | ss, -40 C, VPC 0.84 V | extracted array, write bench | design run of doc/crossings.md |
-| End of the assist pulse (column supply half way back to VDD) | 29.6 ns | ss, -40 C, VPC 0.84 V | extracted array, write bench | design run of doc/crossings.md |
-| Written '1' flips before the pulse ends | 13.0 ns | ss, -40 C, VPC 0.84 V | extracted array, write bench | design run of doc/crossings.md |
+| Select opens in a write | 9.6 ns | ss, -40 C, VPC 0.84 V | extracted array, write bench | design run of the circuits of this revision |
+| End of the assist pulse (column supply half way back to VDD) | 33.0 ns | ss, -40 C, VPC 0.84 V | extracted array, write bench | design run of the circuits of this revision |
+| Written '1' flips before the pulse ends | 19.6 ns | ss, -40 C, VPC 0.84 V | extracted array, write bench | design run of the circuits of this revision |
 
-The write uses about 30 ns of the high phase at ss, and a '0' completes only when the column supply returns. The benches run the clock at 50 % duty only, so a 40 % duty (40 ns high phase) is not simulated.
+The write uses about 33 ns of the high phase at ss, and a '0' completes only when the column supply returns. The benches run the clock at 50 % duty only, so a 40 % duty (40 ns high phase) is not simulated.
 
 ## Supplies
 
@@ -128,7 +128,7 @@ The "datasheet runs" are design runs made for this datasheet outside CI, each `s
 | assist_gate_lift | 200 mV | 8.65 mV at most | tt | extracted array | CI run | met |
 | access | 12 ns | 8.37 ns | ss, -40 C | extracted array | CI run | met |
 | access | 12 ns | 8.65 ns | ss, 85 C | extracted array | CI run | met |
-| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111 (write of 0000 over 1111 3.913 pJ, write of 1111 over 0000 3.784 pJ, read of 1111 3.876 pJ); 4.020 pJ for the write of 0000 with reltol 1e-4 and a tenth of the step | tt | extracted array | CI run of 55fde0c (README), strict design run | met at the CI step control, missed in the strict run |
+| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111 (write of 0000 over 1111 3.825 pJ, write of 1111 over 0000 3.765 pJ, read of 1111 3.876 pJ); 3.980 pJ for that read with reltol 1e-4 and a tenth of the step | tt | extracted array | design runs, CI step control and strict | met in both |
 | energy_errors | 0 bits | 0 | tt | extracted array | CI run | met |
 | standby | 2 uA | 0.658 uA, all cells 1 (0.229 uA all 0) | ff | extracted array | CI run | met |
 | standby_stretch | 0.5 uA | 0.658 uA | ff | extracted array | CI run | missed (stretch) |
@@ -188,8 +188,8 @@ Energy of the accesses of the energy bench, with every address bit and WEN toggl
 | Access | Corner | VDD (pJ) | VPC (pJ) | Total (pJ) | Limit |
 |---|---|---|---|---|---|
 | Read of 0000 after 1111 | tt, 1.8 V, 25 C, this revision | 3.476 | 0.499 | 3.975 | 4 pJ, met |
-| Write of 1111 over 0000 | tt, this revision | 3.767 | 0.016 | 3.784 | 4 pJ, met |
-| Write of 0000 over 1111 | tt, this revision | 3.640 | 0.273 | 3.913 | 4 pJ, met |
+| Write of 1111 over 0000 | tt, this revision | 3.749 | 0.017 | 3.765 | 4 pJ, met |
+| Write of 0000 over 1111 | tt, this revision | 3.555 | 0.270 | 3.825 | 4 pJ, met |
 | Read of 1111 after 0000 | tt, this revision | 3.672 | 0.204 | 3.876 | 4 pJ, met |
 | Read of 0000 after 1111 | tt, first layout | 4.413 | 0.570 | 4.983 | 4 pJ, not met |
 | Write of 1111 over 0000 | tt, first layout | 5.285 | 0.022 | 5.307 | 4 pJ, not met |
@@ -201,7 +201,7 @@ Energy of the accesses of the energy bench, with every address bit and WEN toggl
 | Write of 1111 over 0000 | ff | 8.237 | 0.017 | 8.254 | none |
 | Read of 1111 after 0000 | ff | 6.518 | 0.254 | 6.773 | none |
 
-The energy row judges the costliest access at tt. On this revision that is the read of 0000 after 1111, at 3.975 pJ, and its largest shares are gr_coldec, the sense slices and the sequencer (doc/energy.md). The write of 0000 over 1111 follows at 3.913 pJ, of which 0.273 pJ comes from VPC as its bit-lines and data-lines are restored. With reltol 1e-4 and a tenth of the largest step that write takes 4.020 pJ, which misses the 4 pJ limit (doc/convergence.md). The rows marked "this revision" are a design run of 8da00a3, `signoff sim signoff/gurnard_ram.toml energy --corner tt --samples 0`. The ss and ff rows above are from the first layout and its three accesses, and the plot has not been redrawn since.
+The energy row judges the costliest access at tt. On this revision that is the read of 0000 after 1111, at 3.975 pJ, and its largest shares are gr_coldec, the sense slices and the sequencer (doc/energy.md). The write of 0000 over 1111 follows at 3.825 pJ, of which 0.270 pJ comes from VPC as its bit-lines and data-lines are restored. With reltol 1e-4 and a tenth of the largest step the read takes 3.980 pJ and that write 3.915 pJ (doc/convergence.md). The rows marked "this revision" are a design run of the circuits of this revision, `signoff sim signoff/gurnard_ram.toml energy --corner tt --samples 0`. The ss and ff rows above are from the first layout and its three accesses, and the plot has not been redrawn since.
 
 ### Standby against temperature
 

@@ -1,6 +1,6 @@
 # Access energy by block
 
-The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs four accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000, a write of 0000 over 1111 and a read of 1111 after 0000. On the present design the read of 0000 is the costliest, at 3.975 pJ, and the write of 0000 follows at 3.913 pJ (CI run of 55fde0c, as the README names it). The energy deck has not converged on the writes, though. With reltol 1e-4 and a tenth of its largest step the write of 0000 over 1111 takes 4.020 pJ, over the 4 pJ limit, and becomes the costliest access (doc/convergence.md). The limit is therefore met only at the CI step control.
+The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs four accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000, a write of 0000 over 1111 and a read of 1111 after 0000. On the present design the read of 0000 after 1111 is the costliest, at 3.975 pJ, and the write of 0000 over 1111 follows at 3.825 pJ (design runs of attempt 12 below). With reltol 1e-4 and a tenth of its largest step the energy deck gives 3.980 pJ for that read and 3.915 pJ for that write (doc/convergence.md), so the limit holds in the strict run as well, by 0.020 pJ.
 
 Most of an access is the charge of a few long nets that swing rail to rail: the select of the accessed group (CSB, 64 cells' access gate pairs beside 90 to 99 fF of wire) and its complement, the reference selects of the idle half on a read, the column supply of the written column on a write, and the sequencer's clock and outputs. The sense slices and the timer are the rest of a read, and the write drivers the rest of a write.
 
@@ -124,8 +124,13 @@ Attempt 10 gives the eight columns of gr_wassist one pulse net. Each column's NA
 | 9 | Pulse timer's WE switch above the long pair, pair L 16 each, detector NMOS L 0.5 | the long pair's nodes and channels were recharged every write | 3.978 | 3.818 | 3.984 | 3.865 | yes |
 | 10 | One pulse net for the eight column supplies in place of WE and armed | WE and armed each reached a gate pair in every column | 3.919 | 3.785 | 3.984 | 3.872 | yes |
 | 11 | Pulse timer's long pair L 14 each in place of 16, on the lvt hold | a shorter pulse at tt, where the written 0s hold against their bit-lines until the column supply returns | 3.914 | 3.789 | 3.974 | 3.868 | no |
+| 12 | Pulse timer's capacitor 40 fF in place of 50 fF, detector NMOS L 2 in place of 0.5, on the lvt hold | each written 0 draws about 5 uA through I1's pull-up until the pulse ends, and the longer detector gate lengthens the pulse at fs, -40 C more than at tt | 3.825 | 3.765 | 3.975 | 3.876 | yes |
 
 Attempt 11 was made on the circuits of the CI run of 55fde0c (lvt hold), whose bench gives 3.913, 3.784, 3.975 and 3.876 pJ for the same four accesses. The shorter pair took only 0.46 ns off the pulse at fs, -40 C, VPC 0.84 V (write_slack 9.82 against 10.28 ns) and none at ff, -40 C, because the charge shared at the WE switch shrinks with the pair, and the write of 0000 did not move. With reltol 1e-4 and a 0.2 ns step it gave 4.016 pJ for that write against 4.020 pJ on 55fde0c, so it was not kept. Its write, hold, standby and reset rows were met (design runs, `signoff sim signoff/gurnard_ram.toml write standby reset --samples 0` and the energy bench, both ways).
+
+Attempt 12 started from the waveforms of the write of 0000 in the energy deck of attempt 11 at tt, with the current of I1's pull-up in the cell of row 15, column 3 saved. Once the select opens, the bit-line holds Q near 0.03 V, and QB climbs only from 0 to 0.19 V in 10 ns through I2's pull-up from the column supply at VPC. I1's pull-up, with its gate at QB, carries 4.5 to 5.8 uA all that time, until the supply returns at the end of the pulse and takes QB to VDD. That is 91 fJ for the cell, and four such cells make 0.36 pJ, about gr_array's share of the write of 0000; a held 0 of the same column, whose QB sits at VPC, draws 0.75 fJ. Each nanosecond of pulse at tt therefore costs about 36 fJ. The pulse must still cover the written 1 at fs, -40 C, VPC 0.84 V, where write_slack holds 5 ns. A smaller capacitor shortens the pulse everywhere (40 fF alone: 13.2 ns at tt, write_slack 5.45 ns at fs), while a longer detector NMOS lengthens it more at fs than at tt (L 2 alone with 50 fF: write_slack 13.35 against 10.28 ns at fs, the pulse 1.1 ns longer at tt), which we take to be its gate adding to the timer capacitance while it is in inversion, but did not measure apart. Together they end the pulse 14.69 ns after the clock at tt against 18.61 ns, and the written 1 flips 7.35 ns before it at fs and 19.56 ns at ss, -40 C, VPC 0.84 V.
+
+The fast corners lose slack again: the written 1 flips 3.45 ns before the pulse ends at ff, -40 C, 2.75 ns at ff, 85 C and 2.59 ns at ff, 85 C, VPC 0.76 V, where no row sets a bound. Over 40 mismatch samples at the last of these every cell was written, and the slack ran from 2.13 to 3.14 ns with a sigma of 0.26 ns. A 32 fF capacitor with a detector of L 4 took the write of 0000 to 3.757 pJ but left 1.93 ns at ff, 85 C, VPC 0.76 V and 7.04 ns at fs, so it was not kept. With reltol 1e-4 and a tenth of the step, attempt 12 gives 3.915 pJ for the write of 0000 and 3.822 pJ for the write of 1111, and write_slack is 7.04 ns at fs and 18.46 ns at ss (doc/convergence.md).
 
 The read of 0000 after 1111 is now the costliest access again at the CI step control, at 3.984 pJ. The reads move by no more than 0.008 pJ, about the spread between the bench and its split copies (up to 0.020 pJ in the share run of attempt 10).
 
@@ -136,10 +141,11 @@ Attempt 9 saved 0.113 pJ in the write of 1111 but only 0.068 pJ in the write of 
 | Before | met (CI run of e507d0a) | 9.61 and 16.55 ns (CI run of e507d0a) | 103.5 mV (CI run of e507d0a) | 166.0 mV (ec06934) | 0.724 and 0.306 uA (CI run of e507d0a) | 0 (CI run of e507d0a) | 7.46 mV, gate 0.90 mV, lift 0.11 mV (CI run of e507d0a) |
 | 9 | met | 10.37 and 24.51 ns | 103.1 mV | 142.2 mV | 0.7238 and 0.3054 uA | 0 | 7.47 mV, gate 0.89 mV, lift 0.11 mV, 8.47 mV at -40 C, VPC 0.84 V, no error |
 | 10 | met | 10.13 and 23.70 ns | 103.9 mV | 165.5 mV | 0.7239 and 0.3055 uA | 0 | 7.52 mV, gate 0.89 mV, lift 0.11 mV, 8.58 mV at -40 C, VPC 0.84 V, no error |
+| 12, on the lvt hold | met | 7.35 and 19.56 ns | 108.0 mV | 136.0 mV | 0.7239 and 0.3055 uA | 0 | 7.82 mV, gate 0.89 mV, lift 0.10 mV, 10.96 and 10.64 mV at ss and fs, -40 C, VPC 0.84 V, no error |
 
 The timer tracks slow NMOS more closely than before. At ss, -40 C, VPC 0.84 V the written 1 now flips 23.70 ns before the pulse ends against 16.55 ns, and at fs 10.13 against 9.61 ns. The fast corners lose the most. On ec06934 the column supply was half way back 11.55 ns after the clock at ff, -40 C and 17.71 ns at ff, 85 C, and with attempt 10 at 8.89 and 10.80 ns. The written 1 there flips 5.27 and 6.04 ns before the pulse ends (7.56 and 12.61 ns on ec06934), where no row sets a bound. At tt the pulse ends 18.51 ns after the clock against 20.86 ns. The disturb at ff, 85 C with VPC 0.76 V is the largest swing of a held 0 at the pulse end, which the 1 ns step of the write deck samples short (see doc/convergence.md), and it moved from 166.0 to 142.2 and back to 165.5 mV.
 
-The planted fault of a standard-Vt I2 pull-down wrote its 1 at ss 3.1 ns after the pulse end in the CI run of e507d0a. With attempts 9 and 10 and the lvt hold, a design run of the patch (`signoff sim signoff/gurnard_ram.toml write --corner fs,ss --at temp=-40 --at vpc=0.84 --samples 0`) writes the faulty 1 at fs 0.69 ns after the pulse ends and at ss 5.69 ns before it. So write_slack still sees the fault at fs, and write_high_vpc no longer does (signoff/pending, and the faults check of the CI run of 55fde0c). The faults were not run on the attempts' own tree, nor were the mismatch samples of the write bench, the access, split and pattern decks, or any corner of reset and isolation but those in the table.
+The planted fault of a standard-Vt I2 pull-down wrote its 1 at ss 3.1 ns after the pulse end in the CI run of e507d0a. With attempts 9 and 10 and the lvt hold, a design run of the patch (`signoff sim signoff/gurnard_ram.toml write --corner fs,ss --at temp=-40 --at vpc=0.84 --samples 0`) writes the faulty 1 at fs 0.69 ns after the pulse ends and at ss 5.69 ns before it. So write_slack still saw the fault at fs, and write_high_vpc no longer did (the faults check of the CI run of 55fde0c). With attempt 12 the same run of the patch leaves the faulty 1 unwritten at fs (write margin -1620 mV) and flips it 1.25 ns before the pulse ends at ss, so both rows see it again. The faults were not run on the attempts' own tree, nor were the mismatch samples of the write bench, the access, split and pattern decks, or any corner of reset and isolation but those in the table.
 
 | Figures | Tree | Command |
 |---|---|---|
@@ -150,6 +156,10 @@ The planted fault of a standard-Vt I2 pull-down wrote its 1 at ss 3.1 ns after t
 | 9 and 10, reset | the same | `signoff sim signoff/gurnard_ram.toml reset --corner fs --samples 0 -j 1` |
 | 9 and 10, isolation | the same | `signoff sim signoff/gurnard_ram.toml isolation --corner ff --samples 0 -j 1` |
 | 9 and 10, shares | the same | `make energy-shares` |
+| 12, energy, write, hold, standby, reset and isolation | the circuits of attempt 12 | the energy bench as above, `signoff sim signoff/gurnard_ram.toml write --samples 0 -j 2` and `signoff sim signoff/gurnard_ram.toml reset standby isolation --samples 0 -j 2` |
+| 12, mismatch at ff | the same | `signoff sim signoff/gurnard_ram.toml write --corner ff --at temp=85 --at vpc=0.76 --samples 40 -j 4` |
+| 12, planted fault | the same with tests/cases/write_fault_pulldown_vt.patch | `signoff sim signoff/gurnard_ram.toml write --corner fs,ss --at temp=-40 --at vpc=0.84 --samples 0 -j 2` |
+| 12, bank energy | the same | `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1` |
 | Before and 10, bank energy | ec06934 and 7f8e470 | `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1` |
 
 These attempts were made on the standard-Vt bit-line hold. With the lvt hold as well (commit 8da00a3 of the project) the energy bench at tt gives 3.975 pJ for the read of 0000 after 1111, 3.913 pJ for the write of 0000 over 1111, 3.784 pJ for the write of 1111 over 0000 and 3.876 pJ for the read of 1111 after 0000, with no wrong bit, and write_slack is 10.28 ns at fs and 23.80 ns at ss, -40 C, VPC 0.84 V (`signoff sim signoff/gurnard_ram.toml energy write --corner tt,fs,ss --samples 0 -j 3`).
@@ -227,13 +237,13 @@ The shares below come from `make energy-shares` in the checkout of each attempt,
 
 ### The bank
 
-The bank deck gave 4.723 pJ for its first read of 1111 with attempt 10, against 4.499 pJ on ec06934, while its other accesses fell: the write of 1111 over 0000 from 4.394 to 4.274 pJ, the read of 0000 after 1111 from 4.443 to 4.300 pJ and the read of 1111 after 0000 from 4.096 to 3.967 pJ (design runs of ec06934 and 7f8e470, `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1`, extracted arrays). The first read of 1111 and the read of 0000 after 1111 are the first accesses of arrays 1 and 3. The output latches of the sense slices start from the operating point, where each may settle either way, and the initial solutions in the two run.log files have them the other way round. On ec06934 the latches of array 1 started at 1 and those of array 3 at 0, and with attempt 10 at 0 and 1. The first read of 1111 therefore now flips its four output latches and drivers, and the read of 0000 after 1111 no longer does. In 1 ns bins of the VDD power, the first read gained 0.41 pJ from 4 to 6 ns after its clock edge, when SAE fires, and the read of 0000 after 1111 lost 0.25 pJ there. A copy of the deck of attempt 10 with .nodeset on the 32 output latch nodes at the values of the ec06934 run, to compare like with like, ran for over half an hour against 8 minutes for the bench and was stopped, so we have no like-for-like bank figure. By the letter of the listed miss, the bank's figure is 0.224 pJ worse. We put that down to the start of the latches and not to the circuit, because neither change acts in a read and the four bank accesses together fell from 17.432 to 17.264 pJ, but the row needs a bank deck that starts its output latches at a known state before that can be shown. With the lvt bit-line hold as well, the CI run of 55fde0c gives 4.719 pJ for the first read of 1111, 4.277 pJ for the write of 1111 over 0000, 4.451 pJ for the read of 0000 after 1111 and 3.965 pJ for the read of 1111 after 0000. We did not look into which latches that run started at.
+The bank deck gave 4.723 pJ for its first read of 1111 with attempt 10, against 4.499 pJ on ec06934, while its other accesses fell: the write of 1111 over 0000 from 4.394 to 4.274 pJ, the read of 0000 after 1111 from 4.443 to 4.300 pJ and the read of 1111 after 0000 from 4.096 to 3.967 pJ (design runs of ec06934 and 7f8e470, `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1`, extracted arrays). The first read of 1111 and the read of 0000 after 1111 are the first accesses of arrays 1 and 3. The output latches of the sense slices start from the operating point, where each may settle either way, and the initial solutions in the two run.log files have them the other way round. On ec06934 the latches of array 1 started at 1 and those of array 3 at 0, and with attempt 10 at 0 and 1. The first read of 1111 therefore now flips its four output latches and drivers, and the read of 0000 after 1111 no longer does. In 1 ns bins of the VDD power, the first read gained 0.41 pJ from 4 to 6 ns after its clock edge, when SAE fires, and the read of 0000 after 1111 lost 0.25 pJ there. A copy of the deck of attempt 10 with .nodeset on the 32 output latch nodes at the values of the ec06934 run, to compare like with like, ran for over half an hour against 8 minutes for the bench and was stopped, so we have no like-for-like bank figure. By the letter of the listed miss, the bank's figure is 0.224 pJ worse. We put that down to the start of the latches and not to the circuit, because neither change acts in a read and the four bank accesses together fell from 17.432 to 17.264 pJ, but the row needs a bank deck that starts its output latches at a known state before that can be shown. With the lvt bit-line hold as well, the CI run of 55fde0c gives 4.719 pJ for the first read of 1111, 4.277 pJ for the write of 1111 over 0000, 4.451 pJ for the read of 0000 after 1111 and 3.965 pJ for the read of 1111 after 0000. We did not look into which latches that run started at. With attempt 12 the bank deck gives 4.609 pJ for the first read of 1111, 4.222 pJ for the write of 1111 over 0000, 4.451 pJ for the read of 0000 after 1111 and 3.965 pJ for the read of 1111 after 0000 (design run); only the write moves, and the first read of 1111 is 0.110 pJ below the CI run of 55fde0c, which we did not trace either.
 
 ## Where it goes now
 
-The read of 0000 after 1111 is the costliest access again, at 3.984 pJ on the standard-Vt hold and 3.975 pJ with the lvt hold in the CI run of 55fde0c, and attempts 9 and 10 leave its shares as they were. The largest are gr_coldec (1.09 pJ, the select, its complement, the reference select and reference enable of the idle half), the four sense slices (1.00 pJ from VDD and 0.46 pJ from VPC), the sequencer (0.79 pJ) and gr_rowdec and gr_timer (0.29 and 0.26 pJ).
+The read of 0000 after 1111 is the costliest access, at 3.975 pJ. Attempts 9 to 12 do not act in a read, and its shares are those of the share run of attempt 10. The largest are gr_coldec (1.09 pJ, the select, its complement, the reference select and reference enable of the idle half), the four sense slices (1.00 pJ from VDD and 0.46 pJ from VPC), the sequencer (0.79 pJ) and gr_rowdec and gr_timer (0.29 and 0.26 pJ).
 
-The write of 0000 over 1111 follows at 3.919 pJ. Its largest shares are gr_wassist (1.07 pJ), the sequencer (0.90 pJ), gr_coldec (0.87 pJ) and gr_array (0.35 pJ), and it draws 0.26 pJ from VPC when its bit-lines and data-lines are restored. Most of gr_wassist's share is now the column supply of the written half, with the QB nodes of its held 0s (see Floor), and the timer capacitor. The write wait of gr_coldec is the other timer that a write swings rail to rail, about 32 fF or 0.10 pJ. Its starved device already sits below the WE switch, and in a deck of the wait alone a smaller capacitor with a longer device shortened the wait (4.4 ns at tt with 32 fF and L 6, 3.2 ns with 18 fF and L 10 or 14, 2.3 ns with 16 fF and L 16), because the charge shared at the switch grows with the device. We left it as it is.
+The write of 0000 over 1111 follows at 3.825 pJ. Before attempt 12 its largest shares were gr_wassist (1.07 pJ), the sequencer (0.90 pJ), gr_coldec (0.87 pJ) and gr_array (0.35 pJ), and it draws 0.27 pJ from VPC when its bit-lines and data-lines are restored. Most of gr_wassist's share is the column supply of the written half, with the QB nodes of its held 0s (see Floor), and the timer capacitor, and most of gr_array's is the written 0s' I1 pull-ups until the pulse ends. Attempt 12 has no share run of its own. The write wait of gr_coldec is the other timer that a write swings rail to rail, about 32 fF or 0.10 pJ. Its starved device already sits below the WE switch, and in a deck of the wait alone a smaller capacitor with a longer device shortened the wait (4.4 ns at tt with 32 fF and L 6, 3.2 ns with 18 fF and L 10 or 14, 2.3 ns with 16 fF and L 16), because the charge shared at the switch grows with the device. We left it as it is.
 
 ## Floor
 
