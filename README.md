@@ -77,49 +77,49 @@ bash .ci/run
 
 ## Results
 
-The "CI run of 55fde0c" is `bash .ci/run` on a clean clone of commit 55fde0c with an empty HOME and shared/ beside it, with nothing else running on the machine. Its circuits are those of this revision: the lvt bit-line holds of gr_array and the pulse timer of gr_wassist with one pulse net for its columns. It took 5039 s and ended SIGNOFF PASS on gr_array and SIGNOFF OPEN on gr_bank (bank_energy) and on gurnard_ram. On gurnard_ram all 41 spec rows passed, and the open item is the planted standard-Vt I2 pull-down, which write_high_vpc no longer catches (write_slack still does, signoff/pending). Every ngspice log of its benches is free of warnings except three samples of the unchanged offset deck (offset_singular_op in signoff/pending). Rows marked "design run" are from `signoff sim` on the tree named beside them, without mismatch unless a sample count is given. The macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances and a 2 ns largest step. Rows that are not met stand in signoff/pending.
+The "CI run of 4b8f759" is `bash .ci/run` on a clean clone of commit 4b8f759 with an empty HOME and shared/ beside it, with nothing else running on the machine. Its circuits are those of this revision: the lvt bit-line holds of gr_array and the pulse timer of gr_wassist with one pulse net for its columns, a 40 fF capacitor and a detector NMOS of L 2. It took 5696 s and ended SIGNOFF PASS on gr_array and on gurnard_ram, where all 41 spec rows and all four planted faults passed, and SIGNOFF OPEN on gr_bank (bank_energy, signoff/pending). Every ngspice log of its benches is free of warnings except three samples of the unchanged offset deck (offset_singular_op in signoff/pending). Rows marked "design run" are from `signoff sim` on the tree named beside them, without mismatch unless a sample count is given. The macro benches run the extracted gr_array (capacitance with coupling) and the schematic periphery with gear integration at the simulator's default tolerances and a 2 ns largest step. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| pattern | 0 bit errors | 0 at every corner | tt, ss, ff, sf, fs | extracted array | CI run of 55fde0c |
-| pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run of 55fde0c |
-| isolation | 50 mV | 4.47, 7.89, 7.77, 6.44 and 7.29 mV | tt, ss, ff, sf, fs | extracted array | CI run of 55fde0c |
-| isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run of 55fde0c |
-| isolation_high_vpc, isolation_errors_high_vpc | 50 mV, 0 bits | 10.96 and 10.64 mV, 0 bits | ss and fs, 1.62 V, -40 C, VPC 0.84 V | extracted array | CI run of 55fde0c |
-| isolation_gate | 100 mV | 0.89 mV at most | ff | extracted array | CI run of 55fde0c |
-| assist_gate_lift | 200 mV | 0.10 mV at most | ff | extracted array | CI run of 55fde0c |
-| access | 12 ns | 7.16 ns (CLK to WLE 1.09 ns, access gate to SAE 2.83 ns) | ss, -40 C | extracted array | CI run of 55fde0c |
-| access | 12 ns | 7.59 ns | ss, 85 C | extracted array | CI run of 55fde0c |
-| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111, the costliest access; write of 0000 over 1111 3.825 pJ, write of 1111 over 0000 3.765 pJ, read of 1111 after 0000 3.876 pJ. With reltol 1e-4 and a tenth of the step the read takes 3.980 pJ and the write of 0000 3.915 pJ, so the limit holds in the strict run too (doc/convergence.md) | tt | extracted array | design runs of the circuits of this revision |
-| energy_errors | 0 bits | 0 | tt | extracted array | CI run of 55fde0c |
-| standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | CI run of 55fde0c |
-| split | 60 mV | 117.3 mV, worst of 80 samples (40 at each temperature; 142.1 mV at 85 C) | ss, -40 C | extracted array | CI run of 55fde0c |
-| split_skewed | 60 mV | 156.4 mV at worst, of four runs from 156.4 to 185.3 mV | fs, -40 C (sf and fs, -40 and 85 C) | extracted array | CI run of 55fde0c |
-| offset | 12 mV sigma | 8.15 mV over 40 samples, data-lines at the level of a read | tt | schematic | CI run of 55fde0c |
-| offset_ss | 12 mV sigma | 8.14 and 8.11 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run of 55fde0c |
-| standby (stretch) | 0.5 uA | 0.724 uA (missed) | ff | extracted array | CI run of 55fde0c |
-| retention (stretch) | 0 flips at VDD 1.1 V | 0 at every corner | tt, ss, ff, sf, fs | extracted array | CI run of 55fde0c |
-| write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept | every corner, -40 and 85 C | extracted array (write bench) | CI run of 55fde0c |
-| write_tt, write_hold_tt | Q - QB above 0 | the same | tt, 25 C | extracted array | CI run of 55fde0c |
-| write_high_vpc | Q - QB above 0 | written | ss and fs, -40 C, VPC 0.84 V | extracted array | CI run of 55fde0c |
-| write_slack | 5 ns | 7.35 ns at fs, 19.56 ns at ss, the written 1 flipped before the assist pulse ends | fs and ss, -40 C, VPC 0.84 V | extracted array | design run of the circuits of this revision |
-| write_mismatch, write_hold_mismatch | Q - QB above 0 | none of 40 fails at fs or at ss, and every sample holds | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run of 55fde0c |
-| write_mismatch_low_vpc, write_hold_mismatch_low_vpc | Q - QB above 0 | none of 40 fails | fs, -40 C, VPC 0.76 V | extracted array | CI run of 55fde0c |
-| write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | extracted array | CI run of 55fde0c |
-| write_disturb | 200 mV | 99.2 mV at most | ff, 85 C | extracted array | CI run of 55fde0c |
-| reset_in_write | 0 bits | 0 | fs | extracted array | CI run of 55fde0c |
-| bank_errors (signoff/gr_bank.toml) | 0 bits | 0 | tt, ss -40 C | extracted arrays | CI run of 55fde0c |
-| bank_idle_enable | 100 mV | 0.42 mV at most | tt | extracted arrays | CI run of 55fde0c |
-| bank_energy | 4.4 pJ | 4.72 pJ (not met), first read of 1111, whose sense output latches start from the operating point (doc/energy.md); read of 0000 after 1111 4.45 pJ, write of 1111 over 0000 4.28 pJ, read of 1111 after 0000 3.97 pJ | tt | extracted arrays | CI run of 55fde0c |
-| bank_standby | 8 uA | 2.90 uA, every cell 1 | ff, 1.98 V, 85 C | extracted arrays | CI run of 55fde0c |
-| bitline_cap (signoff/gr_array.toml) | 21 fF | 18.64, 19.10 and 18.11 fF | tt, ss, ff | extracted | CI run of 55fde0c |
-| model_energy | 15 % | 13.14 % at worst, 5.32 to 13.14 % at the five corners | ss (every corner) | model against extracted array | CI run of 55fde0c |
-| model_access | 12 ns | 7.07 ns | ss | model from block benches | CI run of 55fde0c |
-| logic | 0 failures | 0 (scoreboard bench of the model and reset test) | | Icarus, RTL | CI run of 55fde0c |
-| flow_violations | 0 | 0 | | routed gr_seq | CI run of 55fde0c |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.687 and 0.288 ns, 5 % derate | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | routed gr_seq with its extracted parasitics | CI run of 55fde0c |
+| pattern | 0 bit errors | 0 at every corner | tt, ss, ff, sf, fs | extracted array | CI run of 4b8f759 |
+| pattern_inverse | 0 bit errors | 0 | tt | extracted array | CI run of 4b8f759 |
+| isolation | 50 mV | 4.48, 7.89, 7.82, 6.44 and 7.29 mV | tt, ss, ff, sf, fs | extracted array | CI run of 4b8f759 |
+| isolation_errors | 0 bits | 0, including the eight words an address race would reach | every corner | extracted array | CI run of 4b8f759 |
+| isolation_high_vpc, isolation_errors_high_vpc | 50 mV, 0 bits | 10.96 and 10.64 mV, 0 bits | ss and fs, 1.62 V, -40 C, VPC 0.84 V | extracted array | CI run of 4b8f759 |
+| isolation_gate | 100 mV | 0.89 mV at most | ff | extracted array | CI run of 4b8f759 |
+| assist_gate_lift | 200 mV | 0.10 mV at most | ff | extracted array | CI run of 4b8f759 |
+| access | 12 ns | 7.16 ns (CLK to WLE 1.09 ns, access gate to SAE 2.83 ns) | ss, -40 C | extracted array | CI run of 4b8f759 |
+| access | 12 ns | 7.61 ns | ss, 85 C | extracted array | CI run of 4b8f759 |
+| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111, the costliest access; write of 0000 over 1111 3.825 pJ, write of 1111 over 0000 3.765 pJ, read of 1111 after 0000 3.876 pJ. With reltol 1e-4 and a tenth of the step the read takes 3.980 pJ and the write of 0000 3.915 pJ, so the limit holds in the strict run too (doc/convergence.md) | tt | extracted array | CI run of 4b8f759; strict design run on its circuits |
+| energy_errors | 0 bits | 0 | tt | extracted array | CI run of 4b8f759 |
+| standby | 2 uA | 0.724 uA, all 1 (0.306 uA all 0) | ff | extracted array | CI run of 4b8f759 |
+| split | 60 mV | 117.3 mV, worst of 80 samples (40 at each temperature; 142.1 mV at 85 C) | ss, -40 C | extracted array | CI run of 4b8f759 |
+| split_skewed | 60 mV | 156.4 mV at worst, of four runs from 156.4 to 186.7 mV | fs, -40 C (sf and fs, -40 and 85 C) | extracted array | CI run of 4b8f759 |
+| offset | 12 mV sigma | 8.15 mV over 40 samples, data-lines at the level of a read | tt | schematic | CI run of 4b8f759 |
+| offset_ss | 12 mV sigma | 8.14 and 8.11 mV over 40 samples each | ss, -40 and 85 C | schematic | CI run of 4b8f759 |
+| standby (stretch) | 0.5 uA | 0.724 uA (missed) | ff | extracted array | CI run of 4b8f759 |
+| retention (stretch) | 0 flips at VDD 1.1 V | 0 at every corner | tt, ss, ff, sf, fs | extracted array | CI run of 4b8f759 |
+| write, write_hold | Q - QB above 0 | written cells at full swing and every other cell of the column kept | every corner, -40 and 85 C | extracted array (write bench) | CI run of 4b8f759 |
+| write_tt, write_hold_tt | Q - QB above 0 | the same | tt, 25 C | extracted array | CI run of 4b8f759 |
+| write_high_vpc | Q - QB above 0 | written | ss and fs, -40 C, VPC 0.84 V | extracted array | CI run of 4b8f759 |
+| write_slack | 5 ns | 7.35 ns at fs, 19.56 ns at ss, the written 1 flipped before the assist pulse ends | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run of 4b8f759 |
+| write_mismatch, write_hold_mismatch | Q - QB above 0 | none of 40 fails at fs or at ss, and every sample holds | fs and ss, -40 C, VPC 0.84 V | extracted array | CI run of 4b8f759 |
+| write_mismatch_low_vpc, write_hold_mismatch_low_vpc | Q - QB above 0 | none of 40 fails | fs, -40 C, VPC 0.76 V | extracted array | CI run of 4b8f759 |
+| write_hold_low_vpc | Q - QB above 0 | kept | ff, 85 C, VPC 0.76 V | extracted array | CI run of 4b8f759 |
+| write_disturb | 200 mV | 108.0 mV at most | ff, 85 C | extracted array | CI run of 4b8f759 |
+| reset_in_write | 0 bits | 0 | fs | extracted array | CI run of 4b8f759 |
+| bank_errors (signoff/gr_bank.toml) | 0 bits | 0 | tt, ss -40 C | extracted arrays | CI run of 4b8f759 |
+| bank_idle_enable | 100 mV | 0.78 mV at most | tt | extracted arrays | CI run of 4b8f759 |
+| bank_energy | 4.4 pJ | 4.61 pJ (not met), first read of 1111, whose sense output latches start from the operating point (doc/energy.md); read of 0000 after 1111 4.45 pJ, write of 1111 over 0000 4.22 pJ, read of 1111 after 0000 3.97 pJ | tt | extracted arrays | CI run of 4b8f759 |
+| bank_standby | 8 uA | 2.90 uA, every cell 1 | ff, 1.98 V, 85 C | extracted arrays | CI run of 4b8f759 |
+| bitline_cap (signoff/gr_array.toml) | 21 fF | 18.64, 19.10 and 18.11 fF | tt, ss, ff | extracted | CI run of 4b8f759 |
+| model_energy | 15 % | 10.72 % at worst, 4.39 to 10.72 % at the five corners | ss (every corner) | model against extracted array | CI run of 4b8f759 |
+| model_access | 12 ns | 7.07 ns | ss | model from block benches | CI run of 4b8f759 |
+| logic | 0 failures | 0 (scoreboard bench of the model and reset test) | | Icarus, RTL | CI run of 4b8f759 |
+| flow_violations | 0 | 0 | | routed gr_seq | CI run of 4b8f759 |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.687 and 0.288 ns, 5 % derate | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | routed gr_seq with its extracted parasitics | CI run of 4b8f759 |
 
-model_energy compares the costliest access of the model with that of the transistors. At ss the transistors' costliest access is the write of 0000 over 1111 (3.279 pJ), which the model puts at 2.474 pJ, because it counts the restore after a write of 0000 with the data-line capacitance that a write of 1111 charges (doc/model.md). Its own costliest access there is the read of 1111 after 0000 at 2.848 pJ, 13.14 % below.
+model_energy compares the costliest access of the model with that of the transistors. At ss the transistors' costliest access is the write of 0000 over 1111 (3.190 pJ), which the model puts at 2.465 pJ, because it counts the restore after a write of 0000 with the data-line capacitance that a write of 1111 charges (doc/model.md). Its own costliest access there is the read of 1111 after 0000 at 2.848 pJ, 10.72 % below.
 
 On the narrow cell `make convergence` reran each macro deck once with reltol 1e-4 and a tenth of its largest step, and every deck but the write bench held its figures (doc/convergence.md). `make crossings` runs the write, split and access benches at the crossed resistor and capacitor corners (doc/crossings.md).
 
@@ -146,7 +146,7 @@ The VPC shares do not add up to the bench figure, because the bench nets the cha
 
 The write bench writes column 0 of the four slices through gr_core on the extracted array, every cell free and each written cell's 15 column neighbours holding the opposite value (doc/write_assist.md). The cell bench takes I2's thresholds with its input forced, and the read levels, the read current and the leakage from free cells in transient. It sizes the devices, and the write bench and the macro decks prove them. cell_write, cell_write_sigma, cell_write0 and cell_assist_hold are retired, because they judged states that the macro never presents. write_mismatch, write_high_vpc and write_mismatch_low_vpc take the place of the cell write rows, and write_hold_mismatch, write_hold_mismatch_low_vpc and write_hold_low_vpc that of cell_assist_hold.
 
-The cell rows below come from the CI run of 55fde0c, on schematic cells, and match those of the CI runs of aa49f27 and 5557edb.
+The cell rows below come from the CI run of 4b8f759, on schematic cells, and match those of the CI runs of 55fde0c, aa49f27 and 5557edb.
 
 | Cell row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -163,14 +163,14 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 
 `bash .ci/run` installs the Debian packages it uses and runs the test command, `make check`. That regenerates the generated netlists and decks and compares them with the committed copies, builds the sequencer for d_cosim and in kit cells and the bank sequencer in kit cells, runs the Icarus benches (the sequencer's reset test, the scoreboard bench of the model and the bank sequencer's test), runs the tcltest suites of the measurements, prints signoff/pending, and runs `signoff run` on every configuration in signoff/. The sign-off's command benches run the model bench (doc/model.md), the scoreboard bench and the stock OpenROAD flow of the sequencer (doc/flow.md). `make flow` runs the flow alone, and `make convergence` and `make crossings` run outside CI.
 
-The CI run of aa49f27 took 3953 s against the 60 minute limit and the 30 minute aim: 0.4 minutes to build and run the Icarus and tcltest suites, 7.1 minutes for gr_array and the bank signed off side by side, 56.4 minutes for the spec group of gurnard_ram and 2.4 minutes for its planted faults. Earlier runs on the narrow cell took over 120 minutes, mostly in operating points held by .ic. The decks now start each cell through a source that lets go in the first picosecond (doc/ci_time.md), and the bank deck solves its operating point instead of powering up from uic. The CI run of e507d0a, with the 4 um drop device and two strict convergence runs of ours beside it, took 4015 s. The CI run of 55fde0c took 5039 s with nothing beside it, of which 71.9 minutes were the spec group of gurnard_ram and 3.8 minutes its planted faults. Its pattern decks took 35 to 48 minutes each (sf the longest), and it runs the isolation deck twice more than before, for the rows at VPC 0.84 V (6 minutes each). The hour stands in signoff/pending (pattern_time).
+The CI run of aa49f27 took 3953 s against the 60 minute limit and the 30 minute aim: 0.4 minutes to build and run the Icarus and tcltest suites, 7.1 minutes for gr_array and the bank signed off side by side, 56.4 minutes for the spec group of gurnard_ram and 2.4 minutes for its planted faults. Earlier runs on the narrow cell took over 120 minutes, mostly in operating points held by .ic. The decks now start each cell through a source that lets go in the first picosecond (doc/ci_time.md), and the bank deck solves its operating point instead of powering up from uic. The CI run of e507d0a, with the 4 um drop device and two strict convergence runs of ours beside it, took 4015 s. The CI run of 55fde0c took 5039 s with nothing beside it, of which 71.9 minutes were the spec group of gurnard_ram and 3.8 minutes its planted faults. Its pattern decks took 35 to 48 minutes each (sf the longest), and it runs the isolation deck twice more than before, for the rows at VPC 0.84 V (6 minutes each). The CI run of 4b8f759 took 5696 s with nothing beside it, of which 80.9 minutes were the spec group of gurnard_ram and 5.0 minutes its planted faults; its pattern decks took 38 to 58 minutes each (sf the longest). The hour stands in signoff/pending (pattern_time).
 
 The decks run with gear at the default tolerances and no step guard (doc/ci_time.md). The table gives wall times from the CI run of aa49f27, with eight runs sharing the cores, and from the strict runs of `make convergence` on the narrow cell, which shared the machine with the CI run of e507d0a (doc/convergence.md).
 
 | Bench | Corner | Wall time, CI settings | Wall time, reltol 1e-4 and a tenth of the step |
 |---|---|---|---|
-| pattern | tt, ss, ff, fs | 31, 34, 28 and 33 min (35, 39, 35 and 36 min in the CI run of 55fde0c) | 104 min at tt |
-| pattern | sf | 43 min (48 min in the CI run of 55fde0c) | |
+| pattern | tt, ss, ff, fs | 31, 34, 28 and 33 min (38, 43, 38 and 39 min in the CI run of 4b8f759) | 104 min at tt |
+| pattern | sf | 43 min (58 min in the CI run of 4b8f759) | |
 | pattern_inverse | tt | 32 min | 103 min |
 | isolation | tt, ss, ff, sf, fs | 6.3, 6.6, 4.3, 6.4 and 5.4 min | |
 | bank | tt, ss | 5.9 and 6.7 min, 8 GB each | |

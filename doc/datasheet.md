@@ -128,7 +128,7 @@ The "datasheet runs" are design runs made for this datasheet outside CI, each `s
 | assist_gate_lift | 200 mV | 8.65 mV at most | tt | extracted array | CI run | met |
 | access | 12 ns | 8.37 ns | ss, -40 C | extracted array | CI run | met |
 | access | 12 ns | 8.65 ns | ss, 85 C | extracted array | CI run | met |
-| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111 (write of 0000 over 1111 3.825 pJ, write of 1111 over 0000 3.765 pJ, read of 1111 3.876 pJ); 3.980 pJ for that read with reltol 1e-4 and a tenth of the step | tt | extracted array | design runs, CI step control and strict | met in both |
+| energy | 4 pJ | 3.975 pJ, read of 0000 after 1111 (write of 0000 over 1111 3.825 pJ, write of 1111 over 0000 3.765 pJ, read of 1111 3.876 pJ), this revision; 3.980 pJ for that read with reltol 1e-4 and a tenth of the step | tt | extracted array | CI run of 4b8f759 (README), strict design run | met in both |
 | energy_errors | 0 bits | 0 | tt | extracted array | CI run | met |
 | standby | 2 uA | 0.658 uA, all cells 1 (0.229 uA all 0) | ff | extracted array | CI run | met |
 | standby_stretch | 0.5 uA | 0.658 uA | ff | extracted array | CI run | missed (stretch) |
@@ -201,7 +201,7 @@ Energy of the accesses of the energy bench, with every address bit and WEN toggl
 | Write of 1111 over 0000 | ff | 8.237 | 0.017 | 8.254 | none |
 | Read of 1111 after 0000 | ff | 6.518 | 0.254 | 6.773 | none |
 
-The energy row judges the costliest access at tt. On this revision that is the read of 0000 after 1111, at 3.975 pJ, and its largest shares are gr_coldec, the sense slices and the sequencer (doc/energy.md). The write of 0000 over 1111 follows at 3.825 pJ, of which 0.270 pJ comes from VPC as its bit-lines and data-lines are restored. With reltol 1e-4 and a tenth of the largest step the read takes 3.980 pJ and that write 3.915 pJ (doc/convergence.md). The rows marked "this revision" are a design run of the circuits of this revision, `signoff sim signoff/gurnard_ram.toml energy --corner tt --samples 0`. The ss and ff rows above are from the first layout and its three accesses, and the plot has not been redrawn since.
+The energy row judges the costliest access at tt. On this revision that is the read of 0000 after 1111, at 3.975 pJ, and its largest shares are gr_coldec, the sense slices and the sequencer (doc/energy.md). The write of 0000 over 1111 follows at 3.825 pJ, of which 0.270 pJ comes from VPC as its bit-lines and data-lines are restored. With reltol 1e-4 and a tenth of the largest step the read takes 3.980 pJ and that write 3.915 pJ (doc/convergence.md). The rows marked "this revision" are a design run of the circuits of this revision, `signoff sim signoff/gurnard_ram.toml energy --corner tt --samples 0`, and match the CI run of 4b8f759. The ss and ff rows above are from the first layout and its three accesses, and the plot has not been redrawn since.
 
 ### Standby against temperature
 

@@ -1,6 +1,6 @@
 # Access energy by block
 
-The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs four accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000, a write of 0000 over 1111 and a read of 1111 after 0000. On the present design the read of 0000 after 1111 is the costliest, at 3.975 pJ, and the write of 0000 over 1111 follows at 3.825 pJ (design runs of attempt 12 below). With reltol 1e-4 and a tenth of its largest step the energy deck gives 3.980 pJ for that read and 3.915 pJ for that write (doc/convergence.md), so the limit holds in the strict run as well, by 0.020 pJ.
+The specification allows 4 pJ for the costliest access at tt, 1.8 V, 25 C, counting the energy drawn from VDD and VPC together, where charge that flows back into VPC is not credited. The energy bench runs four accesses in which every address bit and WEN toggle: a read of 0000 after 1111, a write of 1111 over 0000, a write of 0000 over 1111 and a read of 1111 after 0000. On the present design the read of 0000 after 1111 is the costliest, at 3.975 pJ, and the write of 0000 over 1111 follows at 3.825 pJ (CI run of 4b8f759, as the README names it, and the design runs of attempt 12 below). With reltol 1e-4 and a tenth of its largest step the energy deck gives 3.980 pJ for that read and 3.915 pJ for that write (doc/convergence.md), so the limit holds in the strict run as well, by 0.020 pJ.
 
 Most of an access is the charge of a few long nets that swing rail to rail: the select of the accessed group (CSB, 64 cells' access gate pairs beside 90 to 99 fF of wire) and its complement, the reference selects of the idle half on a read, the column supply of the written column on a write, and the sequencer's clock and outputs. The sense slices and the timer are the rest of a read, and the write drivers the rest of a write.
 
