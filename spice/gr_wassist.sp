@@ -13,8 +13,8 @@ xtp armed_n WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xtn3 armed_n WE tm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
 xtn1 tm VDD tw VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.0882 as=0.0882 pd=1.26 ps=1.26 $ long pair: the pulse covers the select wait and the flip
 xtn2 tw VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ an NMOS, so the pulse stretches where the write is slow
-xtc armed_n VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 40 fF: each ns of pulse at tt costs about 36 fJ in the written 0s, whose I1 pull-up holds against the bit-line until the supply returns
-xb1n armed_b armed_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 2: its gate adds to the timer most at fs, -40 C, where the written '1' is slowest, and limits the crossover current on the slow ramp
+xtc armed_n VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 40 fF; a shorter pulse at tt spares the written 0s (doc/energy.md, attempt 12)
+xb1n armed_b armed_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 2 lengthens the pulse more at fs, -40 C than at tt (write bench)
 xb1p armed_b armed_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
 xb2n armed armed_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb2p armed armed_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: standby leakage
