@@ -128,7 +128,7 @@ Attempt 10 gives the eight columns of gr_wassist one pulse net. Each column's NA
 
 Attempt 11 was made on the circuits of the CI run of 55fde0c (lvt hold), whose bench gives 3.913, 3.784, 3.975 and 3.876 pJ for the same four accesses. The shorter pair took only 0.46 ns off the pulse at fs, -40 C, VPC 0.84 V (write_slack 9.82 against 10.28 ns) and none at ff, -40 C, because the charge shared at the WE switch shrinks with the pair, and the write of 0000 did not move. With reltol 1e-4 and a 0.2 ns step it gave 4.016 pJ for that write against 4.020 pJ on 55fde0c, so it was not kept. Its write, hold, standby and reset rows were met (design runs, `signoff sim signoff/gurnard_ram.toml write standby reset --samples 0` and the energy bench, both ways).
 
-Attempt 12 started from the waveforms of the write of 0000 in the energy deck of attempt 11 at tt, with the current of I1's pull-up in the cell of row 15, column 3 saved. Once the select opens, the bit-line holds Q near 0.03 V, and QB climbs only from 0 to 0.19 V in 10 ns through I2's pull-up from the column supply at VPC. I1's pull-up, with its gate at QB, carries 4.5 to 5.8 uA all that time, until the supply returns at the end of the pulse and takes QB to VDD. That is 91 fJ for the cell, and four such cells make 0.36 pJ, about gr_array's share of the write of 0000; a held 0 of the same column, whose QB sits at VPC, draws 0.75 fJ. Each nanosecond of pulse at tt therefore costs about 36 fJ. The pulse must still cover the written 1 at fs, -40 C, VPC 0.84 V, where write_slack holds 5 ns. A smaller capacitor shortens the pulse everywhere (40 fF alone: 13.2 ns at tt, write_slack 5.45 ns at fs), while a longer detector NMOS lengthens it more at fs than at tt (L 2 alone with 50 fF: write_slack 13.35 against 10.28 ns at fs, the pulse 1.1 ns longer at tt), which we take to be its gate adding to the timer capacitance while it is in inversion, but did not measure apart. Together they end the pulse 14.69 ns after the clock at tt against 18.61 ns, and the written 1 flips 7.35 ns before it at fs and 19.56 ns at ss, -40 C, VPC 0.84 V.
+Attempt 12 started from the waveforms of the write of 0000 in the energy deck of attempt 11 at tt, with the current of I1's pull-up in the cell of row 15, column 3 saved. Once the select opens, the bit-line holds Q near 0.03 V, and QB climbs only from 0 to 0.19 V in 10 ns through I2's pull-up from the column supply at VPC. I1's pull-up, with its gate at QB, carries 4.5 to 5.8 uA all that time, until the supply returns at the end of the pulse and takes QB to VDD. That is 91 fJ for the cell, and four such cells make 0.36 pJ, about gr_array's share of the write of 0000; a held 0 of the same column, whose QB sits at VPC, draws 0.75 fJ. Each nanosecond of pulse at tt therefore costs about 36 fJ. The pulse must still cover the written 1 at fs, -40 C, VPC 0.84 V, where write_slack holds 5 ns. A smaller capacitor shortens the pulse everywhere (40 fF alone: 13.2 ns at tt, write_slack 5.45 ns at fs), while a longer detector NMOS lengthens it more at fs than at tt (L 2 alone with 50 fF: write_slack 13.35 against 10.28 ns at fs, the pulse 1.1 ns longer at tt; L 1 alone: 11.35 ns at fs, 0.5 ns longer at tt, and 3.944 pJ for the write of 0000), which we take to be its gate adding to the timer capacitance while it is in inversion, but did not measure apart. Together they end the pulse 14.69 ns after the clock at tt against 18.61 ns, and the written 1 flips 7.35 ns before it at fs and 19.56 ns at ss, -40 C, VPC 0.84 V.
 
 The fast corners lose slack again: the written 1 flips 3.45 ns before the pulse ends at ff, -40 C, 2.75 ns at ff, 85 C and 2.59 ns at ff, 85 C, VPC 0.76 V, where no row sets a bound. Over 40 mismatch samples at the last of these every cell was written, and the slack ran from 2.13 to 3.14 ns with a sigma of 0.26 ns. A 32 fF capacitor with a detector of L 4 took the write of 0000 to 3.757 pJ but left 1.93 ns at ff, 85 C, VPC 0.76 V and 7.04 ns at fs, so it was not kept. With reltol 1e-4 and a tenth of the step, attempt 12 gives 3.915 pJ for the write of 0000 and 3.822 pJ for the write of 1111, and write_slack is 7.04 ns at fs and 18.46 ns at ss (doc/convergence.md).
 
@@ -160,6 +160,8 @@ The planted fault of a standard-Vt I2 pull-down wrote its 1 at ss 3.1 ns after t
 | 12, mismatch at ff | the same | `signoff sim signoff/gurnard_ram.toml write --corner ff --at temp=85 --at vpc=0.76 --samples 40 -j 4` |
 | 12, planted fault | the same with tests/cases/write_fault_pulldown_vt.patch | `signoff sim signoff/gurnard_ram.toml write --corner fs,ss --at temp=-40 --at vpc=0.84 --samples 0 -j 2` |
 | 12, bank energy | the same | `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1` |
+| 12, the written 0's pull-up current | a copy of the energy deck of attempt 11 at tt with the cell's node voltages and device current saved | `ngspice -b` on that copy |
+| 12, the variants (40 fF alone, L 2 alone, 32 fF with L 4, and L 1 alone) | copies of the tree with that change only | the energy bench and `signoff sim signoff/gurnard_ram.toml write --samples 0 -j 2` |
 | Before and 10, bank energy | ec06934 and 7f8e470 | `signoff sim signoff/gr_bank.toml bank --corner tt --samples 0 -j 1` |
 
 These attempts were made on the standard-Vt bit-line hold. With the lvt hold as well (commit 8da00a3 of the project) the energy bench at tt gives 3.975 pJ for the read of 0000 after 1111, 3.913 pJ for the write of 0000 over 1111, 3.784 pJ for the write of 1111 over 0000 and 3.876 pJ for the read of 1111 after 0000, with no wrong bit, and write_slack is 10.28 ns at fs and 23.80 ns at ss, -40 C, VPC 0.84 V (`signoff sim signoff/gurnard_ram.toml energy write --corner tt,fs,ss --samples 0 -j 3`).
